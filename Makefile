@@ -1,0 +1,36 @@
+# sram16x16
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt_1p20V_25C
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all generate test unit signoff bench clean
+
+# Main job: the whole macro writes and reads a checkerboard at typical
+all: generate
+	$(SIGNOFF) sim signoff/sram16x16.toml checkerboard --corner $(CORNER)
+
+generate:
+	$(PYTHON) scripts/gen_top.py
+	$(PYTHON) scripts/gen_benches.py
+
+# One bench at one corner while designing: make bench BENCH=rsnm CORNER=fs_1p08V_85C
+bench:
+	$(SIGNOFF) sim signoff/sram16x16.toml $(BENCH) --corner $(CORNER)
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit $$?; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

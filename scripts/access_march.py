@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""Access bench: one transient a mismatch sample that marches TRIM from code 0 and times every read."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import march
+from stimulus import BITS, Stimulus, edge, inverse, preamble
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+UPPER_LEVELS = ["cells/column.sp", "cells/replica.sp", "cells/sram16x16.sp"]
+WORD = 15
+PATTERN = 0xFFFF
+TEST_VDD = 1.2
+TEST_TEMP = 25.0
+
+
+def stimulus():
+    """Prime Q with the complement, then per code: write and read the word, write and read its complement."""
+    accesses = Stimulus(trim=march.CODES - 1)
+    accesses.write(WORD, inverse(PATTERN))
+    accesses.read(WORD, inverse(PATTERN))
+    for code in range(march.CODES):
+        accesses.trim = code
+        for value in (PATTERN, inverse(PATTERN)):
+            accesses.write(WORD, value)
+            accesses.read(WORD, value)
+    return accesses
+
+
+def upper_levels():
+    """The levels above the leaf cells, without their .include lines, since the leaf cells come from signoff."""
+    text = []
+    for name in UPPER_LEVELS:
+        body = (ROOT / name).read_text()
+        text.append(re.sub(r"(?im)^\s*\.include.*$", "", body))
+    return "\n".join(text)
+
+
+def deck(header, netlist, accesses, waves):
+    lines = preamble("access march", accesses, "scripts/access_march.py", f'.include "{header}"')
+    lines[3:3] = [f'.include "{netlist}"', upper_levels()]
+    probes = ["v(clk)", "v(xdut.sae)", "v(xdut.xcolumn0.bl)", "v(xdut.xcolumn0.blb)"] + [f"v(q{bit})" for bit in range(BITS)]
+    lines += [
+        "", ".control",
+        "save " + " ".join(probes),
+        f"tran 20p {accesses.end_ns:g}n",
+        "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+        f"wrdata {waves} " + " ".join(probes),
+        ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+def simulate(folder, name, header_text, netlist, accesses):
+    header = folder / f"{name}.header.spice"
+    header.write_text(header_text)
+    waves = folder / f"{name}.waves"
+    waves.unlink(missing_ok=True)
+    (folder / f"{name}.sp").write_text(deck(header, netlist, accesses, waves))
+    print(f"running {name} march", flush=True)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder)
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
+        raise march.MarchError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    return march.load(waves)
+
+
+def judge(waves, accesses, vdd):
+    edges = [edge(cycle) * 1e-9 for cycle in range(len(accesses.accesses) + 1)]
+    table = [(operation, word, value, trim) for operation, word, value, trim in accesses.accesses]
+    reads = [march.judge_read(waves, table, cycle, edges, BITS, vdd / 2, "v(xdut.sae)",
+                              ("v(xdut.xcolumn0.bl)", "v(xdut.xcolumn0.blb)"))
+             for cycle, access in enumerate(table) if access[0] == "read" and cycle > 1]
+    return march.codes(reads)
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header_text = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    accesses = stimulus()
+
+    # March at the corner
+    table = judge(simulate(folder, "corner", header_text, netlist, accesses), accesses, vdd)
+    for code, result in table.items():
+        print(f"pass_code{code} = {int(result['pass'])}")
+        if result["access_ns"] is not None:
+            print(f"access_code{code}_ns = {result['access_ns']:.4f}")
+        if result["split_mv"] is not None:
+            print(f"split_code{code}_mv = {result['split_mv']:.2f}")
+    first, picked = march.pick(table)
+    print(f"first_pass_code = {-1 if first is None else first}")
+    print(f"picked_code = {-1 if picked is None else picked}")
+    if picked is not None and table[picked]["pass"]:
+        print(f"access_ns = {table[picked]['access_ns']:.4f}")
+    else:
+        print("the march found no code to fuse, or the fused code reads wrongly", file=sys.stderr)
+
+    # March at the test condition, same process and sample, then hold its code at the corner
+    if abs(vdd - TEST_VDD) > 1e-6 or abs(temp - TEST_TEMP) > 1e-6:
+        test_header = re.sub(r"(?m)^\.temp .*$", f".temp {TEST_TEMP:g}", header_text)
+        test_header = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={TEST_VDD:g}", test_header)
+        test_table = judge(simulate(folder, "test", test_header, netlist, accesses), accesses, TEST_VDD)
+        _, fused = march.pick(test_table)
+    else:
+        fused = picked
+    print(f"fused_code = {-1 if fused is None else fused}")
+    if fused is not None and table[fused]["pass"]:
+        print(f"access_fused_ns = {table[fused]['access_ns']:.4f}")
+    else:
+        print("the code fused at the test condition reads wrongly at this corner", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except march.MarchError as error:
+        print(f"access march failed: {error}", file=sys.stderr)
+        sys.exit(1)
