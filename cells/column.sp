@@ -1,0 +1,49 @@
+* column
+.include cell7t.sp
+.include precharge.sp
+.include write_driver.sp
+.include sense_amp.sp
+
+.subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL0 RWL1 RWL2
++ RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 FB0 FB1 FB2 FB3 FB4 FB5 FB6
++ FB7 FB8 FB9 FB10 FB11 FB12 FB13 FB14 FB15 PCHB WEN DATA SAE Q VDD VSS
+* place word 0 next to the sense amplifier
+XCELL0 BL BLB WL0 RWL0 FB0 VDD VSS cell7t
+XCELL1 BL BLB WL1 RWL1 FB1 VDD VSS cell7t
+XCELL2 BL BLB WL2 RWL2 FB2 VDD VSS cell7t
+XCELL3 BL BLB WL3 RWL3 FB3 VDD VSS cell7t
+XCELL4 BL BLB WL4 RWL4 FB4 VDD VSS cell7t
+XCELL5 BL BLB WL5 RWL5 FB5 VDD VSS cell7t
+XCELL6 BL BLB WL6 RWL6 FB6 VDD VSS cell7t
+XCELL7 BL BLB WL7 RWL7 FB7 VDD VSS cell7t
+XCELL8 BL BLB WL8 RWL8 FB8 VDD VSS cell7t
+XCELL9 BL BLB WL9 RWL9 FB9 VDD VSS cell7t
+XCELL10 BL BLB WL10 RWL10 FB10 VDD VSS cell7t
+XCELL11 BL BLB WL11 RWL11 FB11 VDD VSS cell7t
+XCELL12 BL BLB WL12 RWL12 FB12 VDD VSS cell7t
+XCELL13 BL BLB WL13 RWL13 FB13 VDD VSS cell7t
+XCELL14 BL BLB WL14 RWL14 FB14 VDD VSS cell7t
+XCELL15 BL BLB WL15 RWL15 FB15 VDD VSS cell7t
+
+* load each bitline with 40 um of Metal2 at 0.2 fF/um, a capacitor a quarter
+CBL0 BL VSS 2f
+CBL1 BL VSS 2f
+CBL2 BL VSS 2f
+CBL3 BL VSS 2f
+CBLB0 BLB VSS 2f
+CBLB1 BLB VSS 2f
+CBLB2 BLB VSS 2f
+CBLB3 BLB VSS 2f
+
+* precharge, write and sense
+XPRECHARGE BL BLB PCHB VDD precharge
+XWRITE BLB WEN DATA VSS write_driver
+XWRITEDUMMY BL VSS VSS VSS write_driver
+XSENSE BL BLB SAE SENSEQ VDD VSS sense_amp
+
+* drive Q
+XQIP QI SENSEQ VDD VDD sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ light load on the latch, long for standby leakage
+XQIN QI SENSEQ VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ light load on the latch
+XQP Q QI VDD VDD sg13_lv_pmos w=0.8u l=0.18u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ 10 fF plus pin at ss cold, long for standby leakage, wider gains little behind the slow latch edge
+XQN Q QI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 10 fF plus pin at ss cold, off in standby after a read of 1
+.ends

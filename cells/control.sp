@@ -1,0 +1,273 @@
+* control
+
+* rising-edge register, static, transmission-gate master and slave; M is the master node
+.subckt control_register D CK CKB Q M VDD VSS
+* master, open while CK is low
+XT1N M CKB D VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, light load on the input pin
+XT1P M CK D VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, light load on the input pin
+XI1N1 MB M i1n VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ stacked pull-down, leaks a fifth of one device
+XI1N2 i1n M VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ stacked pull-down
+XI1P MB M VDD VDD sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives the slave node, off for D high
+XK1N1 M MB k1n VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum keeper
+XK1N2 k1n CK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ keeper clock
+XK1P1 M MB k1p VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, off while M is low
+XK1P2 k1p CKB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ keeper clock
+* slave, open while CK is high
+XT2N S CK MB VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ clock to output path
+XT2P S CKB MB VDD sg13_lv_pmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ clock to output path
+XI2N1 SB S i2n VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, keeper drive only
+XI2N2 i2n S VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, keeper drive only
+XI2P SB S VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, keeper drive only
+XK2N1 S SB k2n VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum keeper
+XK2N2 k2n CKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ keeper clock
+XK2P1 S SB k2p VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, off while S is low
+XK2P2 k2p CK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ keeper clock
+XI3N Q S VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ output, off for Q high
+XI3P Q S VDD VDD sg13_lv_pmos w=0.4u l=0.3u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ output, off for Q low
+.ends control_register
+
+.subckt control CLK EN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SAET AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 RDP WRP WRW WEN PCHB RWLR SAE VDD VSS
+
+* local clock
+XCKIN CKB CLK VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ six registers and the edge pulse
+XCKIP CKB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.18u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ off while CLK is low
+XCKTN CK CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ six registers and the edge pulse
+XCKTP CK CKB VDD VDD sg13_lv_pmos w=0.8u l=0.18u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ off while CLK is high
+
+* enable, write enable and address registers
+Xenable EN CK CKB ENR ENM VDD VSS control_register
+Xwrite WE CK CKB WER WEM VDD VSS control_register
+Xaddress0 A0 CK CKB AR0 address_master0 VDD VSS control_register
+Xaddress1 A1 CK CKB AR1 address_master1 VDD VSS control_register
+Xaddress2 A2 CK CKB AR2 address_master2 VDD VSS control_register
+Xaddress3 A3 CK CKB AR3 address_master3 VDD VSS control_register
+
+* data clock, only on an enabled write
+* The enable and write enable master nodes hold the sampled inputs while CK is high, so the
+* gated clock is free of glitches. Data is held until the next write.
+XDCGN1 DCKX CK dcg_1 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ stacked, off in standby
+XDCGN2 dcg_1 ENM dcg_2 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ series, sized with the stack
+XDCGN3 dcg_2 WEM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ series, sized with the stack
+XDCGP1 DCKX CK VDD VDD sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ off during a write edge
+XDCGP2 DCKX ENM VDD VDD sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ parallel, sized with its pair
+XDCGP3 DCKX WEM VDD VDD sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ parallel, sized with its pair
+XDCTN DCK DCKX VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ 16 data registers
+XDCTP DCK DCKX VDD VDD sg13_lv_pmos w=0.8u l=0.35u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ off in standby
+XDCIN DCKB DCK VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ 16 data registers, off in standby
+XDCIP DCKB DCK VDD VDD sg13_lv_pmos w=0.8u l=0.35u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ 16 data registers
+
+* data registers
+Xdata0 D0 DCK DCKB DR0 data_master0 VDD VSS control_register
+Xdata1 D1 DCK DCKB DR1 data_master1 VDD VSS control_register
+Xdata2 D2 DCK DCKB DR2 data_master2 VDD VSS control_register
+Xdata3 D3 DCK DCKB DR3 data_master3 VDD VSS control_register
+Xdata4 D4 DCK DCKB DR4 data_master4 VDD VSS control_register
+Xdata5 D5 DCK DCKB DR5 data_master5 VDD VSS control_register
+Xdata6 D6 DCK DCKB DR6 data_master6 VDD VSS control_register
+Xdata7 D7 DCK DCKB DR7 data_master7 VDD VSS control_register
+Xdata8 D8 DCK DCKB DR8 data_master8 VDD VSS control_register
+Xdata9 D9 DCK DCKB DR9 data_master9 VDD VSS control_register
+Xdata10 D10 DCK DCKB DR10 data_master10 VDD VSS control_register
+Xdata11 D11 DCK DCKB DR11 data_master11 VDD VSS control_register
+Xdata12 D12 DCK DCKB DR12 data_master12 VDD VSS control_register
+Xdata13 D13 DCK DCKB DR13 data_master13 VDD VSS control_register
+Xdata14 D14 DCK DCKB DR14 data_master14 VDD VSS control_register
+Xdata15 D15 DCK DCKB DR15 data_master15 VDD VSS control_register
+
+* read and write qualifiers
+XWEIN WERB WER VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, one gate load
+XWEIP WERB WER VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum, off for a write
+XRDGN1 RDB ENR rdg_1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ stacked
+XRDGN2 rdg_1 WERB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ series, sized with the stack
+XRDGP1 RDB ENR VDD VDD sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ off on a read
+XRDGP2 RDB WERB VDD VDD sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ parallel, sized with its pair
+XRDIN RD RDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ off on a read
+XRDIP RD RDB VDD VDD sg13_lv_pmos w=0.4u l=0.25u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ off in standby
+
+* edge pulse, a few gates wide
+XCKD1N ckd_1 CK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the pulse width
+XCKD1P ckd_1 CK VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the pulse width
+XCKD2N ckd_2 ckd_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the pulse width
+XCKD2P ckd_2 ckd_1 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the pulse width
+XCKD3N ckd_3 ckd_2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the pulse width
+XCKD3P ckd_3 ckd_2 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the pulse width
+XCKD4N ckd_4 ckd_3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the pulse width
+XCKD4P ckd_4 ckd_3 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the pulse width
+XCKD5N CKDN ckd_4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the pulse width
+XCKD5P CKDN ckd_4 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the pulse width
+XSETGN1 SETB CK setg_1 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ stacked, sets ACC
+XSETGN2 setg_1 CKDN setg_2 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ series, sized with the stack
+XSETGN3 setg_2 ENM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ series, sized with the stack
+XSETGP1 SETB CK VDD VDD sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ off during the pulse
+XSETGP2 SETB CKDN VDD VDD sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ parallel, sized with its pair
+XSETGP3 SETB ENM VDD VDD sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ parallel, sized with its pair
+
+* access latch
+XACCGN1 ACC SETB accg_1 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ stacked
+XACCGN2 accg_1 ACCB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ series, sized with the stack
+XACCGP1 ACC SETB VDD VDD sg13_lv_pmos w=0.5u l=0.18u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drives six gates, off in standby
+XACCGP2 ACC ACCB VDD VDD sg13_lv_pmos w=0.5u l=0.18u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ parallel, sized with its pair
+XACCRN1 ACCB RSTB accr_1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ stacked
+XACCRN2 accr_1 ACC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ series, sized with the stack
+XACCRP1 ACCB RSTB VDD VDD sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ on in standby
+XACCRP2 ACCB ACC VDD VDD sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ parallel, sized with its pair
+* Load ACC a little more than ACCB so that the latch powers up reset.
+XACCC VSS ACC VSS VSS sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ power-up bias toward reset
+XRSTGN1 RSTB SAE VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ minimum, off in standby
+XRSTGN2 RSTB WEND VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ parallel, sized with its pair
+XRSTGP1 RSTB SAE rstg_1 VDD sg13_lv_pmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ resets ACC
+XRSTGP2 rstg_1 WEND VDD VDD sg13_lv_pmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ series, sized with the stack
+
+* dummy decode: address inverter, predecode and row gate, started by ACC
+* ACC comes a gate after the address registers, and the RDP and WRW drivers add two more
+* before any row sees a pulse, which covers the select inverter and leaves a gate of margin.
+XDD1N DD1 ACC VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ copies the address inverter
+XDD1P DD1 ACC VDD VDD sg13_lv_pmos w=0.4u l=0.25u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ copies the address inverter
+XDD1L1N VSS DD1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ predecode gate input load
+XDD1L1P VDD DD1 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ predecode gate input load
+XDD1L2N VSS DD1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ predecode gate input load
+XDD1L2P VDD DD1 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ predecode gate input load
+XDD2N1 DD2 DD1 dd2_1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ copies the predecode gate
+XDD2N2 dd2_1 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ series, sized with the stack
+XDD2P1 DD2 DD1 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ copies the predecode gate
+XDD2P2 DD2 VDD VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ parallel, sized with its pair
+XDD3N DD3 DD2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ copies the predecode driver
+XDD3P DD3 DD2 VDD VDD sg13_lv_pmos w=0.6u l=0.35u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ copies the predecode driver
+XDD3L1N VSS DD3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ row gate input load
+XDD3L1P VDD DD3 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ row gate input load
+XDD3L2N VSS DD3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ row gate input load
+XDD3L2P VDD DD3 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ row gate input load
+XDD3L3N VSS DD3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ row gate input load
+XDD3L3P VDD DD3 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ row gate input load
+XDD3L4N VSS DD3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ row gate input load
+XDD3L4P VDD DD3 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ row gate input load
+CDD3 DD3 VSS 2f $ predecode wire
+XDD4N1 DEC_DONE DD3 dd4_1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ copies the row gate
+XDD4N2 dd4_1 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ series, sized with the stack
+XDD4P1 DEC_DONE DD3 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ copies the row gate
+XDD4P2 DEC_DONE VDD VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ parallel, sized with its pair
+XDD4LN VSS DEC_DONE VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ select inverter input load
+XDD4LP VDD DEC_DONE VDD VDD sg13_lv_pmos w=0.4u l=0.5u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ select inverter input load
+
+* read pulse to 16 row drivers
+XRDPGN1 RDPB ACC rdpg_1 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ stacked, off in standby
+XRDPGN2 rdpg_1 DEC_DONE rdpg_2 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ series, sized with the stack
+XRDPGN3 rdpg_2 RD VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ series, sized with the stack
+XRDPGP1 RDPB ACC VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ on in standby
+XRDPGP2 RDPB DEC_DONE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ parallel, sized with its pair
+XRDPGP3 RDPB RD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ parallel, sized with its pair
+XRDPDN RDP RDPB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ holds RDP low
+XRDPDP RDP RDPB VDD VDD sg13_lv_pmos w=3u l=0.25u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 16 row drivers plus wire, off in standby
+
+* write window to 16 row drivers
+XWRWGN1 WRWB ACC wrwg_1 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ stacked, off in standby
+XWRWGN2 wrwg_1 DEC_DONE wrwg_2 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ series, sized with the stack
+XWRWGN3 wrwg_2 WER VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ series, sized with the stack
+XWRWGP1 WRWB ACC VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ on in standby
+XWRWGP2 WRWB DEC_DONE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ parallel, sized with its pair
+XWRWGP3 WRWB WER VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ parallel, sized with its pair
+XWRWDN WRW WRWB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ holds WRW low
+XWRWDP WRW WRWB VDD VDD sg13_lv_pmos w=2.5u l=0.35u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ 16 row drivers plus wire, off in standby
+
+* lead of the write pulse after the window
+XLEAD1N lead_1 WRW VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the FB lead
+XLEAD1P lead_1 WRW VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the FB lead
+XLEAD2N lead_2 lead_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the FB lead
+XLEAD2P lead_2 lead_1 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the FB lead
+XLEAD3N lead_3 lead_2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the FB lead
+XLEAD3P lead_3 lead_2 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the FB lead
+XLEAD4N WD lead_3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the FB lead
+XLEAD4P WD lead_3 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the FB lead
+
+* write timer
+* The timer sets the word line pulse by itself, independent of TRIM and SAE.
+* Long pull-ups and gate loads make it slow and keep it short in stage count. Each load
+* is the device type that sits at zero gate bias while idle, to avoid gate leakage.
+XTM1N timer_1 WD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, fast fall
+XTM1P timer_1 WD VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, sets the pulse width
+XTM1C VDD timer_1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ timer load, off while the node idles high
+XTM2N timer_2 timer_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, fast fall
+XTM2P timer_2 timer_1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, sets the pulse width
+XTM2C VSS timer_2 VSS VSS sg13_lv_nmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ timer load, off while the node idles low
+XTM3N timer_3 timer_2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, fast fall
+XTM3P timer_3 timer_2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, sets the pulse width
+XTM3C VDD timer_3 VDD VDD sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ timer load, off while the node idles high
+XTM4N timer_4 timer_3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, fast fall
+XTM4P timer_4 timer_3 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, sets the pulse width
+XTM4C VSS timer_4 VSS VSS sg13_lv_nmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ timer load, off while the node idles low
+XTM5N timer_5 timer_4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, fast fall
+XTM5P timer_5 timer_4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, sets the pulse width
+XTM5C VDD timer_5 VDD VDD sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ timer load, off while the node idles high
+XTM6N timer_6 timer_5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, fast fall
+XTM6P timer_6 timer_5 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, sets the pulse width
+XTM6C VSS timer_6 VSS VSS sg13_lv_nmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ timer load, off while the node idles low
+XTM7N TENDB timer_6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, fast fall
+XTM7P TENDB timer_6 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, sets the pulse width
+XTM7C VDD TENDB VDD VDD sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ timer load, off while the node idles high
+
+* write pulse to 16 row drivers and 16 write drivers
+XWRPGN1 WRPB WD wrpg_1 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ stacked, off in standby
+XWRPGN2 wrpg_1 TENDB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ series, sized with the stack
+XWRPGP1 WRPB WD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ on in standby
+XWRPGP2 WRPB TENDB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ parallel, sized with its pair
+XWRPDN WRP WRPB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ holds WRP low
+XWRPDP WRP WRPB VDD VDD sg13_lv_pmos w=2.5u l=0.35u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ 16 row drivers plus wire, off in standby
+XWENDRN WEN WRPB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ holds WEN low
+XWENDRP WEN WRPB VDD VDD sg13_lv_pmos w=2.5u l=0.35u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ 16 write drivers plus wire, off in standby
+
+* end of a write, after the FB trail
+XTRL1N trl_1 TENDB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the FB trail
+XTRL1P trl_1 TENDB VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the FB trail
+XTRL2N trl_2 trl_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the FB trail
+XTRL2P trl_2 trl_1 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the FB trail
+XTRL3N trl_3 trl_2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the FB trail
+XTRL3P trl_3 trl_2 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the FB trail
+XTRL4N trl_4 trl_3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the FB trail
+XTRL4P trl_4 trl_3 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the FB trail
+XTRL5N WEND trl_4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the FB trail
+XTRL5P WEND trl_4 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the FB trail
+
+* precharge off from ACC, back on once the word lines are low
+XACTGN1 ACTB RDP VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ minimum, off in standby
+XACTGN2 ACTB WRP VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ parallel, sized with its pair
+XACTGP1 ACTB RDP actg_1 VDD sg13_lv_pmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ on in standby
+XACTGP2 actg_1 WRP VDD VDD sg13_lv_pmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ series, sized with the stack
+XPDL1N pdl_1 ACTB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, word line fall margin
+XPDL1P pdl_1 ACTB VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ word line fall margin
+XPDL2N pdl_2 pdl_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, word line fall margin
+XPDL2P pdl_2 pdl_1 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ word line fall margin
+XPDL3N PDL pdl_2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, word line fall margin
+XPDL3P PDL pdl_2 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ word line fall margin
+XPCHGN1 PCH ACC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ turns precharge off, off in standby
+XPCHGN2 PCH PDL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ parallel, sized with its pair
+XPCHGP1 PCH ACC pchg_1 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ turns precharge on
+XPCHGP2 pchg_1 PDL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ series, sized with the stack
+XPCH1N PCHB1 PCH VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ taper
+XPCH1P PCHB1 PCH VDD VDD sg13_lv_pmos w=1.2u l=0.25u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ taper, off in standby
+XPCH2N PCH2 PCHB1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ taper, off in standby
+XPCH2P PCH2 PCHB1 VDD VDD sg13_lv_pmos w=1.5u l=0.18u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ taper
+XPCHDN PCHB PCH2 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ turns precharge on, 16 columns and the replica
+XPCHDP PCHB PCH2 VDD VDD sg13_lv_pmos w=6u l=0.35u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ about 200 fF of precharge gates, off in standby
+
+* replica word line on a read, after precharge is off
+XRWLRGN1 RWLRB ACC rwlrg_1 VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ stacked, off in standby
+XRWLRGN2 rwlrg_1 RD rwlrg_2 VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ series, sized with the stack
+XRWLRGN3 rwlrg_2 PCHB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ series, sized with the stack
+XRWLRGP1 RWLRB ACC VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ on in standby
+XRWLRGP2 RWLRB RD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ parallel, sized with its pair
+XRWLRGP3 RWLRB PCHB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ parallel, sized with its pair
+XRWLRDN RWLR RWLRB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ holds RWLR low
+XRWLRDP RWLR RWLRB VDD VDD sg13_lv_pmos w=1u l=0.35u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ replica cells plus wire, off in standby
+
+* sense enable on a read only
+XSAEGN1 SAEB SAET saeg_1 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stacked, off in standby
+XSAEGN2 saeg_1 RD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ series, sized with the stack
+XSAEGP1 SAEB SAET VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ on in standby
+XSAEGP2 SAEB RD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ parallel, sized with its pair
+XSAE1N SAE1 SAEB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ taper
+XSAE1P SAE1 SAEB VDD VDD sg13_lv_pmos w=0.8u l=0.18u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ taper, off in standby
+XSAE2N SAEB2 SAE1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ taper, off in standby
+XSAE2P SAEB2 SAE1 VDD VDD sg13_lv_pmos w=1.5u l=0.18u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ taper
+XSAEDN SAE SAEB2 VSS VSS sg13_lv_nmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ resets the sense amplifiers
+XSAEDP SAE SAEB2 VDD VDD sg13_lv_pmos w=6u l=0.25u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ about 100 fF of sense amplifier gates, off in standby
+.ends control

@@ -1,0 +1,77 @@
+# Write margin tests
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+SCRIPT = os.path.join(ROOT, "scripts", "write_margin.py")
+TOLERANCE_MV = 3
+
+
+def run(tmp_path, case):
+    if case:
+        shutil.copy(os.path.join(CASES, case), tmp_path / "write_margin_trials.csv")
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split("=")
+        figures[name.strip()] = float(value)
+    print(result.stderr, figures)
+    return result.returncode, figures
+
+
+# Known thresholds, worst data value in both orders
+def test_write_of_0_is_worse(tmp_path):
+    code, figures = run(tmp_path, "write_margin_data0_worse.csv")
+    assert code == 0
+    assert figures["margin0_mv"] == pytest.approx(1080 - 812, abs=TOLERANCE_MV)
+    assert figures["margin1_mv"] == pytest.approx(1080 - 550, abs=TOLERANCE_MV)
+    assert figures["margin_mv"] == figures["margin0_mv"]
+
+
+def test_write_of_1_is_worse(tmp_path):
+    code, figures = run(tmp_path, "write_margin_data1_worse.csv")
+    assert code == 0
+    assert figures["margin0_mv"] == pytest.approx(1080 - 700, abs=TOLERANCE_MV)
+    assert figures["margin1_mv"] == pytest.approx(1080 - 1000, abs=TOLERANCE_MV)
+    assert figures["margin_mv"] == figures["margin1_mv"]
+
+
+def test_unwritable_cell_is_negative(tmp_path):
+    code, figures = run(tmp_path, "write_margin_unwritable.csv")
+    assert code == 0
+    assert figures["margin0_mv"] < -800
+    assert figures["margin_mv"] == figures["margin0_mv"]
+
+
+# Missing or garbled inputs fail
+def test_missing_log_fails(tmp_path):
+    code, figures = run(tmp_path, None)
+    assert code != 0 and not figures
+
+
+def test_garbled_log_fails(tmp_path):
+    code, figures = run(tmp_path, "write_margin_garbled.csv")
+    assert code != 0 and not figures
+
+
+def test_nonmonotonic_log_fails(tmp_path):
+    code, figures = run(tmp_path, "write_margin_nonmonotonic.csv")
+    assert code != 0 and not figures
+
+
+def test_log_with_one_data_value_fails(tmp_path):
+    lines = open(os.path.join(CASES, "write_margin_data0_worse.csv")).read().splitlines()
+    (tmp_path / "write_margin_trials.csv").write_text("\n".join(lines[:13]) + "\n")
+    code, figures = run(tmp_path, None)
+    assert code != 0 and not figures
+
+
+def test_empty_log_fails(tmp_path):
+    (tmp_path / "write_margin_trials.csv").write_text("")
+    code, figures = run(tmp_path, None)
+    assert code != 0 and not figures

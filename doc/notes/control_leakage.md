@@ -1,0 +1,39 @@
+# Standby leakage of control, row decoder, row drivers and trim delay
+
+These figures come from a transient of the four blocks alone on the schematic at ff_1p32V_85C.
+The blocks write one word, then idle with CLK low and EN low. Each block has its own supply, and
+the current is averaged from 350 to 400 ns. The row drivers read 36.2 nA from 200 to 250 ns and
+34.4 nA at the end, so they are within 5% of settled, and the other blocks within 1%.
+
+| block | first cut (nA) | now (nA) |
+|---|---|---|
+| control | 101 | 74 |
+| row_decoder | 21 | 15 |
+| 16 wl_driver | 37 | 34 |
+| trim_delay | 14 | 9 |
+| total | 174 | 133 |
+
+The total is still above the 128 nA that the architecture allows for the whole periphery, so
+the leakage of these blocks is an open item.
+
+## Gate tunnelling in MOS loads
+
+At this corner an NMOS with its channel inverted leaks about 4.8 nA for each square micron of gate, and a
+PMOS about 0.43 nA. The write timer's NMOS gate loads and the decoupling on the trim bits leaked
+about 10 nA between them. Each timer load is now the device type that idles at zero gate bias
+(PMOS on nodes that idle high, NMOS on nodes that idle low), and the trim bits lost their
+decoupling once both pass-gate phases were buffered alike.
+
+## Narrow NMOS leak more than their width suggests
+
+A 0.15 um NMOS leaks about 0.5 nA here, not the 0.28 nA that 1.9 nA per um predicts. The register
+master inverter and slave keeper inverter now use stacked pull-downs, which took the 22 registers
+from 43 nA to 29 nA.
+
+## What is left
+
+Every static gate costs 0.5 to 1 nA at this corner, and the four blocks hold about 200 of them.
+The largest items are the 22 registers (29 nA), the 16 row drivers (34 nA, about 1.9 nA for an
+unselected row), the output drivers of control (16 nA) and the decoder (15 nA). Closing the
+periphery budget will need a structural change, for example a switched header on the row drivers
+and decoder while the macro is idle, rather than more sizing.
