@@ -25,12 +25,14 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@for config in $(CONFIGS); do \
+	@status=0; \
+	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit $$?; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+		$(SIGNOFF) run $$config || status=$$?; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== core-minutes of each bench"; $(PYTHON) scripts/core_minutes.py || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -47,7 +47,7 @@ def deck(header, netlist, accesses, waves):
     lines += [
         "", ".control",
         "save " + " ".join(probes),
-        f"tran 20p {accesses.end_ns:g}n",
+        f"tran 20p {accesses.end_ns:g}n 0 0.5n",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
         f"wrdata {waves} " + " ".join(probes),
         ".endc", ".end", "",

@@ -42,7 +42,7 @@ def pattern_checks(stimulus):
 def pattern_deck(title, stimulus):
     saves = ["v(vdd)"] + [f"v(q{n})" for n in range(BITS)] + [f"v(xdut.wl{row})" for row in range(WORDS)]
     lines = preamble(title, stimulus)
-    lines += ["", ".control", "save " + " ".join(saves), f"tran {GRID_NS:g}n {stimulus.end_ns:g}n"]
+    lines += ["", ".control", "save " + " ".join(saves), f"tran {GRID_NS:g}n {stimulus.end_ns:g}n 0 0.5n"]
     lines += pattern_checks(stimulus)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -94,7 +94,7 @@ def energy_deck():
     stimulus.write(5, checkerboard(6))
     stimulus.idle()
     lines = preamble("read and write energy", stimulus)
-    lines += ["", ".control", "save i(vmacro) v(vdd)", f"tran 20p {stimulus.end_ns:g}n"]
+    lines += ["", ".control", "save i(vmacro) v(vdd)", f"tran 20p {stimulus.end_ns:g}n 0 0.2n"]
     for name, cycle in (("read", read_cycle), ("write", write_cycle)):
         lines.append(f"meas tran charge_{name} integ i(vmacro) from={edge(cycle):g}n to={edge(cycle + 1):g}n")
         lines.append(f"meas tran supply_{name} avg v(vdd) from={edge(cycle):g}n to={edge(cycle + 1):g}n")

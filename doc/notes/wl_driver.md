@@ -16,8 +16,10 @@ row takes 1.0 ns from the fall of RDP to half VDD, and PCHB turns precharge back
 that point, because control delays PCHB by a fixed chain sized for a 12 fF word line. The rising
 bitlines then couple WL back above half VDD for about 30 ps.
 
-This is not fixed yet. The WL stage needs about four times the pull-up width and a taper ahead
-of it, which adds about 1 nA of standby leakage a row at ff_1p32V_85C unless the pull-up is
-stacked with a device gated by SEL_B. The delay chain ahead of PCHB (PDL in control) must grow with it. The replica word line RWLR now carries four such gates
-(about 26 fF) and its driver in control needs the same review. The other rows in the
-write_timing bench are still loaded with 12 fF estimates and must be raised to match the cell.
+In the whole macro at tt_1p20V_25C (checkerboard bench, schematic, with the cell sizes of that
+time) the reads of words 3 to 15 all returned 0xFFFF, 104 wrong bits, while the read word lines
+still fell slowly into the next precharge. The WL output stage is now an inverter of a 2.4 um by 0.18 um PMOS and a 1.2 um
+NMOS, and the gate ahead of it is twice as wide. The same bench then read every bit correctly.
+The longer pull-up costs about 3 nA of standby leakage a row at ff_1p32V_85C. The replica word
+line RWLR now drives only N4 gates, and the other rows of the write_timing bench still carry the
+old 12 fF estimates.
