@@ -115,9 +115,11 @@ yet. Findings R1 to R12 come from the first review and S1 to S5 from a second re
      - high
      - Trim and replica see settled 0s, but a 0 read right after its write has Q2 near FB minus Vtn and
        reads more slowly.
-     - The march writes the word just before each read. The fresh 0 must split at least as fast as the
-       replica's path at cold.
-     - access bench prints the split of the fresh 0 and of the 1 at every code
+     - The march writes the word just before each read. A hand-run read-current deck (not kept in the
+       project, nominal devices) showed that a fresh 0 read on BL
+       is the slower path at cold (32 uA against 62 uA on BLB at ss, 1.08 V, -40 C), so the replica cells
+       hold a just-written 0 and read through N4 and N2 with Q2 at VDD minus Vtn.
+     - access bench (every read follows its own write); replica note in doc/notes
    * - S4
      - medium
      - Every pattern wrote each cell in one direction only, so a write of 1 over 0 with the macro's own

@@ -63,7 +63,7 @@ def leakage_deck():
               f"tran 1n {stop:g}n 0 {LEAKAGE_IDLE_NS / 100:g}n"]
     for state, end in (("0", first_end), ("1", second_end)):
         for name, after in (("early", LEAKAGE_IDLE_NS / 10), ("late", LEAKAGE_IDLE_NS - 1)):
-            lines.append(f"meas tran current{state}_{name} avg i(vmacro) from={end + after - 50:g}n to={end + after:g}n")
+            lines.append(f"meas tran current{state}_{name} find i(vmacro) at={end + after:g}n")
         lines += [f"let leak{state} = -current{state}_late * 1e9 / {WORDS * BITS}",
                   f"let drift{state} = abs(current{state}_late - current{state}_early) / abs(current{state}_late)"]
     lines += ["let settled = (drift0 lt 0.02) and (drift1 lt 0.02)",

@@ -1,0 +1,26 @@
+# Whole-macro benches
+
+## Run time
+
+A checkerboard run of the whole macro (about 3,200 devices, 34 cycles) took 23 minutes at
+tt_1p20V_25C with reltol = 1e-4 and a maximum step of 50 ps, at 10,800 time points. With a maximum
+step of 0.5 ns the idle part of each cycle costs little, and with reltol = 1e-3 the same deck took
+12 minutes at 3,224 time points and gave the same read data. The configuration now runs every deck at
+reltol = 1e-3 with Gear integration. Most of the remaining time is spent in the 3 to 4 ns of each
+cycle in which the clock, decode, word line, bitlines, sense amplifiers and Q all move, at about
+0.2 s of CPU a time point.
+
+## Supply ramp at the fast corner
+
+The leakage deck stopped at 2.6 ns on 'timestep too small' (node CLK) at ff_1p32V_85C, while the
+macro supply was still ramping, because its long maximum step (200 ns) let the step grow while
+many nodes were barely biased. An earlier access run failed the same way inside an input buffer
+whose own supply ramped. The input buffers now have a supply that is up from the start, and the
+macro ramp is cut into 40 segments, whose breakpoints keep the step short during power-up. The
+ramp rate is unchanged.
+
+## Lost write after a read
+
+The energy bench first reported 0.23 pJ for a write, because the write after a read never started
+(see the access latch note). A figure far below its budget is worth a look at the waveforms before
+it is believed.
