@@ -16,14 +16,15 @@ WORD = 15
 PATTERN = 0xFFFF
 TEST_VDD = 1.2
 TEST_TEMP = 25.0
+SHORT_CODES = 4
 
 
-def stimulus():
+def stimulus(codes=march.CODES):
     """Prime Q with the complement, then per code: write and read the word, write and read its complement."""
     accesses = Stimulus(trim=march.CODES - 1)
     accesses.write(WORD, inverse(PATTERN))
     accesses.read(WORD, inverse(PATTERN))
-    for code in range(march.CODES):
+    for code in range(codes):
         accesses.trim = code
         for value in (PATTERN, inverse(PATTERN)):
             accesses.write(WORD, value)
@@ -105,8 +106,13 @@ def main():
     if abs(vdd - TEST_VDD) > 1e-6 or abs(temp - TEST_TEMP) > 1e-6:
         test_header = re.sub(r"(?m)^\.temp .*$", f".temp {TEST_TEMP:g}", header_text)
         test_header = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={TEST_VDD:g}", test_header)
-        test_table = judge(simulate(folder, "test", test_header, netlist, accesses), accesses, TEST_VDD)
-        _, fused = march.pick(test_table)
+        # March the lower codes first, since the test condition only has to name the code to fuse
+        short = stimulus(SHORT_CODES)
+        test_table = judge(simulate(folder, "test", test_header, netlist, short), short, TEST_VDD)
+        first, fused = march.pick(test_table, SHORT_CODES)
+        if first is None:
+            test_table = judge(simulate(folder, "test_full", test_header, netlist, accesses), accesses, TEST_VDD)
+            _, fused = march.pick(test_table)
     else:
         fused = picked
     print(f"fused_code = {-1 if fused is None else fused}")

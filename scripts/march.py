@@ -108,9 +108,9 @@ def codes(reads):
     return table
 
 
-def pick(table):
-    """First passing code plus one step; None flags a part with no code left."""
-    for code in range(CODES):
+def pick(table, marched=CODES):
+    """First passing code plus one step; None flags a part with no code left, or no pass among the marched codes."""
+    for code in range(marched):
         if code not in table:
             raise MarchError(f"code {code} was not marched")
         if table[code]["pass"]:

@@ -147,3 +147,12 @@ def test_load_reads_wrdata_and_refuses_garbage(tmp_path):
     backwards.write_text(" time v(clk)\n 2e-9 0\n 1e-9 1\n")
     with pytest.raises(march.MarchError):
         march.load(backwards)
+
+
+def test_pick_within_a_short_march():
+    table = {code: {"pass": code == 2, "access_ns": 1.0, "split_mv": 30} for code in range(4)}
+    assert march.pick(table, 4) == (2, 3)
+    table = {code: {"pass": False, "access_ns": None, "split_mv": None} for code in range(4)}
+    assert march.pick(table, 4) == (None, None)
+    table[3]["pass"] = True
+    assert march.pick(table, 4) == (3, 4)
