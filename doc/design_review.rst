@@ -63,7 +63,9 @@ yet. Findings R1 to R12 come from the first review and S1 to S5 from a second re
        read wrongly at sf, -40 C.
      - The project adds a row for the code picked at the part's test condition (its process, 1.20 V,
        25 C) held at every corner. The pattern benches run at TRIM = 1.
-     - access bench prints ``access_fused_ns``; row access_time_fused
+     - access bench prints ``access_fused_ns``; row access_time_fused. To keep CI in its time, each
+       march covers codes 0 to 3 and goes on to code 7 only when no code up to 2 passes or the fused code
+       lies higher
    * - R8
      - medium
      - The corner set has no slow-hot or fast-cold corner, so some races are never run.

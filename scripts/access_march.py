@@ -86,15 +86,19 @@ def main():
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     accesses = stimulus()
 
-    # March at the corner
-    table = judge(simulate(folder, "corner", header_text, netlist, accesses), accesses, vdd)
+    # March the lower codes at the corner, and all of them only where the part needs a higher code
+    short = stimulus(SHORT_CODES)
+    table = judge(simulate(folder, "corner", header_text, netlist, short), short, vdd)
+    first, picked = march.pick(table, SHORT_CODES)
+    if first is None or picked not in table:
+        table = judge(simulate(folder, "corner_full", header_text, netlist, accesses), accesses, vdd)
     for code, result in table.items():
         print(f"pass_code{code} = {int(result['pass'])}")
         if result["access_ns"] is not None:
             print(f"access_code{code}_ns = {result['access_ns']:.4f}")
         if result["split_mv"] is not None:
             print(f"split_code{code}_mv = {result['split_mv']:.2f}")
-    first, picked = march.pick(table)
+    first, picked = march.pick(table, len(table))
     print(f"first_pass_code = {-1 if first is None else first}")
     print(f"picked_code = {-1 if picked is None else picked}")
     if picked is not None and table[picked]["pass"]:
@@ -116,6 +120,8 @@ def main():
     else:
         fused = picked
     print(f"fused_code = {-1 if fused is None else fused}")
+    if fused is not None and fused not in table:
+        table = (judge(simulate(folder, "corner_full", header_text, netlist, accesses), accesses, vdd))
     if fused is not None and table[fused]["pass"]:
         print(f"access_fused_ns = {table[fused]['access_ns']:.4f}")
     else:
