@@ -43,7 +43,35 @@ figure below comes from the schematic. Nothing is drawn yet.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic, with the run that made it. "CI run" is a whole `signoff run` of
+this configuration on a clean clone; the other runs are `signoff sim` of one bench. A row that is
+not met stands in signoff/pending with its reason.
+
+| row | limit | result | corners | run |
+|---|---|---|---|---|
+| function_tt, checkerboard | 0 bits | 0 wrong bits, highest unselected WL 16 mV | all five | CI run |
+| inverse_checkerboard | 0 bits | 0 wrong bits | tt, ff, sf, fs (ss still running when this was written) | CI run |
+| walking_one | 0 bits | 0 wrong bits | tt, ff, sf, fs (ss still running) | CI run |
+| access_time, access_time_fused | 4.0 ns | 2.48 to 2.52 ns at code 1, 3 samples | tt | CI run |
+| access_time | 4.0 ns | 1.89 ns at code 1, sample 1 | ff_1p32V_85C | CI run |
+| read_snm | 60 mV, mean - 3 sigma | 124.4 mV (mean 140.9, sigma 5.5) | fs_1p08V_85C, 100 samples | signoff sim rsnm |
+| write_margin | 150 mV, mean - 3 sigma | 162.9 mV at sf, **124.8 mV at ss** | sf and ss, 100 samples each | signoff sim write_margin |
+| sa_offset_sigma | 12 mV | 11.4 mV | tt, 100 samples | signoff sim sa_offset |
+| standby_leakage | 1.5 nA a bit | **22.5 nA** (all 1s), 12.5 nA (all 0s), settled | ff_1p32V_85C | signoff sim leakage |
+| read_energy | 2.5 pJ | **2.51 pJ** | tt | signoff sim energy |
+| write_energy | 2.5 pJ | 1.51 pJ | tt | signoff sim energy |
+| model_split, trim rows | | not built | | |
+
+The sense enable fires late: the slow-side split at SAE is 0.8 to 1.0 V at every code at tt, where
+the plan asks for about 25 mV at code 0 and 12 mV a step. Every part therefore passes at code 0 and
+is fused at code 1, and the trim codes move access by only about 15 ps a step. The cell reads 30 to
+60 uA, three to six times the current that the sense budget assumed, and the replica detector and
+the trim delay at code 0 alone take longer than the bitline needs. The standby leakage and the
+write margin at ss cold conflict inside the cell (doc/notes/cell-sizing.md), so both wait for an
+architecture change. The periphery leaks about 133 nA in control, decoder, row drivers and trim
+delay alone, against 128 nA for the whole periphery. The leakage bench cannot split array and
+periphery current, because the macro has one supply; the block figures come from the block runs in
+doc/notes.
 
 ## Getting started
 
