@@ -99,4 +99,28 @@ miss stands in signoff/pending, and this cut ends there.
 
 ## CPU time
 
-CORE_MINUTES
+`make test` prints the core-minutes of every bench at the end of each sign-off run. The table below
+was measured in the CI run named above (8 parallel runs on an 8-core machine, each single-threaded);
+the cell benches come from `signoff sim` runs of 100 samples.
+
+| bench | tt | ss | ff | sf | fs | core-minutes in all |
+|---|---|---|---|---|---|---|
+| checkerboard | 15 | 51 | 15 | 15 | 14 | 110 |
+| inverse | 22 | over 60 | 21 | 18 | 16 | about 150 |
+| walking | 13 | 50 | 11 | 11 | 11 | 96 |
+| access, a sample, all 8 codes | 14 | over 60 | 17 | | | |
+| write_margin, 100 samples | | 14 | | | | about 70 |
+| rsnm, 100 samples | | | | | 1.4 | about 7 |
+| sa_offset, 100 samples | 13 | | | | | 13 |
+| leakage | | | 14 | | | 14 |
+| energy | 3 | | | | | 3 |
+
+The whole run comes to roughly 800 core-minutes, about 100 minutes on 8 cores, against the aim of 240
+core-minutes (30 minutes). The ss corner costs about five times as much CPU a time point as the others,
+and the inverse pattern at ss timed out at 60 minutes in that run, so the pattern benches now have two
+hours. The access march now covers codes 0 to 3, and goes on to code 7 only when no code up to 2
+passes or the fused code lies higher, which halves it for today's parts. The plan to reach 240
+core-minutes is to find why each time point at ss needs several times the Newton iterations of the
+other corners (the trapezoidal method was 27% faster there in one trial, and was not adopted
+without a run at every corner), and then to cut the active time points of each cycle. A 2-core
+machine cannot run this CI within its two hours.
