@@ -1,5 +1,6 @@
 # sram16x16
 SIGNOFF ?= signoff
+SIGNOFF_RUN ?= $(SIGNOFF) run
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1p20V_25C
@@ -28,7 +29,7 @@ signoff:
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || status=$$?; \
+		$(SIGNOFF_RUN) $$config || status=$$?; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== core-minutes of each bench"; $(PYTHON) scripts/core_minutes.py || status=1; \
