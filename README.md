@@ -44,16 +44,19 @@ figure below comes from the schematic. Nothing is drawn yet.
 ## Results
 
 Every figure is from the schematic, with the run that made it. "CI run" is a whole `signoff run` of
-this configuration on a clean clone; the other runs are `signoff sim` of one bench. A row that is
-not met stands in signoff/pending with its reason.
+this configuration on a clean clone of the commit before the access march was shortened and the
+pattern benches got two hours; the rows below are those it had finished when they were read. The
+other runs are `signoff sim` of one bench. A row that is not met stands in signoff/pending with its
+reason.
 
 | row | limit | result | corners | run |
 |---|---|---|---|---|
 | function_tt, checkerboard | 0 bits | 0 wrong bits, highest unselected WL 16 mV | all five | CI run |
-| inverse_checkerboard | 0 bits | 0 wrong bits | tt, ff, sf, fs (ss still running when this was written) | CI run |
-| walking_one | 0 bits | 0 wrong bits | tt, ff, sf, fs (ss still running) | CI run |
+| inverse_checkerboard | 0 bits | 0 wrong bits; the ss run timed out at 60 minutes, so the bench now has two hours | tt, ff, sf, fs | CI run |
+| walking_one | 0 bits | 0 wrong bits | all five | CI run |
 | access_time, access_time_fused | 4.0 ns | 2.48 to 2.52 ns at code 1, 3 samples | tt | CI run |
-| access_time | 4.0 ns | 1.89 ns at code 1, sample 1 | ff_1p32V_85C | CI run |
+| access_time | 4.0 ns | 1.89 to 1.90 ns at code 1, 3 samples | ff_1p32V_85C | CI run |
+| access_time | 4.0 ns | 3.14 to 3.20 ns at code 1, samples 1 and 2 | sf_1p08V_m40C | CI run |
 | read_snm | 60 mV, mean - 3 sigma | 124.4 mV (mean 140.9, sigma 5.5) | fs_1p08V_85C, 100 samples | signoff sim rsnm |
 | write_margin | 150 mV, mean - 3 sigma | 162.9 mV at sf, **124.8 mV at ss** | sf and ss, 100 samples each | signoff sim write_margin |
 | sa_offset_sigma | 12 mV | 11.4 mV | tt, 100 samples | signoff sim sa_offset |
