@@ -66,8 +66,8 @@ reason.
 | write_energy | 2.5 pJ | 1.51 pJ | tt | signoff sim energy |
 | model_split, trim rows | | not built | | |
 
-The sense enable fires late: the slow-side split at SAE is 0.8 to 1.0 V at every code at tt, where
-the plan asks for about 25 mV at code 0 and 12 mV a step. Every part therefore passes at code 0 and
+The sense enable fires late: the slow-side split at SAE is 0.8 to 1.0 V at every code at tt, against a budget of
+about 25 mV at code 0 and 12 mV a step. Every part therefore passes at code 0 and
 is fused at code 1, and the trim codes move access by only about 15 ps a step. The cell reads 30 to
 60 uA, three to six times the current that the sense budget assumed, and the replica detector and
 the trim delay at code 0 alone take longer than the bitline needs. The standby leakage and the
