@@ -57,7 +57,8 @@ reason.
 | access_time, access_time_fused | 4.0 ns | 2.48 to 2.52 ns at code 1, 3 samples | tt | CI run |
 | access_time | 4.0 ns | 1.89 to 1.90 ns at code 1, 3 samples | ff_1p32V_85C | CI run |
 | access_time | 4.0 ns | 3.14 to 3.20 ns at code 1, 3 samples | sf_1p08V_m40C | CI run |
-| access_time | 4.0 ns | 3.80 ns at code 1 (3.75 ns at code 0, 3.92 ns at code 7), sample 1 | ss_1p08V_m40C | CI run |
+| access_time | 4.0 ns | 3.80 and 3.84 ns at code 1, samples 1 and 2 (sample 1: 3.75 ns at code 0, 3.92 ns at code 7) | ss_1p08V_m40C | CI run |
+| access_time | 4.0 ns | 3.19 and 3.22 ns at code 1, samples 1 and 2 | fs_1p08V_85C | CI run |
 | read_snm | 60 mV, mean - 3 sigma | 124.4 mV (mean 140.9, sigma 5.5) | fs_1p08V_85C, 100 samples | signoff sim rsnm |
 | write_margin | 150 mV, mean - 3 sigma | 162.9 mV at sf, **124.8 mV at ss** | sf and ss, 100 samples each | signoff sim write_margin |
 | sa_offset_sigma | 12 mV | 11.4 mV | tt, 100 samples | signoff sim sa_offset |
