@@ -25,20 +25,16 @@ def run(tmp_path, case):
 
 
 # Known thresholds, worst data value in both orders
-def test_write_of_0_is_worse(tmp_path):
-    code, figures = run(tmp_path, "write_margin_data0_worse.csv")
+@pytest.mark.parametrize("case, margin0, margin1, worst", [
+    ("write_margin_data0_worse.csv", 1080 - 812, 1080 - 550, "margin0_mv"),
+    ("write_margin_data1_worse.csv", 1080 - 700, 1080 - 1000, "margin1_mv"),
+])
+def test_worse_data_value_is_reported(tmp_path, case, margin0, margin1, worst):
+    code, figures = run(tmp_path, case)
     assert code == 0
-    assert figures["margin0_mv"] == pytest.approx(1080 - 812, abs=TOLERANCE_MV)
-    assert figures["margin1_mv"] == pytest.approx(1080 - 550, abs=TOLERANCE_MV)
-    assert figures["margin_mv"] == figures["margin0_mv"]
-
-
-def test_write_of_1_is_worse(tmp_path):
-    code, figures = run(tmp_path, "write_margin_data1_worse.csv")
-    assert code == 0
-    assert figures["margin0_mv"] == pytest.approx(1080 - 700, abs=TOLERANCE_MV)
-    assert figures["margin1_mv"] == pytest.approx(1080 - 1000, abs=TOLERANCE_MV)
-    assert figures["margin_mv"] == figures["margin1_mv"]
+    assert figures["margin0_mv"] == pytest.approx(margin0, abs=TOLERANCE_MV)
+    assert figures["margin1_mv"] == pytest.approx(margin1, abs=TOLERANCE_MV)
+    assert figures["margin_mv"] == figures[worst]
 
 
 def test_unwritable_cell_is_negative(tmp_path):
