@@ -24,3 +24,14 @@ ramp rate is unchanged.
 The energy bench first reported 0.23 pJ for a write, because the write after a read never started
 (see the access latch note). A figure far below its budget is worth a look at the waveforms before
 it is believed.
+
+## Leakage read in an empty window
+
+The leakage deck first averaged the supply current over 50 ns windows, but with a 200 ns maximum
+step in the idle phase a window could hold no time point, and the measure failed or returned 0.
+It now reads the current at two instants a decade apart with `find ... at=`, which interpolates.
+
+## Kit buffer missing from the access bench
+
+The access bench builds its own deck from the cells that signoff hands it, so the input buffers
+(sg13g2_buf_4) were unknown to ngspice until the kit cell was named in the bench's cell list.
