@@ -80,6 +80,10 @@ if split_zero_mv lt split_one_mv
 end
 print split_one_mv split_zero_mv split_mv
 
+* the replica copies a just-written 0, so at cold that read must be the slower one
+let replica_side_mv = split_one_mv - split_zero_mv
+print replica_side_mv
+
 * time the restore of BLB after the write of 1 pulled it to 0
 meas tran precharge_on when v(pchb)=$&half fall=1
 meas tran blb_back when v(xcolumn.blb)=$&restored rise=1 td=2.5n

@@ -121,7 +121,8 @@ yet. Findings R1 to R12 come from the first review and S1 to S5 from a second re
        project, nominal devices) showed that a fresh 0 read on BL
        is the slower path at cold (32 uA against 62 uA on BLB at ss, 1.08 V, -40 C), so the replica cells
        hold a just-written 0 and read through N4 and N2 with Q2 at VDD minus Vtn.
-     - access bench (every read follows its own write); replica note in doc/notes
+     - access bench (every read follows its own write); row replica_slow_side (column bench at ss and
+       sf cold: the read of 1 splits 44 and 38 mV more than the read of a fresh 0, schematic)
    * - S4
      - medium
      - Every pattern wrote each cell in one direction only, so a write of 1 over 0 with the macro's own

@@ -61,6 +61,7 @@ reason.
 | access_time | 4.0 ns | 3.19 and 3.22 ns at code 1, samples 1 and 2 | fs_1p08V_85C | CI run |
 | read_snm | 60 mV, mean - 3 sigma | 124.4 mV (mean 140.9, sigma 5.5) | fs_1p08V_85C, 100 samples | signoff sim rsnm |
 | write_margin | 150 mV, mean - 3 sigma | 162.9 mV at sf, **124.8 mV at ss** | sf and ss, 100 samples each | signoff sim write_margin |
+| replica_slow_side (project row) | 0 mV | 44 mV (ss), 38 mV (sf): a read of 1 splits faster than the read of a fresh 0, which the replica copies | ss_1p08V_m40C, sf_1p08V_m40C | signoff sim column |
 | sa_offset_sigma | 12 mV | 11.4 mV | tt, 100 samples | signoff sim sa_offset |
 | standby_leakage | 1.5 nA a bit | **22.5 nA** (all 1s), 12.5 nA (all 0s), settled | ff_1p32V_85C | signoff sim leakage |
 | read_energy | 2.5 pJ | **2.51 pJ** | tt | signoff sim energy |
