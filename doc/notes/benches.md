@@ -35,3 +35,7 @@ It now reads the current at two instants a decade apart with `find ... at=`, whi
 
 The access bench builds its own deck from the cells that signoff hands it, so the input buffers
 (sg13g2_buf_4) were unknown to ngspice until the kit cell was named in the bench's cell list.
+
+## Slow time points at ss cold
+
+A whole-macro pattern run at ss_1p08V_m40C took about four times the CPU of the same run at the other corners with the same number of time points. With `rusage all` on the first 50 ns of the checkerboard deck, ngspice's default sparse solver reported 108282 fill-in non-zeroes at ss against 15146 at tt, and 264 s of matrix factoring against 11 s: its pivot choice depends on the device values, and at ss cold it picks an order that fills the matrix. With the KLU solver (`klu` among the [spice] options) both corners have 10028 fill-in non-zeroes, the same time points, and take 90 s (ss) and 88 s (tt) for those 50 ns, against 382 s and 102 s before.
