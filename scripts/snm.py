@@ -6,6 +6,8 @@ import os
 import re
 import sys
 
+from inputs import InputError, require_file
+
 import numpy as np
 
 Q_TO_Q2 = "rsnm_q_to_q2.txt"
@@ -15,14 +17,9 @@ GRID = 4001
 MIN_POINTS = 20
 
 
-class InputError(Exception):
-    pass
-
-
 def read_curve(path):
     """Return (sweep, response) from a two-column wrdata file with a header."""
-    if not os.path.isfile(path):
-        raise InputError(f"{path}: missing")
+    require_file(path)
     rows = []
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
@@ -46,8 +43,7 @@ def read_curve(path):
 
 def read_level(path, name):
     """Return the value printed as `name = number` in an ngspice log."""
-    if not os.path.isfile(path):
-        raise InputError(f"{path}: missing")
+    require_file(path)
     pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)")
     value = None
     with open(path) as handle:

@@ -1,25 +1,21 @@
 #!/usr/bin/env python3
 # Write margin from bisection trials
 
-
 import csv
 import math
 import os
 import sys
+
+from inputs import InputError, require_file
 
 TRIALS = "write_margin_trials.csv"
 HEADER = ["data", "wl_v", "pass", "vdd_v"]
 RESOLUTION_V = 0.005
 
 
-class InputError(Exception):
-    pass
-
-
 def read_trials(path):
     """Return (vdd, {data: [(level, passed), ...]}) from the trial log."""
-    if not os.path.isfile(path):
-        raise InputError(f"{path}: missing")
+    require_file(path)
     with open(path, newline="") as handle:
         rows = list(csv.reader(handle))
     if not rows or [field.strip() for field in rows[0]] != HEADER:
