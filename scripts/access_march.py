@@ -17,6 +17,8 @@ PATTERN = 0xFFFF
 TEST_VDD = 1.2
 TEST_TEMP = 25.0
 SHORT_CODES = 4
+# A march that ngspice cannot finish runs again at this reltol (doc/notes/benches.md)
+RETRY_RELTOL = 1e-4
 
 
 def stimulus(codes=march.CODES):
@@ -56,7 +58,16 @@ def deck(header, netlist, accesses, waves):
     return "\n".join(lines)
 
 
-def simulate(folder, name, header_text, netlist, accesses):
+def tightened(header_text, reltol=RETRY_RELTOL):
+    """The header with reltol set to the retry value in its .option line, or in a line of its own."""
+    option = re.compile(r"(?im)^(\.options?\b.*?\breltol=)\S+")
+    if option.search(header_text):
+        return option.sub(lambda found: f"{found.group(1)}{reltol:g}", header_text)
+    return header_text.rstrip("\n") + f"\n.option reltol={reltol:g}\n"
+
+
+def run_deck(folder, name, header_text, netlist, accesses):
+    """Run one march deck; return its waves file, or None where ngspice failed."""
     header = folder / f"{name}.header.spice"
     header.write_text(header_text)
     waves = folder / f"{name}.waves"
@@ -66,7 +77,18 @@ def simulate(folder, name, header_text, netlist, accesses):
     done = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder)
     log = (folder / f"{name}.log").read_text(errors="replace")
     if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
-        raise march.MarchError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+        return None
+    return waves
+
+
+def simulate(folder, name, header_text, netlist, accesses):
+    """Run a march; where ngspice stops on its time step, run it once more with a tighter reltol."""
+    waves = run_deck(folder, name, header_text, netlist, accesses)
+    if waves is None:
+        print(f"{name} march: ngspice failed; running it again with reltol {RETRY_RELTOL:g}", flush=True)
+        waves = run_deck(folder, f"{name}_tight", tightened(header_text), netlist, accesses)
+    if waves is None:
+        raise march.MarchError(f"ngspice failed in {name}, also with reltol {RETRY_RELTOL:g}; see {folder}")
     return march.load(waves)
 
 

@@ -39,3 +39,16 @@ The access bench builds its own deck from the cells that signoff hands it, so th
 ## Slow time points at ss cold
 
 A whole-macro pattern run at ss_1p08V_m40C took about four times the CPU of the same run at the other corners with the same number of time points. With `rusage all` on the first 50 ns of the checkerboard deck, ngspice's default sparse solver reported 108282 fill-in non-zeroes at ss against 15146 at tt, and 264 s of matrix factoring against 11 s: its pivot choice depends on the device values, and at ss cold it picks an order that fills the matrix. With the KLU solver (`klu` among the [spice] options) both corners have 10028 fill-in non-zeroes, the same time points, and take 90 s (ss) and 88 s (tt) for those 50 ns, against 382 s and 102 s before.
+
+## A march that ngspice could not finish
+
+In a whole `signoff run` on a clean clone (with KLU), the test-condition march of sf_1p08V_m40C sample 3 (sf process and that sample's mismatch at 1.20 V and 25 C) stopped at 152.02 ns with "timestep too small", just as SAE rose over a bitline that had fallen to 0.13 V. The named node was inside an input buffer of the bench, which was idle then. The same deck with the default sparse solver, and with `rshunt=1e12`, stopped at the same instant, so it is not the solver. Run by hand with other settings, the same deck gave these access times at codes 0 to 3:
+
+| settings | codes 0 to 3, ns | time points |
+|---|---|---|
+| gear, reltol 1e-3, step at most 0.5 ns (the bench's) | stopped at 152 ns | |
+| gear, reltol 1e-3, step at most 0.1 ns | 2.519, 2.528, 2.549, 2.565 | 2991 |
+| gear, reltol 1e-4, step at most 0.5 ns | 2.458, 2.472, 2.493, 2.507 | 5809 |
+| trapezoidal, reltol 1e-3, step at most 0.5 ns | 2.671, 2.705, 2.701, 2.719 | 1636 |
+
+The access march now runs a march that ngspice stops once more with reltol 1e-4 (scripts/access_march.py), and says so in its log. The table also shows that the bench's reltol of 1e-3 reads this access about 60 ps (2.5%) later than reltol 1e-4 does, and the trapezoidal method about 230 ps later, so the trapezoidal method is not used. The access figures of the results table are therefore on the slow side by about that much; the whole configuration stays at reltol 1e-3, because 1e-4 takes about three times as many time points.
