@@ -43,29 +43,31 @@ figure below comes from the schematic. Nothing is drawn yet.
 
 ## Results
 
-Every figure is from the schematic, with the run that made it. "CI run" is a whole `signoff run` of
-this configuration on a clean clone of the commit before the access march was shortened and the
-pattern benches got two hours; the rows below are those it had finished when they were read. The
-other runs are `signoff sim` of one bench. A row that is not met stands in signoff/pending with its
-reason.
+Every figure is from the schematic, with the run that made it. "Run 141fd8e" is a whole `signoff run`
+of this configuration on a clean clone of commit 141fd8e (with the KLU solver); it ended FAIL only
+because the test-condition march of one access sample (sf_1p08V_m40C, sample 3) stopped in ngspice,
+which the access march now runs again at a tighter tolerance (doc/notes/benches.md). The other runs are
+`signoff sim` of one bench. A row that is not met stands in signoff/pending with its reason.
 
 | row | limit | result | corners | run |
 |---|---|---|---|---|
-| function_tt, checkerboard | 0 bits | 0 wrong bits, highest unselected WL 16 mV | all five | CI run |
-| inverse_checkerboard | 0 bits | 0 wrong bits; the ss run timed out at 60 minutes, so the bench now has two hours | tt, ff, sf, fs | CI run |
-| walking_one | 0 bits | 0 wrong bits | all five | CI run |
-| access_time, access_time_fused | 4.0 ns | 2.48 to 2.52 ns at code 1, 3 samples | tt | CI run |
-| access_time | 4.0 ns | 1.89 to 1.90 ns at code 1, 3 samples | ff_1p32V_85C | CI run |
-| access_time | 4.0 ns | 3.14 to 3.20 ns at code 1, 3 samples | sf_1p08V_m40C | CI run |
-| access_time | 4.0 ns | 3.80 and 3.84 ns at code 1, samples 1 and 2 (sample 1: 3.75 ns at code 0, 3.92 ns at code 7) | ss_1p08V_m40C | CI run |
-| access_time | 4.0 ns | 3.19 and 3.22 ns at code 1, samples 1 and 2 | fs_1p08V_85C | CI run |
-| read_snm | 60 mV, mean - 3 sigma | 124.4 mV (mean 140.9, sigma 5.5) | fs_1p08V_85C, 100 samples | signoff sim rsnm |
-| write_margin | 150 mV, mean - 3 sigma | 162.9 mV at sf, **124.8 mV at ss** | sf and ss, 100 samples each | signoff sim write_margin |
-| replica_slow_side (project row) | 0 mV | 44 mV (ss), 38 mV (sf): a read of 1 splits faster than the read of a fresh 0, which the replica copies | ss_1p08V_m40C, sf_1p08V_m40C | signoff sim column |
-| sa_offset_sigma | 12 mV | 11.4 mV | tt, 100 samples | signoff sim sa_offset |
-| standby_leakage | 1.5 nA a bit | **22.5 nA** (all 1s), 12.5 nA (all 0s), settled | ff_1p32V_85C | signoff sim leakage |
-| read_energy | 2.5 pJ | **2.51 pJ** | tt | signoff sim energy |
-| write_energy | 2.5 pJ | 1.51 pJ | tt | signoff sim energy |
+| function_tt, checkerboard | 0 bits | 0 wrong bits, highest unselected WL 9 to 16 mV | all five | run 141fd8e |
+| inverse_checkerboard | 0 bits | 0 wrong bits | all five | run 141fd8e |
+| walking_one | 0 bits | 0 wrong bits | all five | run 141fd8e |
+| access_time, access_time_fused | 4.0 ns | 2.48 to 2.52 ns at code 1, 3 samples | tt_1p20V_25C | run 141fd8e |
+| access_time, access_time_fused | 4.0 ns | 1.89 to 1.90 ns at code 1, 3 samples | ff_1p32V_85C | run 141fd8e |
+| access_time, access_time_fused | 4.0 ns | 3.14 to 3.20 ns at code 1, 3 samples (fused code of sample 3 from the rerun below) | sf_1p08V_m40C | run 141fd8e |
+| access_time, access_time_fused | 4.0 ns | 3.75 to 3.84 ns at code 1, 3 samples | ss_1p08V_m40C | run 141fd8e |
+| access_time, access_time_fused | 4.0 ns | 3.19 to 3.22 ns at code 1, 3 samples | fs_1p08V_85C | run 141fd8e |
+| read_snm | 60 mV, mean - 3 sigma | 124.5 mV, the lowest of the five corners | fs_1p08V_85C, 100 samples a corner | run 141fd8e |
+| read_snm_every_sample (project row) | 0 mV | lowest sample 125.1 mV | all five, 500 samples | run 141fd8e |
+| write_margin | 150 mV, mean - 3 sigma | **124.8 mV**, the lowest of the five corners | ss_1p08V_m40C, 100 samples a corner | run 141fd8e |
+| write_margin_every_sample (project row) | 0 mV | lowest sample 127.0 mV | all five, 500 samples | run 141fd8e |
+| sa_offset_sigma | 12 mV | 11.4 mV | tt, 100 samples | run 141fd8e |
+| replica_slow_side (project row) | 0 mV | 44 mV (ss), 38 mV (sf): a read of 1 splits faster than the read of a fresh 0, which the replica copies | ss_1p08V_m40C, sf_1p08V_m40C | run 141fd8e |
+| standby_leakage | 1.5 nA a bit | **22.5 nA** (all 1s), 12.5 nA (all 0s), settled | ff_1p32V_85C | run 141fd8e |
+| read_energy | 2.5 pJ | **2.51 pJ** | tt | run 141fd8e |
+| write_energy | 2.5 pJ | 1.51 pJ | tt | run 141fd8e |
 | model_split, trim rows | | not built | | |
 
 The sense enable fires late: the slow-side split at SAE is 0.8 to 1.0 V at every code at tt, against a budget of
@@ -77,7 +79,8 @@ write margin at ss cold conflict inside the cell (doc/notes/cell-sizing.md), so 
 architecture change. The periphery leaks about 133 nA in control, decoder, row drivers and trim
 delay alone, against 128 nA for the whole periphery. The leakage bench cannot split array and
 periphery current, because the macro has one supply; the block figures come from the block runs in
-doc/notes.
+doc/notes. The access figures are about 60 ps on the slow side of a run at reltol 1e-4
+(doc/notes/benches.md).
 
 ## Getting started
 
@@ -106,27 +109,28 @@ miss stands in signoff/pending, and this cut ends there.
 ## CPU time
 
 `make test` prints the core-minutes of every bench at the end of each sign-off run. The table below
-was measured in the CI run named above (8 parallel runs on an 8-core machine, each single-threaded);
-the cell benches come from `signoff sim` runs of 100 samples.
+comes from run 141fd8e (8 parallel runs on an 8-core machine, each single-threaded, with a few
+hand runs beside it, so the figures are a little high).
 
-| bench | tt | ss | ff | sf | fs | core-minutes in all |
-|---|---|---|---|---|---|---|
-| checkerboard | 15 | 51 | 15 | 15 | 14 | 110 |
-| inverse | 22 | over 60 | 21 | 18 | 16 | about 150 |
-| walking | 13 | 50 | 11 | 11 | 11 | 96 |
-| access, a sample, all 8 codes | 14 | over 60 | 17 | | | |
-| write_margin, 100 samples | | 14 | | | | about 70 |
-| rsnm, 100 samples | | | | | 1.4 | about 7 |
-| sa_offset, 100 samples | 13 | | | | | 13 |
-| leakage | | | 14 | | | 14 |
-| energy | 3 | | | | | 3 |
+| bench | ngspice runs | core-minutes |
+|---|---|---|
+| access | 15 | 173 |
+| checkerboard | 5 | 55 |
+| inverse | 5 | 83 |
+| walking | 5 | 56 |
+| write_margin | 500 | 64 |
+| sa_offset | 100 | 11 |
+| leakage | 1 | 10 |
+| rsnm | 500 | 6 |
+| energy | 1 | 3 |
+| column | 2 | 1 |
+| total | 1134 | 461 |
 
-The whole run comes to roughly 800 core-minutes, about 100 minutes on 8 cores, against the aim of 240
-core-minutes (30 minutes). The ss corner costs about five times as much CPU a time point as the others,
-and the inverse pattern at ss timed out at 60 minutes in that run, so the pattern benches now have two
-hours. The access march now covers codes 0 to 3, and goes on to code 7 only when no code up to 2
-passes or the fused code lies higher, which halves it for today's parts. The plan to reach 240
-core-minutes is to find why each time point at ss needs several times the Newton iterations of the
-other corners (the trapezoidal method was 27% faster there in one trial, and was not adopted
-without a run at every corner), and then to cut the active time points of each cycle. A 2-core
-machine cannot run this CI within its two hours.
+The spec check took 66 minutes of wall time on 8 cores. The KLU solver cut the whole run from about
+690 to 460 core-minutes: the default sparse solver had filled the matrix seven times over at ss cold
+(doc/notes/benches.md). That is still about twice the aim of 240 core-minutes. The plan to get under
+it: the access march takes 173 core-minutes in 27 transients of about 6 minutes; the march at the
+test condition (12 of them) only has to name the fused code, so it can stop at the first passing code
+plus one rather than march codes 0 to 3; and the inverse bench already writes the checkerboard into
+every word before its own writes, so the checkerboard reads can share its transient once the
+configuration lets one deck serve both rows. A 2-core machine would need about four hours for this CI.
