@@ -17,7 +17,7 @@ PATTERN = 0xFFFF
 TEST_VDD = 1.2
 TEST_TEMP = 25.0
 SHORT_CODES = 4
-# A march that ngspice cannot finish runs again at this reltol (doc/notes/benches.md)
+# A march that ngspice stops on its time step runs again at this reltol (doc/notes/benches.md)
 RETRY_RELTOL = 1e-4
 
 
@@ -67,7 +67,7 @@ def tightened(header_text, reltol=RETRY_RELTOL):
 
 
 def run_deck(folder, name, header_text, netlist, accesses):
-    """Run one march deck; return its waves file, or None where ngspice failed."""
+    """Run one march deck; return its waves file, or None where ngspice stopped on its time step."""
     header = folder / f"{name}.header.spice"
     header.write_text(header_text)
     waves = folder / f"{name}.waves"
@@ -76,8 +76,10 @@ def run_deck(folder, name, header_text, netlist, accesses):
     print(f"running {name} march", flush=True)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder)
     log = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
+    if re.search(r"(?i)timestep too small", log):
         return None
+    if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted", log):
+        raise march.MarchError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
     return waves
 
 
@@ -85,10 +87,12 @@ def simulate(folder, name, header_text, netlist, accesses):
     """Run a march; where ngspice stops on its time step, run it once more with a tighter reltol."""
     waves = run_deck(folder, name, header_text, netlist, accesses)
     if waves is None:
-        print(f"{name} march: ngspice failed; running it again with reltol {RETRY_RELTOL:g}", flush=True)
+        print(f"{name} march: ngspice stopped on its time step; running it again with reltol {RETRY_RELTOL:g}",
+              flush=True)
         waves = run_deck(folder, f"{name}_tight", tightened(header_text), netlist, accesses)
     if waves is None:
-        raise march.MarchError(f"ngspice failed in {name}, also with reltol {RETRY_RELTOL:g}; see {folder}")
+        raise march.MarchError(f"ngspice stopped on its time step in {name}, also with reltol {RETRY_RELTOL:g}; "
+                               f"see {folder}")
     return march.load(waves)
 
 

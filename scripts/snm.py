@@ -6,9 +6,9 @@ import os
 import re
 import sys
 
-from inputs import InputError, require_file
-
 import numpy as np
+
+from inputs import InputError, require_file
 
 Q_TO_Q2 = "rsnm_q_to_q2.txt"
 Q2_TO_Q = "rsnm_q2_to_q.txt"

@@ -43,31 +43,31 @@ figure below comes from the schematic. Nothing is drawn yet.
 
 ## Results
 
-Every figure is from the schematic, with the run that made it. "Run 141fd8e" is a whole `signoff run`
-of this configuration on a clean clone of commit 141fd8e (with the KLU solver); it ended FAIL only
-because the test-condition march of one access sample (sf_1p08V_m40C, sample 3) stopped in ngspice,
-which the access march now runs again at a tighter tolerance (doc/notes/benches.md). The other runs are
-`signoff sim` of one bench. A row that is not met stands in signoff/pending with its reason.
+Every figure is from the schematic, with the run that made it. "CI run 0d2a3d4" is `.ci/run` on a clean
+clone of commit 0d2a3d4 with an empty HOME: the unit tests, then a whole `signoff run` of this
+configuration (with the KLU solver), which ended SIGNOFF OPEN. In it the test-condition march of one
+access sample (sf_1p08V_m40C, sample 3) stopped on its time step and ran again at a tighter tolerance
+(doc/notes/benches.md). A row that is not met stands in signoff/pending with its reason.
 
 | row | limit | result | corners | run |
 |---|---|---|---|---|
-| function_tt, checkerboard | 0 bits | 0 wrong bits, highest unselected WL 9 to 16 mV | all five | run 141fd8e |
-| inverse_checkerboard | 0 bits | 0 wrong bits | all five | run 141fd8e |
-| walking_one | 0 bits | 0 wrong bits | all five | run 141fd8e |
-| access_time, access_time_fused | 4.0 ns | 2.48 to 2.52 ns at code 1, 3 samples | tt_1p20V_25C | run 141fd8e |
-| access_time, access_time_fused | 4.0 ns | 1.89 to 1.90 ns at code 1, 3 samples | ff_1p32V_85C | run 141fd8e |
-| access_time, access_time_fused | 4.0 ns | 3.14 to 3.20 ns at code 1, 3 samples (fused code of sample 3 from the rerun below) | sf_1p08V_m40C | run 141fd8e |
-| access_time, access_time_fused | 4.0 ns | 3.75 to 3.84 ns at code 1, 3 samples | ss_1p08V_m40C | run 141fd8e |
-| access_time, access_time_fused | 4.0 ns | 3.19 to 3.22 ns at code 1, 3 samples | fs_1p08V_85C | run 141fd8e |
-| read_snm | 60 mV, mean - 3 sigma | 124.5 mV, the lowest of the five corners | fs_1p08V_85C, 100 samples a corner | run 141fd8e |
-| read_snm_every_sample (project row) | 0 mV | lowest sample 125.1 mV | all five, 500 samples | run 141fd8e |
-| write_margin | 150 mV, mean - 3 sigma | **124.8 mV**, the lowest of the five corners | ss_1p08V_m40C, 100 samples a corner | run 141fd8e |
-| write_margin_every_sample (project row) | 0 mV | lowest sample 127.0 mV | all five, 500 samples | run 141fd8e |
-| sa_offset_sigma | 12 mV | 11.4 mV | tt, 100 samples | run 141fd8e |
-| replica_slow_side (project row) | 0 mV | 44 mV (ss), 38 mV (sf): a read of 1 splits faster than the read of a fresh 0, which the replica copies | ss_1p08V_m40C, sf_1p08V_m40C | run 141fd8e |
-| standby_leakage | 1.5 nA a bit | **22.5 nA** (all 1s), 12.5 nA (all 0s), settled | ff_1p32V_85C | run 141fd8e |
-| read_energy | 2.5 pJ | **2.51 pJ** | tt | run 141fd8e |
-| write_energy | 2.5 pJ | 1.51 pJ | tt | run 141fd8e |
+| function_tt, checkerboard | 0 bits | 0 wrong bits, highest unselected WL 9 to 16 mV | all five | CI run 0d2a3d4 |
+| inverse_checkerboard | 0 bits | 0 wrong bits | all five | CI run 0d2a3d4 |
+| walking_one | 0 bits | 0 wrong bits | all five | CI run 0d2a3d4 |
+| access_time, access_time_fused | 4.0 ns | 2.48 to 2.52 ns at code 1, 3 samples | tt_1p20V_25C | CI run 0d2a3d4 |
+| access_time, access_time_fused | 4.0 ns | 1.89 to 1.90 ns at code 1, 3 samples | ff_1p32V_85C | CI run 0d2a3d4 |
+| access_time, access_time_fused | 4.0 ns | 3.14 to 3.20 ns at code 1, 3 samples | sf_1p08V_m40C | CI run 0d2a3d4 |
+| access_time, access_time_fused | 4.0 ns | 3.75 to 3.84 ns at code 1, 3 samples | ss_1p08V_m40C | CI run 0d2a3d4 |
+| access_time, access_time_fused | 4.0 ns | 3.19 to 3.22 ns at code 1, 3 samples | fs_1p08V_85C | CI run 0d2a3d4 |
+| read_snm | 60 mV, mean - 3 sigma | 124.5 mV, the lowest of the five corners | fs_1p08V_85C, 100 samples a corner | CI run 0d2a3d4 |
+| read_snm_every_sample (project row) | 0 mV | lowest sample 125.1 mV | all five, 500 samples | CI run 0d2a3d4 |
+| write_margin | 150 mV, mean - 3 sigma | **124.8 mV**, the lowest of the five corners | ss_1p08V_m40C, 100 samples a corner | CI run 0d2a3d4 |
+| write_margin_every_sample (project row) | 0 mV | lowest sample 127.0 mV | all five, 500 samples | CI run 0d2a3d4 |
+| sa_offset_sigma | 12 mV | 11.4 mV | tt, 100 samples | CI run 0d2a3d4 |
+| replica_slow_side (project row) | 0 mV | 44 mV (ss), 38 mV (sf): a read of 1 splits faster than the read of a fresh 0, which the replica copies | ss_1p08V_m40C, sf_1p08V_m40C | CI run 0d2a3d4 |
+| standby_leakage | 1.5 nA a bit | **22.5 nA** (all 1s), 12.5 nA (all 0s), settled | ff_1p32V_85C | CI run 0d2a3d4 |
+| read_energy | 2.5 pJ | **2.51 pJ** | tt | CI run 0d2a3d4 |
+| write_energy | 2.5 pJ | 1.51 pJ | tt | CI run 0d2a3d4 |
 | model_split, trim rows | | not built | | |
 
 The sense enable fires late: the slow-side split at SAE is 0.8 to 1.0 V at every code at tt, against a budget of
@@ -109,27 +109,26 @@ miss stands in signoff/pending, and this cut ends there.
 ## CPU time
 
 `make test` prints the core-minutes of every bench at the end of each sign-off run. The table below
-comes from run 141fd8e (8 parallel runs on an 8-core machine, each single-threaded, with a few
-hand runs beside it, so the figures are a little high).
+comes from CI run 0d2a3d4 (8 parallel runs on an 8-core machine, each single-threaded).
 
 | bench | ngspice runs | core-minutes |
 |---|---|---|
-| access | 15 | 173 |
-| checkerboard | 5 | 55 |
-| inverse | 5 | 83 |
-| walking | 5 | 56 |
-| write_margin | 500 | 64 |
+| access | 15 | 176 |
+| inverse | 5 | 72 |
+| write_margin | 500 | 57 |
+| checkerboard | 5 | 52 |
+| walking | 5 | 49 |
 | sa_offset | 100 | 11 |
 | leakage | 1 | 10 |
 | rsnm | 500 | 6 |
 | energy | 1 | 3 |
 | column | 2 | 1 |
-| total | 1134 | 461 |
+| total | 1134 | 437 |
 
-The spec check took 66 minutes of wall time on 8 cores. The KLU solver cut the whole run from about
-690 to 460 core-minutes: the default sparse solver had filled the matrix seven times over at ss cold
+The spec check took 63 minutes of wall time on 8 cores. The KLU solver cut the whole run from about
+690 to 440 core-minutes: the default sparse solver had filled the matrix seven times over at ss cold
 (doc/notes/benches.md). That is still about twice the aim of 240 core-minutes. The plan to get under
-it: the access march takes 173 core-minutes in 27 transients of about 6 minutes; the march at the
+it: the access march takes 176 core-minutes in 28 transients of about 6 minutes (one a retry); the march at the
 test condition (12 of them) only has to name the fused code, so it can stop at the first passing code
 plus one rather than march codes 0 to 3; and the inverse bench already writes the checkerboard into
 every word before its own writes, so the checkerboard reads can share its transient once the

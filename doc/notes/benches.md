@@ -51,4 +51,4 @@ In a whole `signoff run` on a clean clone (with KLU), the test-condition march o
 | gear, reltol 1e-4, step at most 0.5 ns | 2.458, 2.472, 2.493, 2.507 | 5809 |
 | trapezoidal, reltol 1e-3, step at most 0.5 ns | 2.671, 2.705, 2.701, 2.719 | 1636 |
 
-The access march now runs a march that ngspice stops once more with reltol 1e-4 (scripts/access_march.py), and says so in its log. The table also shows that the bench's reltol of 1e-3 reads this access about 60 ps (2.5%) later than reltol 1e-4 does, and the trapezoidal method about 230 ps later, so the trapezoidal method is not used. The access figures of the results table are therefore on the slow side by about that much; the whole configuration stays at reltol 1e-3, because 1e-4 takes about three times as many time points.
+The access march now runs a march that ngspice stops on its time step once more with reltol 1e-4 (any other ngspice failure still fails the run) (scripts/access_march.py), and says so in its log. The table also shows that the bench's reltol of 1e-3 reads this access about 60 ps (2.5%) later than reltol 1e-4 does, and the trapezoidal method about 230 ps later, so the trapezoidal method is not used. The access figures of the results table are therefore on the slow side by about that much; the whole configuration stays at reltol 1e-3, because 1e-4 takes about three times as many time points.
