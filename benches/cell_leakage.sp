@@ -1,54 +1,199 @@
 * cell_leakage
-.include ../cells/cell7t.sp
 
-* cell storing 1, from rest
-Vdd1 VDD1 0 {vdd}
-Vbl1 BL1 0 {vdd}
-Vblb1 BLB1 0 {vdd}
-Vfb1 FB1 0 {vdd}
-X1 BL1 BLB1 0 0 FB1 VDD1 0 cell7t
-.ic v(x1.q)={vdd} v(x1.qb)=0 v(x1.q2)=0
+* One cell a state and a VSSA bias. Each cell has its own sources, so its draw is the sum
+* of the currents from its high nodes. VSSA is at 0 during the write of 0 and reaches its
+* bias by 20 ns.
 
-* cell storing 0, written at the start so that Q2 begins where a write leaves it
-Vdd0 VDD0 0 {vdd}
-Vbl0 BL0 0 {vdd}
-Vblb0 BLB0 0 {vdd}
-Vfb0 FBS0 0 pwl(0 {vdd} 1.0n {vdd} 1.05n 0 2.30n 0 2.35n {vdd})
-Rfb0 FBS0 FB0 1k
-Vwl0 WLS0 0 pwl(0 0 1.15n 0 1.2n {vdd} 2.15n {vdd} 2.2n 0)
-Rwl0 WLS0 WL0 1k
-X0 BL0 BLB0 WL0 0 FB0 VDD0 0 cell7t
-.ic v(x0.q)={vdd} v(x0.qb)=0 v(x0.q2)=0
+* storing 1, VSSA at 0.0 V
+Vssa1_0p0 VSSA1_0p0 0 0.0
+Vdd1_0p0 VDD1_0p0 0 {vdd}
+Vbl1_0p0 BL1_0p0 0 {vdd}
+Vblb1_0p0 BLB1_0p0 0 {vdd}
+Vfb1_0p0 FB1_0p0 0 {vdd}
+X1_0p0 BL1_0p0 BLB1_0p0 0 0 FB1_0p0 VDD1_0p0 VDD1_0p0 VSSA1_0p0 0 cell7t
+.ic v(x1_0p0.q)={vdd} v(x1_0p0.qb)=0.0 v(x1_0p0.q2)=0.0
 
-.save i(vdd1) i(vbl1) i(vblb1) i(vfb1) i(vdd0) i(vbl0) i(vblb0) i(vfb0) v(x1.q) v(x0.q) v(vdd1)
+* storing 0 after a write, VSSA at 0.0 V
+Vssa0_0p0 VSSA0_0p0 0 pwl(0 0 10n 0 20n 0.0)
+Vdd0_0p0 VDD0_0p0 0 {vdd}
+Vbl0_0p0 BL0_0p0 0 {vdd}
+Vblb0_0p0 BLB0_0p0 0 {vdd}
+Vfb0_0p0 FBS0_0p0 0 pwl(0 {vdd} 1.0n {vdd} 1.05n 0 5.30n 0 5.35n {vdd})
+Rfb0_0p0 FBS0_0p0 FB0_0p0 1k
+Vwl0_0p0 WLS0_0p0 0 pwl(0 0 1.15n 0 1.2n {vdd} 5.15n {vdd} 5.2n 0)
+Rwl0_0p0 WLS0_0p0 WL0_0p0 1k
+X0_0p0 BL0_0p0 BLB0_0p0 WL0_0p0 0 FB0_0p0 VDD0_0p0 VDD0_0p0 VSSA0_0p0 0 cell7t
+.ic v(x0_0p0.q)={vdd} v(x0_0p0.qb)=0 v(x0_0p0.q2)=0
+
+* storing 1, VSSA at 0.3 V
+Vssa1_0p3 VSSA1_0p3 0 0.3
+Vdd1_0p3 VDD1_0p3 0 {vdd}
+Vbl1_0p3 BL1_0p3 0 {vdd}
+Vblb1_0p3 BLB1_0p3 0 {vdd}
+Vfb1_0p3 FB1_0p3 0 {vdd}
+X1_0p3 BL1_0p3 BLB1_0p3 0 0 FB1_0p3 VDD1_0p3 VDD1_0p3 VSSA1_0p3 0 cell7t
+.ic v(x1_0p3.q)={vdd} v(x1_0p3.qb)=0.3 v(x1_0p3.q2)=0.3
+
+* storing 0 after a write, VSSA at 0.3 V
+Vssa0_0p3 VSSA0_0p3 0 pwl(0 0 10n 0 20n 0.3)
+Vdd0_0p3 VDD0_0p3 0 {vdd}
+Vbl0_0p3 BL0_0p3 0 {vdd}
+Vblb0_0p3 BLB0_0p3 0 {vdd}
+Vfb0_0p3 FBS0_0p3 0 pwl(0 {vdd} 1.0n {vdd} 1.05n 0 5.30n 0 5.35n {vdd})
+Rfb0_0p3 FBS0_0p3 FB0_0p3 1k
+Vwl0_0p3 WLS0_0p3 0 pwl(0 0 1.15n 0 1.2n {vdd} 5.15n {vdd} 5.2n 0)
+Rwl0_0p3 WLS0_0p3 WL0_0p3 1k
+X0_0p3 BL0_0p3 BLB0_0p3 WL0_0p3 0 FB0_0p3 VDD0_0p3 VDD0_0p3 VSSA0_0p3 0 cell7t
+.ic v(x0_0p3.q)={vdd} v(x0_0p3.qb)=0 v(x0_0p3.q2)=0
+
+* storing 1, VSSA at 0.4 V
+Vssa1_0p4 VSSA1_0p4 0 0.4
+Vdd1_0p4 VDD1_0p4 0 {vdd}
+Vbl1_0p4 BL1_0p4 0 {vdd}
+Vblb1_0p4 BLB1_0p4 0 {vdd}
+Vfb1_0p4 FB1_0p4 0 {vdd}
+X1_0p4 BL1_0p4 BLB1_0p4 0 0 FB1_0p4 VDD1_0p4 VDD1_0p4 VSSA1_0p4 0 cell7t
+.ic v(x1_0p4.q)={vdd} v(x1_0p4.qb)=0.4 v(x1_0p4.q2)=0.4
+
+* storing 0 after a write, VSSA at 0.4 V
+Vssa0_0p4 VSSA0_0p4 0 pwl(0 0 10n 0 20n 0.4)
+Vdd0_0p4 VDD0_0p4 0 {vdd}
+Vbl0_0p4 BL0_0p4 0 {vdd}
+Vblb0_0p4 BLB0_0p4 0 {vdd}
+Vfb0_0p4 FBS0_0p4 0 pwl(0 {vdd} 1.0n {vdd} 1.05n 0 5.30n 0 5.35n {vdd})
+Rfb0_0p4 FBS0_0p4 FB0_0p4 1k
+Vwl0_0p4 WLS0_0p4 0 pwl(0 0 1.15n 0 1.2n {vdd} 5.15n {vdd} 5.2n 0)
+Rwl0_0p4 WLS0_0p4 WL0_0p4 1k
+X0_0p4 BL0_0p4 BLB0_0p4 WL0_0p4 0 FB0_0p4 VDD0_0p4 VDD0_0p4 VSSA0_0p4 0 cell7t
+.ic v(x0_0p4.q)={vdd} v(x0_0p4.qb)=0 v(x0_0p4.q2)=0
+
+* storing 1, VSSA at 0.5 V
+Vssa1_0p5 VSSA1_0p5 0 0.5
+Vdd1_0p5 VDD1_0p5 0 {vdd}
+Vbl1_0p5 BL1_0p5 0 {vdd}
+Vblb1_0p5 BLB1_0p5 0 {vdd}
+Vfb1_0p5 FB1_0p5 0 {vdd}
+X1_0p5 BL1_0p5 BLB1_0p5 0 0 FB1_0p5 VDD1_0p5 VDD1_0p5 VSSA1_0p5 0 cell7t
+.ic v(x1_0p5.q)={vdd} v(x1_0p5.qb)=0.5 v(x1_0p5.q2)=0.5
+
+* storing 0 after a write, VSSA at 0.5 V
+Vssa0_0p5 VSSA0_0p5 0 pwl(0 0 10n 0 20n 0.5)
+Vdd0_0p5 VDD0_0p5 0 {vdd}
+Vbl0_0p5 BL0_0p5 0 {vdd}
+Vblb0_0p5 BLB0_0p5 0 {vdd}
+Vfb0_0p5 FBS0_0p5 0 pwl(0 {vdd} 1.0n {vdd} 1.05n 0 5.30n 0 5.35n {vdd})
+Rfb0_0p5 FBS0_0p5 FB0_0p5 1k
+Vwl0_0p5 WLS0_0p5 0 pwl(0 0 1.15n 0 1.2n {vdd} 5.15n {vdd} 5.2n 0)
+Rwl0_0p5 WLS0_0p5 WL0_0p5 1k
+X0_0p5 BL0_0p5 BLB0_0p5 WL0_0p5 0 FB0_0p5 VDD0_0p5 VDD0_0p5 VSSA0_0p5 0 cell7t
+.ic v(x0_0p5.q)={vdd} v(x0_0p5.qb)=0 v(x0_0p5.q2)=0
+
+.save i(vdd1_0p0) i(vbl1_0p0) i(vblb1_0p0) i(vfb1_0p0) v(x1_0p0.q) i(vdd0_0p0) i(vbl0_0p0) i(vblb0_0p0) i(vfb0_0p0) v(x0_0p0.q) i(vdd1_0p3) i(vbl1_0p3) i(vblb1_0p3) i(vfb1_0p3) v(x1_0p3.q) i(vdd0_0p3) i(vbl0_0p3) i(vblb0_0p3) i(vfb0_0p3) v(x0_0p3.q)
+.save i(vdd1_0p4) i(vbl1_0p4) i(vblb1_0p4) i(vfb1_0p4) v(x1_0p4.q) i(vdd0_0p4) i(vbl0_0p4) i(vblb0_0p4) i(vfb0_0p4) v(x0_0p4.q) i(vdd1_0p5) i(vbl1_0p5) i(vblb1_0p5) i(vfb1_0p5) v(x1_0p5.q) i(vdd0_0p5) i(vbl0_0p5) i(vblb0_0p5) i(vfb0_0p5) v(x0_0p5.q) v(vdd1_0p0)
 
 .control
 * long standby after the write
 tran 10n 10m 0 20u
+let vddv = v(vdd1_0p0)[0]
+let settled = 1
 
-* add up every current drawn from a high node
-let draw1 = -(i(vdd1) + i(vbl1) + i(vblb1) + i(vfb1))
-let draw0 = -(i(vdd0) + i(vbl0) + i(vblb0) + i(vfb0))
-meas tran leak1_end find draw1 at=10m
-meas tran leak1_decade find draw1 at=1m
-meas tran leak0_end find draw0 at=10m
-meas tran leak0_decade find draw0 at=1m
-meas tran q1_v find v(x1.q) at=10m
-meas tran q0_v find v(x0.q) at=10m
+* stored 1, VSSA at 0.0 V
+let draw = -(i(vdd1_0p0) + i(vbl1_0p0) + i(vblb1_0p0) + i(vfb1_0p0))
+meas tran end_a find draw at=10m
+meas tran decade_a find draw at=1m
+meas tran q_v find v(x1_0p0.q) at=10m
+let leak1_0p0_na = end_a * 1e9
+echo "leak1_0p0_na = $&leak1_0p0_na"
+let drift = abs(end_a - decade_a) / end_a
+let held = q_v gt 0.5 * vddv
+let settled = settled * (drift lt 0.02) * held
 
-* report in nA and check the last decade
-let leak1_na = leak1_end * 1e9
-let leak0_na = leak0_end * 1e9
-let leak_na = leak1_na * (leak1_na ge leak0_na) + leak0_na * (leak1_na lt leak0_na)
-let drift1_pct = 100 * abs(leak1_end - leak1_decade) / leak1_end
-let drift0_pct = 100 * abs(leak0_end - leak0_decade) / leak0_end
-let states = (q1_v gt 0.5 * v(vdd1)[0]) * (q0_v lt 0.5 * v(vdd1)[0])
-let settled = (drift1_pct lt 2) * (drift0_pct lt 2) * states
-echo "leak1_na = $&leak1_na"
-echo "leak0_na = $&leak0_na"
-echo "leak_na = $&leak_na"
-echo "drift1_pct = $&drift1_pct"
-echo "drift0_pct = $&drift0_pct"
+* stored 0, VSSA at 0.0 V
+let draw = -(i(vdd0_0p0) + i(vbl0_0p0) + i(vblb0_0p0) + i(vfb0_0p0))
+meas tran end_a find draw at=10m
+meas tran decade_a find draw at=1m
+meas tran q_v find v(x0_0p0.q) at=10m
+let leak0_0p0_na = end_a * 1e9
+echo "leak0_0p0_na = $&leak0_0p0_na"
+let drift = abs(end_a - decade_a) / end_a
+let held = q_v lt 0.5 * vddv
+let settled = settled * (drift lt 0.02) * held
+
+* stored 1, VSSA at 0.3 V
+let draw = -(i(vdd1_0p3) + i(vbl1_0p3) + i(vblb1_0p3) + i(vfb1_0p3))
+meas tran end_a find draw at=10m
+meas tran decade_a find draw at=1m
+meas tran q_v find v(x1_0p3.q) at=10m
+let leak1_0p3_na = end_a * 1e9
+echo "leak1_0p3_na = $&leak1_0p3_na"
+let drift = abs(end_a - decade_a) / end_a
+let held = q_v gt 0.5 * vddv
+let settled = settled * (drift lt 0.02) * held
+
+* stored 0, VSSA at 0.3 V
+let draw = -(i(vdd0_0p3) + i(vbl0_0p3) + i(vblb0_0p3) + i(vfb0_0p3))
+meas tran end_a find draw at=10m
+meas tran decade_a find draw at=1m
+meas tran q_v find v(x0_0p3.q) at=10m
+let leak0_0p3_na = end_a * 1e9
+echo "leak0_0p3_na = $&leak0_0p3_na"
+let drift = abs(end_a - decade_a) / end_a
+let held = q_v lt 0.5 * vddv
+let settled = settled * (drift lt 0.02) * held
+
+* stored 1, VSSA at 0.4 V
+let draw = -(i(vdd1_0p4) + i(vbl1_0p4) + i(vblb1_0p4) + i(vfb1_0p4))
+meas tran end_a find draw at=10m
+meas tran decade_a find draw at=1m
+meas tran q_v find v(x1_0p4.q) at=10m
+let leak1_0p4_na = end_a * 1e9
+echo "leak1_0p4_na = $&leak1_0p4_na"
+let drift = abs(end_a - decade_a) / end_a
+let held = q_v gt 0.5 * vddv
+let settled = settled * (drift lt 0.02) * held
+
+* stored 0, VSSA at 0.4 V
+let draw = -(i(vdd0_0p4) + i(vbl0_0p4) + i(vblb0_0p4) + i(vfb0_0p4))
+meas tran end_a find draw at=10m
+meas tran decade_a find draw at=1m
+meas tran q_v find v(x0_0p4.q) at=10m
+let leak0_0p4_na = end_a * 1e9
+echo "leak0_0p4_na = $&leak0_0p4_na"
+let drift = abs(end_a - decade_a) / end_a
+let held = q_v lt 0.5 * vddv
+let settled = settled * (drift lt 0.02) * held
+
+* stored 1, VSSA at 0.5 V
+let draw = -(i(vdd1_0p5) + i(vbl1_0p5) + i(vblb1_0p5) + i(vfb1_0p5))
+meas tran end_a find draw at=10m
+meas tran decade_a find draw at=1m
+meas tran q_v find v(x1_0p5.q) at=10m
+let leak1_0p5_na = end_a * 1e9
+echo "leak1_0p5_na = $&leak1_0p5_na"
+let drift = abs(end_a - decade_a) / end_a
+let held = q_v gt 0.5 * vddv
+let settled = settled * (drift lt 0.02) * held
+
+* stored 0, VSSA at 0.5 V
+let draw = -(i(vdd0_0p5) + i(vbl0_0p5) + i(vblb0_0p5) + i(vfb0_0p5))
+meas tran end_a find draw at=10m
+meas tran decade_a find draw at=1m
+meas tran q_v find v(x0_0p5.q) at=10m
+let leak0_0p5_na = end_a * 1e9
+echo "leak0_0p5_na = $&leak0_0p5_na"
+let drift = abs(end_a - decade_a) / end_a
+let held = q_v lt 0.5 * vddv
+let settled = settled * (drift lt 0.02) * held
+
+* the worse state at each bias
+let leak_0p0_na = leak1_0p0_na * (leak1_0p0_na ge leak0_0p0_na) + leak0_0p0_na * (leak1_0p0_na lt leak0_0p0_na)
+echo "leak_0p0_na = $&leak_0p0_na"
+let leak_0p3_na = leak1_0p3_na * (leak1_0p3_na ge leak0_0p3_na) + leak0_0p3_na * (leak1_0p3_na lt leak0_0p3_na)
+echo "leak_0p3_na = $&leak_0p3_na"
+let leak_0p4_na = leak1_0p4_na * (leak1_0p4_na ge leak0_0p4_na) + leak0_0p4_na * (leak1_0p4_na lt leak0_0p4_na)
+echo "leak_0p4_na = $&leak_0p4_na"
+let leak_0p5_na = leak1_0p5_na * (leak1_0p5_na ge leak0_0p5_na) + leak0_0p5_na * (leak1_0p5_na lt leak0_0p5_na)
+echo "leak_0p5_na = $&leak_0p5_na"
 echo "settled = $&settled"
 .endc
 

@@ -32,7 +32,8 @@ XBSAE sae sae_in vdd 0 sg13g2_buf_4
 XCOLUMN wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15
 + rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl15
 + fb0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd fb15
-+ pchb wen data sae q vdd 0 column
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ pchb wen data sae q vdd 0 0 column
 CQ q 0 10f $ macro output pin load
 
 * start both cells opposite to what is written

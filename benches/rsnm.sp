@@ -1,5 +1,4 @@
 * rsnm
-.include ../cells/cell7t.sp
 .include ../cells/precharge.sp
 
 * supply
@@ -11,16 +10,22 @@ Cblb BLB 0 15f
 Vpchb PCHB 0 0
 Xpre BL BLB PCHB VDD precharge
 
-* write of 0, then read bias for the sweeps (dc values)
-Vfb FBS 0 dc 0 pwl(0 {vdd} 1.0n {vdd} 1.05n 0 2.30n 0 2.35n {vdd})
-Rfb FBS FB 1k
-Vwl WLS 0 dc 0 pwl(0 0 1.15n 0 1.2n {vdd} 2.15n {vdd} 2.2n 0)
-Rwl WLS WL 1k
-Vrwl RWLS 0 dc 0
-Rrwl RWLS RWL 1k
+* row driver: a 4 ns write of 0 with its own VDDW assist, then read bias for the sweeps (dc values)
+Vselb SEL_B 0 0
+Vwrw WRWS 0 dc 0 pwl(0 0 0.2n 0 0.25n {vdd} 5.5n {vdd} 5.55n 0)
+Rwrw WRWS WRW 1k
+Vwrp WRPS 0 dc 0 pwl(0 0 0.5n 0 0.55n {vdd} 4.5n {vdd} 4.55n 0)
+Rwrp WRPS WRP 1k
+Vrdp RDPS 0 dc 0
+Rrdp RDPS RDP 1k
+Xrow SEL_B RDP WRP WRW WL RWL FB VDDW VDD 0 wl_driver
+Cwl WL 0 32f $ 15 other N3 gates and wire
+Crwl RWL 0 22f $ 15 other N4 gates and wire
+Cfb FB 0 22f $ 15 other N5 gates and wire
+Cvddw VDDW 0 12f $ 15 other P2 sources and wire
 
-* cell under test, first storing 1
-X1 BL BLB WL RWL FB VDD 0 cell7t
+* cell under test, first storing 1, its sources on VSS as in an access
+X1 BL BLB WL RWL FB VDDW VDD 0 0 cell7t
 .ic v(x1.q)={vdd} v(x1.qb)=0 v(x1.q2)=0
 
 * loop breakers, open during the write
@@ -29,7 +34,7 @@ Rforceq FORCEQ x1.q 1e12
 Vforceq2 FORCEQ2 0 0
 Rforceq2 FORCEQ2 x1.q2 1e12
 
-.save v(x1.q) v(x1.q2) v(vdd)
+.save v(x1.q) v(x1.q2) v(vdd) v(fb) v(rwl) v(wl) v(vddw)
 
 .control
 * read the supply
@@ -40,18 +45,22 @@ set vddv = "$&supply"
 destroy all
 
 * write 0 and take Q2 1 ns after FB returns, earlier than any read can follow
-tran 5p 3.5n
-meas tran q2_high_v find v(x1.q2) at=3.35n
-meas tran q_after_write_v find v(x1.q) at=3.35n
+tran 20p 8n
+let fbhigh = 0.9 * $vddv
+meas tran fb_back_s when v(fb)=$&fbhigh rise=1
+let q2_at = fb_back_s + 1e-9
+meas tran q2_high_v find v(x1.q2) at=$&q2_at
+meas tran q_after_write_v find v(x1.q) at=$&q2_at
 if q_after_write_v gt 0.5 * $vddv
   echo "rsnm: the write of 0 did not flip the cell"
 end
 destroy all
 
-* hold both bitlines, raise WL, RWL and FB
-alter @vwl[dc] = $vddv
-alter @vrwl[dc] = $vddv
-alter @vfb[dc] = $vddv
+* select the row for a read, with precharge holding both bitlines
+alter @vrdp[dc] = $vddv
+op
+print v(wl) v(rwl) v(fb) v(vddw)
+destroy all
 
 * sweep Q, read Q2
 alter rforceq 1e-3

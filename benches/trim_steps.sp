@@ -1,11 +1,12 @@
 * trim_steps
 .include ../cells/trim_delay.sp
+.include ../cells/column.sp
 
 * supply
 Vsupply VDD 0 {vdd}
 
 * one rising and one falling edge, through kit buffers
-Vin IN_SRC 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
+Vin IN_SRC 0 pwl(0 0 20n 0 20.05n {vdd} 25n {vdd} 25.05n 0)
 
 * one delay line for each code, each with its own driver and an SAE gate as load
 Xbuffer0 IN0 IN_SRC VDD 0 sg13g2_buf_4
@@ -33,121 +34,98 @@ Xbuffer7 IN7 IN_SRC VDD 0 sg13g2_buf_4
 Xdelay7 IN7 VDD VDD VDD OUT7 VDD 0 trim_delay
 Xload7 SAE_GATE7 OUT7 VDD 0 sg13g2_inv_1
 
+* a column that writes 0 into word 15 and reads it in the next access, for the bitline slope
+* The write has no VDDW assist, which the row driver would add, so the bench checks that Q is 0.
+VPCHB pchb_in 0 pwl(0n 0 1.0n 0 1.05n {vdd} 6.0n {vdd} 6.05n 0 10.0n 0 10.05n {vdd})
+XBPCHB pchb pchb_in VDD 0 sg13g2_buf_4
+VFB fb_in 0 pwl(0n {vdd} 1.1n {vdd} 1.15n 0 5.7n 0 5.75n {vdd})
+XBFB fb15 fb_in VDD 0 sg13g2_buf_4
+VWL wl_in 0 pwl(0n 0 1.3n 0 1.35n {vdd} 5.3n {vdd} 5.35n 0)
+XBWL wl15 wl_in VDD 0 sg13g2_buf_4
+VRWL rwl_in 0 pwl(0n 0 10.5n 0 10.55n {vdd} 13n {vdd} 13.05n 0)
+XBRWL rwl15 rwl_in VDD 0 sg13g2_buf_4
+XCOLUMN 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl15
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD fb15
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ pchb 0 0 0 q VDD 0 0 column
+CQ q 0 10f $ macro output pin load
+.ic v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0 v(xcolumn.xcell15.q2)=0
+
 .control
-save v(in0) v(out0) v(in1) v(out1) v(in2) v(out2) v(in3) v(out3) v(in4) v(out4) v(in5) v(out5) v(in6) v(out6) v(in7) v(out7) v(vdd)
-tran 2p 8n
+save v(in0) v(out0) v(in1) v(out1) v(in2) v(out2) v(in3) v(out3) v(in4) v(out4) v(in5) v(out5) v(in6) v(out6) v(in7) v(out7) v(vdd) v(xcolumn.bl) v(rwl15) v(xcolumn.xcell15.q) v(xcolumn.xcell15.q2)
+tran 2p 30n
 let half = v(vdd)[0] / 2
-let monotonic = 1
-let step_min = 1e6
-let step_max = 0
 
-* measure each code, rising edge
-let delay0 = -1
+* check the write of 0
+meas tran q_written find v(xcolumn.xcell15.q) at=10n
+meas tran q2_written find v(xcolumn.xcell15.q2) at=10n
+let written_zero = q_written lt half
+print written_zero q2_written
+
+* take the read slope of the fresh 0 from 20 mV to 80 mV of fall
+meas tran bl_start find v(xcolumn.bl) at=10.5n
+let upper = bl_start - 0.02
+let lower = bl_start - 0.08
+meas tran bl_upper when v(xcolumn.bl)=$&upper fall=1 td=10.5n
+meas tran bl_lower when v(xcolumn.bl)=$&lower fall=1 td=10.5n
+let slope_mv_per_ps = 60 / ((bl_lower - bl_upper) * 1e12)
+print slope_mv_per_ps
+
+* time each code on the rising edge
 meas tran delay0 trig v(in0) val=$&half rise=1 targ v(out0) val=$&half rise=1
-let delay0 = delay0 * 1e12
-echo "delay_code0_ps = $&delay0"
-let delay1 = -1
+let delay_code0_ps = delay0 * 1e12
 meas tran delay1 trig v(in1) val=$&half rise=1 targ v(out1) val=$&half rise=1
-let delay1 = delay1 * 1e12
-echo "delay_code1_ps = $&delay1"
-let delay2 = -1
+let delay_code1_ps = delay1 * 1e12
 meas tran delay2 trig v(in2) val=$&half rise=1 targ v(out2) val=$&half rise=1
-let delay2 = delay2 * 1e12
-echo "delay_code2_ps = $&delay2"
-let delay3 = -1
+let delay_code2_ps = delay2 * 1e12
 meas tran delay3 trig v(in3) val=$&half rise=1 targ v(out3) val=$&half rise=1
-let delay3 = delay3 * 1e12
-echo "delay_code3_ps = $&delay3"
-let delay4 = -1
+let delay_code3_ps = delay3 * 1e12
 meas tran delay4 trig v(in4) val=$&half rise=1 targ v(out4) val=$&half rise=1
-let delay4 = delay4 * 1e12
-echo "delay_code4_ps = $&delay4"
-let delay5 = -1
+let delay_code4_ps = delay4 * 1e12
 meas tran delay5 trig v(in5) val=$&half rise=1 targ v(out5) val=$&half rise=1
-let delay5 = delay5 * 1e12
-echo "delay_code5_ps = $&delay5"
-let delay6 = -1
+let delay_code5_ps = delay5 * 1e12
 meas tran delay6 trig v(in6) val=$&half rise=1 targ v(out6) val=$&half rise=1
-let delay6 = delay6 * 1e12
-echo "delay_code6_ps = $&delay6"
-let delay7 = -1
+let delay_code6_ps = delay6 * 1e12
 meas tran delay7 trig v(in7) val=$&half rise=1 targ v(out7) val=$&half rise=1
-let delay7 = delay7 * 1e12
-echo "delay_code7_ps = $&delay7"
+let delay_code7_ps = delay7 * 1e12
+print delay_code0_ps delay_code1_ps delay_code2_ps delay_code3_ps delay_code4_ps delay_code5_ps delay_code6_ps delay_code7_ps
 
-* check the steps
-let step = delay1 - delay0
-if step le 0
+* convert each step to bitline millivolts
+let step_min_mv = 1e6
+let step_max_mv = -1e6
+let monotonic = 1
+let step1_mv = (delay_code1_ps - delay_code0_ps) * slope_mv_per_ps
+let step_min_mv = min(step_min_mv, step1_mv)
+let step_max_mv = max(step_max_mv, step1_mv)
+let step2_mv = (delay_code2_ps - delay_code1_ps) * slope_mv_per_ps
+let step_min_mv = min(step_min_mv, step2_mv)
+let step_max_mv = max(step_max_mv, step2_mv)
+let step3_mv = (delay_code3_ps - delay_code2_ps) * slope_mv_per_ps
+let step_min_mv = min(step_min_mv, step3_mv)
+let step_max_mv = max(step_max_mv, step3_mv)
+let step4_mv = (delay_code4_ps - delay_code3_ps) * slope_mv_per_ps
+let step_min_mv = min(step_min_mv, step4_mv)
+let step_max_mv = max(step_max_mv, step4_mv)
+let step5_mv = (delay_code5_ps - delay_code4_ps) * slope_mv_per_ps
+let step_min_mv = min(step_min_mv, step5_mv)
+let step_max_mv = max(step_max_mv, step5_mv)
+let step6_mv = (delay_code6_ps - delay_code5_ps) * slope_mv_per_ps
+let step_min_mv = min(step_min_mv, step6_mv)
+let step_max_mv = max(step_max_mv, step6_mv)
+let step7_mv = (delay_code7_ps - delay_code6_ps) * slope_mv_per_ps
+let step_min_mv = min(step_min_mv, step7_mv)
+let step_max_mv = max(step_max_mv, step7_mv)
+let code7_mv = (delay_code7_ps - delay_code0_ps) * slope_mv_per_ps
+if step_min_mv le 0
   let monotonic = 0
 end
-if step lt step_min
-  let step_min = step
-end
-if step gt step_max
-  let step_max = step
-end
-let step = delay2 - delay1
-if step le 0
-  let monotonic = 0
-end
-if step lt step_min
-  let step_min = step
-end
-if step gt step_max
-  let step_max = step
-end
-let step = delay3 - delay2
-if step le 0
-  let monotonic = 0
-end
-if step lt step_min
-  let step_min = step
-end
-if step gt step_max
-  let step_max = step
-end
-let step = delay4 - delay3
-if step le 0
-  let monotonic = 0
-end
-if step lt step_min
-  let step_min = step
-end
-if step gt step_max
-  let step_max = step
-end
-let step = delay5 - delay4
-if step le 0
-  let monotonic = 0
-end
-if step lt step_min
-  let step_min = step
-end
-if step gt step_max
-  let step_max = step
-end
-let step = delay6 - delay5
-if step le 0
-  let monotonic = 0
-end
-if step lt step_min
-  let step_min = step
-end
-if step gt step_max
-  let step_max = step
-end
-let step = delay7 - delay6
-if step le 0
-  let monotonic = 0
-end
-if step lt step_min
-  let step_min = step
-end
-if step gt step_max
-  let step_max = step
-end
-echo "trim_step_min_ps = $&step_min"
-echo "trim_step_max_ps = $&step_max"
-echo "trim_monotonic = $&monotonic"
+print step1_mv step2_mv step3_mv step4_mv step5_mv step6_mv step7_mv
+print step_min_mv step_max_mv code7_mv monotonic
+
+* time the reset of the slowest code on the falling edge
+meas tran reset7 trig v(in7) val=$&half fall=1 targ v(out7) val=$&half fall=1
+let reset_code7_ps = reset7 * 1e12
+print reset_code7_ps
 .endc
 .end

@@ -26,7 +26,96 @@ XI3N Q S VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.0
 XI3P Q S VDD VDD sg13_lv_pmos w=0.4u l=0.3u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ output, off for Q low
 .ends control_register
 
-.subckt control CLK EN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SAET AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 RDP WRP WRW WEN PCHB RWLR SAE VDD VSS
+* data register, a copy of control_register whose output is forced low outside the write window
+* Q is low unless WRWB is low, so both write-driver devices are off between accesses.
+.subckt data_register D CK CKB WRWB Q M VDD VSS
+XT1N M CKB D VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, light load on the input pin
+XT1P M CK D VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, light load on the input pin
+XI1N1 MB M i1n VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ stacked pull-down, leaks a fifth of one device
+XI1N2 i1n M VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ stacked pull-down
+XI1P MB M VDD VDD sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives the slave node, off for D high
+XK1N1 M MB k1n VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum keeper
+XK1N2 k1n CK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ keeper clock
+XK1P1 M MB k1p VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, off while M is low
+XK1P2 k1p CKB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ keeper clock
+XT2N S CK MB VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ clock to output path
+XT2P S CKB MB VDD sg13_lv_pmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ clock to output path
+XI2N1 SB S i2n VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, keeper drive only
+XI2N2 i2n S VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, keeper drive only
+XI2P SB S VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, keeper drive only
+XK2N1 S SB k2n VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum keeper
+XK2N2 k2n CKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ keeper clock
+XK2P1 S SB k2p VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, off while S is low
+XK2P2 k2p CK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ keeper clock
+* output, NOR of S and WRWB
+XO1N Q S VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ one DATA gate plus wire
+XO2N Q WRWB VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ holds Q low between writes
+XO1P Q S o1p VDD sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long for leakage, short enough to rise ahead of WEN at ff
+XO2P o1p WRWB VDD VDD sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ off between writes, sized with XO1P
+.ends data_register
+
+* write lead, pulse timer and FB trail, with WRPB low for the write pulse
+* The pulse ends on falling edges through stacks of minimum NMOS, so it tracks the
+* NMOS-limited write of 0 and does not shrink at sf. Each slow node resets through a wide
+* PMOS, so the timer is ready again within the cycle.
+.subckt write_timer WRW WRPB WEND VDD VSS
+
+* lead of the write pulse after the window
+XLEAD1N lead_1 WRW VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the FB lead
+XLEAD1P lead_1 WRW VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the FB lead
+XLEAD2N WD lead_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the FB lead
+XLEAD2P WD lead_1 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the FB lead
+
+* timer, three slow falls
+XTM1N1 timer_1 WD tm1_1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ slow fall, four in series set the pulse width
+XTM1N2 tm1_1 WD tm1_2 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ series, sized with the stack
+XTM1N3 tm1_2 WD tm1_3 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ series, sized with the stack
+XTM1N4 tm1_3 WD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ series, sized with the stack
+XTM1P timer_1 WD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ fast reset of the timer load
+XTM1C VDD timer_1 VDD VDD sg13_lv_pmos w=2.4u l=1.5u ad=0.816p as=0.816p pd=5.48u ps=5.48u $ timer load, off while the node idles high
+XTM2N timer_2 timer_1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ fast reset
+XTM2P timer_2 timer_1 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ fast rise into one stack, off in standby
+XTM3N1 timer_3 timer_2 tm3_1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ slow fall, four in series set the pulse width
+XTM3N2 tm3_1 timer_2 tm3_2 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ series, sized with the stack
+XTM3N3 tm3_2 timer_2 tm3_3 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ series, sized with the stack
+XTM3N4 tm3_3 timer_2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ series, sized with the stack
+XTM3P timer_3 timer_2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ fast reset of the timer load
+XTM3C VDD timer_3 VDD VDD sg13_lv_pmos w=2.4u l=1.5u ad=0.816p as=0.816p pd=5.48u ps=5.48u $ timer load, off while the node idles high
+XTM4N timer_4 timer_3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ fast reset
+XTM4P timer_4 timer_3 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ fast rise into one stack, off in standby
+XTM5N1 timer_5 timer_4 tm5_1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ slow fall, four in series set the pulse width
+XTM5N2 tm5_1 timer_4 tm5_2 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ series, sized with the stack
+XTM5N3 tm5_2 timer_4 tm5_3 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ series, sized with the stack
+XTM5N4 tm5_3 timer_4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ series, sized with the stack
+XTM5P timer_5 timer_4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ fast reset of the timer load
+XTM5C VDD timer_5 VDD VDD sg13_lv_pmos w=2.4u l=1.5u ad=0.816p as=0.816p pd=5.48u ps=5.48u $ timer load, off while the node idles high
+XTM6N timer_6 timer_5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ fast reset
+XTM6P timer_6 timer_5 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ squares the slow edge, off in standby
+XTM7N TENDB timer_6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sharp end of the pulse for the pulse gate and the trail
+XTM7P TENDB timer_6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ sized with its pair, on in standby
+
+* pulse gate
+XWRPGN1 WRPB WD wrpg_1 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ stacked, off in standby
+XWRPGN2 wrpg_1 TENDB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ series, sized with the stack
+XWRPGP1 WRPB WD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ on in standby
+XWRPGP2 WRPB TENDB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ parallel, sized with its pair
+
+* end of a write, after the FB trail
+* The trail rises through long PMOS, so it grows where P2 is slow to finish a write of 1
+* after VDDW returns.
+XTRL1N trl_1 TENDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ fast reset
+XTRL1P trl_1 TENDB VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, slow rise sets the FB trail
+XTRL2N trl_2 trl_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, squares the slow edge
+XTRL2P trl_2 trl_1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ fast reset
+XTRL3N trl_3 trl_2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ fast reset
+XTRL3P trl_3 trl_2 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, slow rise sets the FB trail
+XTRL4N trl_4 trl_3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, squares the slow edge
+XTRL4P trl_4 trl_3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ fast reset
+XTRL5N WEND trl_4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds WEND low
+XTRL5P WEND trl_4 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ ends the write, off in standby
+.ends write_timer
+
+.subckt control CLK EN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SAET AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 RDP WRP WRW WEN PCHB RWLR SAE ACT VDD VSS
 
 * local clock
 XCKIN CKB CLK VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ six registers and the edge pulse
@@ -57,22 +146,22 @@ XDCIN DCKB DCK VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u 
 XDCIP DCKB DCK VDD VDD sg13_lv_pmos w=0.8u l=0.35u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ 16 data registers
 
 * data registers
-Xdata0 D0 DCK DCKB DR0 data_master0 VDD VSS control_register
-Xdata1 D1 DCK DCKB DR1 data_master1 VDD VSS control_register
-Xdata2 D2 DCK DCKB DR2 data_master2 VDD VSS control_register
-Xdata3 D3 DCK DCKB DR3 data_master3 VDD VSS control_register
-Xdata4 D4 DCK DCKB DR4 data_master4 VDD VSS control_register
-Xdata5 D5 DCK DCKB DR5 data_master5 VDD VSS control_register
-Xdata6 D6 DCK DCKB DR6 data_master6 VDD VSS control_register
-Xdata7 D7 DCK DCKB DR7 data_master7 VDD VSS control_register
-Xdata8 D8 DCK DCKB DR8 data_master8 VDD VSS control_register
-Xdata9 D9 DCK DCKB DR9 data_master9 VDD VSS control_register
-Xdata10 D10 DCK DCKB DR10 data_master10 VDD VSS control_register
-Xdata11 D11 DCK DCKB DR11 data_master11 VDD VSS control_register
-Xdata12 D12 DCK DCKB DR12 data_master12 VDD VSS control_register
-Xdata13 D13 DCK DCKB DR13 data_master13 VDD VSS control_register
-Xdata14 D14 DCK DCKB DR14 data_master14 VDD VSS control_register
-Xdata15 D15 DCK DCKB DR15 data_master15 VDD VSS control_register
+Xdata0 D0 DCK DCKB WRWB DR0 data_master0 VDD VSS data_register
+Xdata1 D1 DCK DCKB WRWB DR1 data_master1 VDD VSS data_register
+Xdata2 D2 DCK DCKB WRWB DR2 data_master2 VDD VSS data_register
+Xdata3 D3 DCK DCKB WRWB DR3 data_master3 VDD VSS data_register
+Xdata4 D4 DCK DCKB WRWB DR4 data_master4 VDD VSS data_register
+Xdata5 D5 DCK DCKB WRWB DR5 data_master5 VDD VSS data_register
+Xdata6 D6 DCK DCKB WRWB DR6 data_master6 VDD VSS data_register
+Xdata7 D7 DCK DCKB WRWB DR7 data_master7 VDD VSS data_register
+Xdata8 D8 DCK DCKB WRWB DR8 data_master8 VDD VSS data_register
+Xdata9 D9 DCK DCKB WRWB DR9 data_master9 VDD VSS data_register
+Xdata10 D10 DCK DCKB WRWB DR10 data_master10 VDD VSS data_register
+Xdata11 D11 DCK DCKB WRWB DR11 data_master11 VDD VSS data_register
+Xdata12 D12 DCK DCKB WRWB DR12 data_master12 VDD VSS data_register
+Xdata13 D13 DCK DCKB WRWB DR13 data_master13 VDD VSS data_register
+Xdata14 D14 DCK DCKB WRWB DR14 data_master14 VDD VSS data_register
+Xdata15 D15 DCK DCKB WRWB DR15 data_master15 VDD VSS data_register
 
 * read and write qualifiers
 XWEIN WERB WER VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, one gate load
@@ -169,63 +258,35 @@ XWRWGP3 WRWB WER VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u 
 XWRWDN WRW WRWB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ holds WRW low
 XWRWDP WRW WRWB VDD VDD sg13_lv_pmos w=2.5u l=0.35u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ 16 row drivers plus wire, off in standby
 
-* lead of the write pulse after the window
-XLEAD1N lead_1 WRW VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the FB lead
-XLEAD1P lead_1 WRW VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the FB lead
-XLEAD2N lead_2 lead_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the FB lead
-XLEAD2P lead_2 lead_1 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the FB lead
-XLEAD3N lead_3 lead_2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the FB lead
-XLEAD3P lead_3 lead_2 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the FB lead
-XLEAD4N WD lead_3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the FB lead
-XLEAD4P WD lead_3 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the FB lead
-
-* write timer
-* The timer sets the word line pulse by itself, independent of TRIM and SAE.
-* Long pull-ups and gate loads make it slow and keep it short in stage count. Each load
-* is the device type that sits at zero gate bias while idle, to avoid gate leakage.
-XTM1N timer_1 WD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, fast fall
-XTM1P timer_1 WD VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, sets the pulse width
-XTM1C VDD timer_1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ timer load, off while the node idles high
-XTM2N timer_2 timer_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, fast fall
-XTM2P timer_2 timer_1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, sets the pulse width
-XTM2C VSS timer_2 VSS VSS sg13_lv_nmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ timer load, off while the node idles low
-XTM3N timer_3 timer_2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, fast fall
-XTM3P timer_3 timer_2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, sets the pulse width
-XTM3C VDD timer_3 VDD VDD sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ timer load, off while the node idles high
-XTM4N timer_4 timer_3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, fast fall
-XTM4P timer_4 timer_3 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, sets the pulse width
-XTM4C VSS timer_4 VSS VSS sg13_lv_nmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ timer load, off while the node idles low
-XTM5N timer_5 timer_4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, fast fall
-XTM5P timer_5 timer_4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, sets the pulse width
-XTM5C VDD timer_5 VDD VDD sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ timer load, off while the node idles high
-XTM6N timer_6 timer_5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, fast fall
-XTM6P timer_6 timer_5 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, sets the pulse width
-XTM6C VSS timer_6 VSS VSS sg13_lv_nmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ timer load, off while the node idles low
-XTM7N TENDB timer_6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, fast fall
-XTM7P TENDB timer_6 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, sets the pulse width
-XTM7C VDD TENDB VDD VDD sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ timer load, off while the node idles high
+* lead, write timer and FB trail
+Xwrite_timer WRW WRPB WEND VDD VSS write_timer
 
 * write pulse to 16 row drivers and 16 write drivers
-XWRPGN1 WRPB WD wrpg_1 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ stacked, off in standby
-XWRPGN2 wrpg_1 TENDB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ series, sized with the stack
-XWRPGP1 WRPB WD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ on in standby
-XWRPGP2 WRPB TENDB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ parallel, sized with its pair
 XWRPDN WRP WRPB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ holds WRP low
 XWRPDP WRP WRPB VDD VDD sg13_lv_pmos w=2.5u l=0.35u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ 16 row drivers plus wire, off in standby
 XWENDRN WEN WRPB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ holds WEN low
 XWENDRP WEN WRPB VDD VDD sg13_lv_pmos w=2.5u l=0.35u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ 16 write drivers plus wire, off in standby
 
-* end of a write, after the FB trail
-XTRL1N trl_1 TENDB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the FB trail
-XTRL1P trl_1 TENDB VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the FB trail
-XTRL2N trl_2 trl_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the FB trail
-XTRL2P trl_2 trl_1 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the FB trail
-XTRL3N trl_3 trl_2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the FB trail
-XTRL3P trl_3 trl_2 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the FB trail
-XTRL4N trl_4 trl_3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the FB trail
-XTRL4P trl_4 trl_3 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the FB trail
-XTRL5N WEND trl_4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the FB trail
-XTRL5P WEND trl_4 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the FB trail
+* array footer enable
+* A set-dominant latch raises ACT with the edge pulse, in parallel with the decode. It resets
+* once ACC is low and precharge is back on, unless the enable master already holds EN high for
+* the next edge, so back-to-back accesses keep the footer on.
+XFSRN1 act_b act_q fsr_1 VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ stacked, off in standby
+XFSRN2 fsr_1 ACC VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ holds the latch through the access
+XFSRN3 fsr_1 PCHB VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ holds it until precharge is back on
+XFSRN4 fsr_1 ENM VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ holds it for a following access
+XFSRP1 act_b act_q VDD VDD sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ resets the latch
+XFSRP2 act_b ACC fsr_2 VDD sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ series, on in standby
+XFSRP3 fsr_2 PCHB fsr_3 VDD sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ series, on in standby
+XFSRP4 fsr_3 ENM VDD VDD sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ series, on in standby
+XFSSN1 act_q SETB fss_1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ stacked, on in standby
+XFSSN2 fss_1 act_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ series, sized with the stack
+XFSSP1 act_q SETB VDD VDD sg13_lv_pmos w=0.5u l=0.18u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ sets the latch within the edge pulse, L 0.18 for standby leakage
+XFSSP2 act_q act_b VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long keeper, off in standby
+XFSIN act_x act_q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ turns the ACT driver on, off in standby
+XFSIP act_x act_q VDD VDD sg13_lv_pmos w=0.6u l=0.18u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ turns the ACT driver off
+XFSDN ACT act_x VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds the footer off
+XFSDP ACT act_x VDD VDD sg13_lv_pmos w=3u l=0.25u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ about 80 fF of footer gate, L 0.25 for standby leakage
 
 * precharge off from ACC, back on once the word lines are low
 XACTGN1 ACTB RDP VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ minimum, off in standby
@@ -250,14 +311,19 @@ XPCHDN PCHB PCH2 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps
 XPCHDP PCHB PCH2 VDD VDD sg13_lv_pmos w=6u l=0.35u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ about 200 fF of precharge gates, off in standby
 
 * replica word line on a read, after precharge is off
-XRWLRGN1 RWLRB ACC rwlrg_1 VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ stacked, off in standby
-XRWLRGN2 rwlrg_1 RD rwlrg_2 VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ series, sized with the stack
-XRWLRGN3 rwlrg_2 PCHB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ series, sized with the stack
-XRWLRGP1 RWLRB ACC VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ on in standby
-XRWLRGP2 RWLRB RD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ parallel, sized with its pair
-XRWLRGP3 RWLRB PCHB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ parallel, sized with its pair
+* RWLR itself turns the replica's precharge off, so it need not wait for PCHB. It starts at the
+* decode-done enable: the read pulse and the row driver that follow it take longer than the
+* replica bitline, the detector, the trim delay at code 0 and the SAE buffers, so those overlap
+* the word line rise. It takes the read from the write enable master node, which holds the
+* sampled WE while CK is high, because RD settles only after ACC when a write came before.
+XWEMIN WEMB WEM VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, one gate load on the master node
+XWEMIP WEMB WEM VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ off while WE is high, long for leakage
+XRWLRGN1 RWLRB DEC_DONE rwlrg_1 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ stacked, off in standby
+XRWLRGN2 rwlrg_1 WEMB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ series, sized with the stack
+XRWLRGP1 RWLRB DEC_DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ on in standby
+XRWLRGP2 RWLRB WEMB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ parallel, sized with its pair
 XRWLRDN RWLR RWLRB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ holds RWLR low
-XRWLRDP RWLR RWLRB VDD VDD sg13_lv_pmos w=1u l=0.35u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ replica cells plus wire, off in standby
+XRWLRDP RWLR RWLRB VDD VDD sg13_lv_pmos w=2.5u l=0.25u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ 16 N4 gates, the replica precharge gate and wire, off in standby
 
 * sense enable on a read only
 XSAEGN1 SAEB SAET saeg_1 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stacked, off in standby

@@ -1,29 +1,27 @@
 * replica
 .include cell7t.sp
-.include precharge.sp
-.include write_driver.sp
 
-.subckt replica RWLR PCHB RDONE VDD VSS
-* read 0 in 6 cells through N4 and N2, with Q2 held at VDD minus Vtn by N3 and N5 off, as after a write of 0
-* N4 cannot hold Q at 1 from BL, because N2 is the stronger device
-XACTIVE0 RBL VDD VDD RWLR VSS VDD VSS cell7t
-XACTIVE1 RBL VDD VDD RWLR VSS VDD VSS cell7t
-XACTIVE2 RBL VDD VDD RWLR VSS VDD VSS cell7t
-XACTIVE3 RBL VDD VDD RWLR VSS VDD VSS cell7t
-XACTIVE4 RBL VDD VDD RWLR VSS VDD VSS cell7t
-XACTIVE5 RBL VDD VDD RWLR VSS VDD VSS cell7t
+.subckt replica RWLR PCHB RDONE VDD VSSA VSS
 
-* load the replica bitline with idle cells like the rest of a column
-XIDLE0 RBL VDD VSS VSS VDD VDD VSS cell7t
-XIDLE1 RBL VDD VSS VSS VDD VDD VSS cell7t
-XIDLE2 RBL VDD VSS VSS VDD VDD VSS cell7t
-XIDLE3 RBL VDD VSS VSS VDD VDD VSS cell7t
-XIDLE4 RBL VDD VSS VSS VDD VDD VSS cell7t
-XIDLE5 RBL VDD VSS VSS VDD VDD VSS cell7t
-XIDLE6 RBL VDD VSS VSS VDD VDD VSS cell7t
-XIDLE7 RBL VDD VSS VSS VDD VDD VSS cell7t
-XIDLE8 RBL VDD VSS VSS VDD VDD VSS cell7t
-XIDLE9 RBL VDD VSS VSS VDD VDD VSS cell7t
+* hold a just-written 0 in every cell and read it through N4 and N2
+* WL and BLB at VDD with FB low force the state: N3 holds Q2 at VDD minus Vtn, N2 pulls Q low.
+* A cell cannot hold a 1 here, because N4 loses to N2 with Q2 high.
+XACTIVE0 RBL VDD VDD RWLR VSS VDD VDD VSSA VSS cell7t
+XACTIVE1 RBL VDD VDD RWLR VSS VDD VDD VSSA VSS cell7t
+XACTIVE2 RBL VDD VDD RWLR VSS VDD VDD VSSA VSS cell7t
+XACTIVE3 RBL VDD VDD RWLR VSS VDD VDD VSSA VSS cell7t
+XACTIVE4 RBL VDD VDD RWLR VSS VDD VDD VSSA VSS cell7t
+XACTIVE5 RBL VDD VDD RWLR VSS VDD VDD VSSA VSS cell7t
+XACTIVE6 RBL VDD VDD RWLR VSS VDD VDD VSSA VSS cell7t
+XACTIVE7 RBL VDD VDD RWLR VSS VDD VDD VSSA VSS cell7t
+XACTIVE8 RBL VDD VDD RWLR VSS VDD VDD VSSA VSS cell7t
+XACTIVE9 RBL VDD VDD RWLR VSS VDD VDD VSSA VSS cell7t
+XACTIVE10 RBL VDD VDD RWLR VSS VDD VDD VSSA VSS cell7t
+XACTIVE11 RBL VDD VDD RWLR VSS VDD VDD VSSA VSS cell7t
+XACTIVE12 RBL VDD VDD RWLR VSS VDD VDD VSSA VSS cell7t
+XACTIVE13 RBL VDD VDD RWLR VSS VDD VDD VSSA VSS cell7t
+XACTIVE14 RBL VDD VDD RWLR VSS VDD VDD VSSA VSS cell7t
+XACTIVE15 RBL VDD VDD RWLR VSS VDD VDD VSSA VSS cell7t
 
 * load the replica bitline with 40 um of Metal2 at 0.2 fF/um, a capacitor a quarter
 CRBL0 RBL VSS 2f
@@ -32,15 +30,16 @@ CRBL2 RBL VSS 2f
 CRBL3 RBL VSS 2f
 
 * copy the periphery load of a column BL
-XPRECHARGE RBL VDD PCHB VDD precharge
-XWRITEDUMMY RBL VSS VSS VSS write_driver
-XSENSEDUMMY VDD RBL VDD VSS sg13_lv_nmos w=4u l=0.15u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ gate load of one sense amplifier input
+XWRITEDUMMY1 RBL VSS wd_mid VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.204p pd=3.08u ps=1.54u $ drain of the write driver
+XWRITEDUMMY2 wd_mid VSS VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.204p as=0.408p pd=1.54u ps=3.08u $ its second device
+XSENSEDUMMY VDD RBL VDD VSS sg13_lv_nmos w=4u l=0.15u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ gate of one sense amplifier input
 
-* detect the fall with a low trip point, then buffer it
-XDETP DETECT RBL VDD VDD sg13_lv_pmos w=0.5u l=0.18u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ weaker than XDETN for a low trip, long for standby leakage
-XDETN DETECT RBL VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ stronger than XDETP, so the trip sits below half VDD
-XBUFP DETECTB DETECT VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ on in standby
-XBUFN DETECTB DETECT VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ off in standby, small for leakage
-XOUTP RDONE DETECTB VDD VDD sg13_lv_pmos w=0.8u l=0.18u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ drives the trim delay input, long for standby leakage
-XOUTN RDONE DETECTB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ on in standby
+* precharge while both PCHB and RWLR are low
+* RWLR turns the precharge off by itself, so the replica word line need not wait for PCHB.
+XPRE1 rpre PCHB VDD VDD sg13_lv_pmos w=1.2u l=0.18u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ restores RBL from 0 V within the precharge window at ss cold
+XPRE2 RBL RWLR rpre VDD sg13_lv_pmos w=1.2u l=0.18u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ series, sized with XPRE1
+
+* detect the fall of RBL
+XDETP RDONE RBL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ strong, so the trip sits high and RDONE follows RBL early
+XDETN RDONE RBL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ on in standby, holds RDONE low
 .ends

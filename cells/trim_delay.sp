@@ -1,71 +1,61 @@
 * trim_delay
 .subckt trim_delay IN TRIM0 TRIM1 TRIM2 OUT VDD VSS
 
-* unit_w sets the unit step. Each stage is loaded by a whole number of dummy inverter
-* gates of this width, so a change moves all seven units together.
-.param unit_w=0.45u
+* The sense node discharges through four copies of the cell's read stack, and each TRIM bit switches
+* its stage of unit loads onto the node. A unit is a fixed charge drawn at the cell's read current,
+* so a step is a fixed share of the bitline swing at every corner. unit_w sets the step.
+.param unit_w=0.18u
+* The switches of the larger stages hand over part of their units' charge late, so those units are
+* drawn 10% and 45% wider.
+
+* level that a write of 0 leaves on Q2
+XLEVEL LEVEL VDD VDD VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ copy of N5 with FB and QB high, as after a write of 0
 
 * buffer both phases of each trim bit
-* Both pass-gate phases come from local inverters with the same load, so the edge kick
-* through the pass gates is equal on the bypass and the delayed path.
-XTB0N TRIMB0 TRIM0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, off half of each pair
-XTB0P TRIMB0 TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static, off half of each pair
-XTT0N TRIMT0 TRIMB0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, off half of each pair
-XTT0P TRIMT0 TRIMB0 VDD VDD sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static, off half of each pair
-XTB1N TRIMB1 TRIM1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, off half of each pair
-XTB1P TRIMB1 TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static, off half of each pair
-XTT1N TRIMT1 TRIMB1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, off half of each pair
-XTT1P TRIMT1 TRIMB1 VDD VDD sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static, off half of each pair
-XTB2N TRIMB2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, off half of each pair
-XTB2P TRIMB2 TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static, off half of each pair
-XTT2N TRIMT2 TRIMB2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, off half of each pair
-XTT2P TRIMT2 TRIMB2 VDD VDD sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static, off half of each pair
+XTB0N TRIMB0 TRIM0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static
+XTB0P TRIMB0 TRIM0 VDD VDD sg13_lv_pmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, long for leakage
+XTT0N TRIMT0 TRIMB0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static
+XTT0P TRIMT0 TRIMB0 VDD VDD sg13_lv_pmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, long for leakage
+XTB1N TRIMB1 TRIM1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static
+XTB1P TRIMB1 TRIM1 VDD VDD sg13_lv_pmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, long for leakage
+XTT1N TRIMT1 TRIMB1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static
+XTT1P TRIMT1 TRIMB1 VDD VDD sg13_lv_pmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, long for leakage
+XTB2N TRIMB2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static
+XTB2P TRIMB2 TRIM2 VDD VDD sg13_lv_pmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, long for leakage
+XTT2N TRIMT2 TRIMB2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static
+XTT2P TRIMT2 TRIMB2 VDD VDD sg13_lv_pmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ static, long for leakage
+
+* discharge the sense node at the cell's read current
+XPRE SENSE IN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ restores the node and its loads while IN is low
+XREAD0 SENSE IN stack0 VSS sg13_lv_nmos w=0.15u l=0.7u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ copy of N4, gated like RWL
+XHOLD0 stack0 LEVEL VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ copy of N2 with its gate at the written-0 level
+XREAD1 SENSE IN stack1 VSS sg13_lv_nmos w=0.15u l=0.7u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ copy of N4, gated like RWL
+XHOLD1 stack1 LEVEL VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ copy of N2 with its gate at the written-0 level
+XREAD2 SENSE IN stack2 VSS sg13_lv_nmos w=0.15u l=0.7u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ copy of N4, gated like RWL
+XHOLD2 stack2 LEVEL VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ copy of N2 with its gate at the written-0 level
+XREAD3 SENSE IN stack3 VSS sg13_lv_nmos w=0.15u l=0.7u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ copy of N4, gated like RWL
+XHOLD3 stack3 LEVEL VSS VSS sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ copy of N2 with its gate at the written-0 level
 
 * stage of 1 unit
-XS0BN B0 IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as delayed path, off in standby
-XS0BP B0 IN VDD VDD sg13_lv_pmos w=0.6u l=0.18u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ same as delayed path
-XS0DN D0 IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives the unit loads, off in standby
-XS0DP D0 IN VDD VDD sg13_lv_pmos w=0.6u l=0.18u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ drives the unit loads
-XS0C1N VSS D0 VSS VSS sg13_lv_nmos w={unit_w} l=0.13u ad={unit_w*0.34e-6} as={unit_w*0.34e-6} pd={2*(unit_w+0.34e-6)} ps={2*(unit_w+0.34e-6)} $ unit load
-XS0C1P VDD D0 VDD VDD sg13_lv_pmos w={unit_w} l=0.13u ad={unit_w*0.34e-6} as={unit_w*0.34e-6} pd={2*(unit_w+0.34e-6)} ps={2*(unit_w+0.34e-6)} $ unit load
-XS0TBN B0 TRIMB0 M0 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ bypass gate
-XS0TBP B0 TRIMT0 M0 VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ bypass gate
-XS0TDN D0 TRIMT0 M0 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ delayed-path gate
-XS0TDP D0 TRIMB0 M0 VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ delayed-path gate
+XS0N SENSE TRIMT0 LOAD0 VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ switches the units in, as wide as they are many
+XS0P SENSE TRIMB0 LOAD0 VDD sg13_lv_pmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ switches the units in, as wide as they are many
+XS0U0 VSS LOAD0 VSS VSS sg13_lv_nmos w={unit_w*1} l=0.3u ad={unit_w*1*0.34e-6} as={unit_w*1*0.34e-6} pd={2*(unit_w*1+0.34e-6)} ps={2*(unit_w*1+0.34e-6)} $ unit load
 
 * stage of 2 units
-XS1BN B1 M0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as delayed path, off in standby
-XS1BP B1 M0 VDD VDD sg13_lv_pmos w=0.8u l=0.18u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ same as delayed path, wider for the rising edge
-XS1DN D1 M0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives the unit loads, off in standby
-XS1DP D1 M0 VDD VDD sg13_lv_pmos w=0.8u l=0.18u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ drives the unit loads, wider for the rising edge
-XS1C1N VSS D1 VSS VSS sg13_lv_nmos w={unit_w} l=0.13u ad={unit_w*0.34e-6} as={unit_w*0.34e-6} pd={2*(unit_w+0.34e-6)} ps={2*(unit_w+0.34e-6)} $ unit load
-XS1C1P VDD D1 VDD VDD sg13_lv_pmos w={unit_w} l=0.13u ad={unit_w*0.34e-6} as={unit_w*0.34e-6} pd={2*(unit_w+0.34e-6)} ps={2*(unit_w+0.34e-6)} $ unit load
-XS1C2N VSS D1 VSS VSS sg13_lv_nmos w={unit_w} l=0.13u ad={unit_w*0.34e-6} as={unit_w*0.34e-6} pd={2*(unit_w+0.34e-6)} ps={2*(unit_w+0.34e-6)} $ unit load
-XS1C2P VDD D1 VDD VDD sg13_lv_pmos w={unit_w} l=0.13u ad={unit_w*0.34e-6} as={unit_w*0.34e-6} pd={2*(unit_w+0.34e-6)} ps={2*(unit_w+0.34e-6)} $ unit load
-XS1TBN B1 TRIMB1 M1 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ bypass gate
-XS1TBP B1 TRIMT1 M1 VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ bypass gate
-XS1TDN D1 TRIMT1 M1 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ delayed-path gate
-XS1TDP D1 TRIMB1 M1 VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ delayed-path gate
+XS1N SENSE TRIMT1 LOAD1 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ switches the units in, as wide as they are many
+XS1P SENSE TRIMB1 LOAD1 VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ switches the units in, as wide as they are many
+XS1U0 VSS LOAD1 VSS VSS sg13_lv_nmos w={unit_w*1.1} l=0.3u ad={unit_w*1.1*0.34e-6} as={unit_w*1.1*0.34e-6} pd={2*(unit_w*1.1+0.34e-6)} ps={2*(unit_w*1.1+0.34e-6)} $ unit load
+XS1U1 VSS LOAD1 VSS VSS sg13_lv_nmos w={unit_w*1.1} l=0.3u ad={unit_w*1.1*0.34e-6} as={unit_w*1.1*0.34e-6} pd={2*(unit_w*1.1+0.34e-6)} ps={2*(unit_w*1.1+0.34e-6)} $ unit load
 
 * stage of 4 units
-XS2BN B2 M1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as delayed path, off in standby
-XS2BP B2 M1 VDD VDD sg13_lv_pmos w=0.6u l=0.18u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ same as delayed path
-XS2DN D2 M1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives the unit loads, off in standby
-XS2DP D2 M1 VDD VDD sg13_lv_pmos w=0.6u l=0.18u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ drives the unit loads
-XS2C1N VSS D2 VSS VSS sg13_lv_nmos w={unit_w} l=0.13u ad={unit_w*0.34e-6} as={unit_w*0.34e-6} pd={2*(unit_w+0.34e-6)} ps={2*(unit_w+0.34e-6)} $ unit load
-XS2C1P VDD D2 VDD VDD sg13_lv_pmos w={unit_w} l=0.13u ad={unit_w*0.34e-6} as={unit_w*0.34e-6} pd={2*(unit_w+0.34e-6)} ps={2*(unit_w+0.34e-6)} $ unit load
-XS2C2N VSS D2 VSS VSS sg13_lv_nmos w={unit_w} l=0.13u ad={unit_w*0.34e-6} as={unit_w*0.34e-6} pd={2*(unit_w+0.34e-6)} ps={2*(unit_w+0.34e-6)} $ unit load
-XS2C2P VDD D2 VDD VDD sg13_lv_pmos w={unit_w} l=0.13u ad={unit_w*0.34e-6} as={unit_w*0.34e-6} pd={2*(unit_w+0.34e-6)} ps={2*(unit_w+0.34e-6)} $ unit load
-XS2C3N VSS D2 VSS VSS sg13_lv_nmos w={unit_w} l=0.13u ad={unit_w*0.34e-6} as={unit_w*0.34e-6} pd={2*(unit_w+0.34e-6)} ps={2*(unit_w+0.34e-6)} $ unit load
-XS2C3P VDD D2 VDD VDD sg13_lv_pmos w={unit_w} l=0.13u ad={unit_w*0.34e-6} as={unit_w*0.34e-6} pd={2*(unit_w+0.34e-6)} ps={2*(unit_w+0.34e-6)} $ unit load
-XS2C4N VSS D2 VSS VSS sg13_lv_nmos w={unit_w} l=0.13u ad={unit_w*0.34e-6} as={unit_w*0.34e-6} pd={2*(unit_w+0.34e-6)} ps={2*(unit_w+0.34e-6)} $ unit load
-XS2C4P VDD D2 VDD VDD sg13_lv_pmos w={unit_w} l=0.13u ad={unit_w*0.34e-6} as={unit_w*0.34e-6} pd={2*(unit_w+0.34e-6)} ps={2*(unit_w+0.34e-6)} $ unit load
-XS2TBN B2 TRIMB2 M2 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ bypass gate
-XS2TBP B2 TRIMT2 M2 VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ bypass gate
-XS2TDN D2 TRIMT2 M2 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ delayed-path gate
-XS2TDP D2 TRIMB2 M2 VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ delayed-path gate
+XS2N SENSE TRIMT2 LOAD2 VSS sg13_lv_nmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u $ switches the units in, as wide as they are many
+XS2P SENSE TRIMB2 LOAD2 VDD sg13_lv_pmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u $ switches the units in, as wide as they are many
+XS2U0 VSS LOAD2 VSS VSS sg13_lv_nmos w={unit_w*1.45} l=0.3u ad={unit_w*1.45*0.34e-6} as={unit_w*1.45*0.34e-6} pd={2*(unit_w*1.45+0.34e-6)} ps={2*(unit_w*1.45+0.34e-6)} $ unit load
+XS2U1 VSS LOAD2 VSS VSS sg13_lv_nmos w={unit_w*1.45} l=0.3u ad={unit_w*1.45*0.34e-6} as={unit_w*1.45*0.34e-6} pd={2*(unit_w*1.45+0.34e-6)} ps={2*(unit_w*1.45+0.34e-6)} $ unit load
+XS2U2 VSS LOAD2 VSS VSS sg13_lv_nmos w={unit_w*1.45} l=0.3u ad={unit_w*1.45*0.34e-6} as={unit_w*1.45*0.34e-6} pd={2*(unit_w*1.45+0.34e-6)} ps={2*(unit_w*1.45+0.34e-6)} $ unit load
+XS2U3 VSS LOAD2 VSS VSS sg13_lv_nmos w={unit_w*1.45} l=0.3u ad={unit_w*1.45*0.34e-6} as={unit_w*1.45*0.34e-6} pd={2*(unit_w*1.45+0.34e-6)} ps={2*(unit_w*1.45+0.34e-6)} $ unit load
 
-* restore polarity and drive the SAE gate
-XON OUT M2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ drives SAE gating
-XOP OUT M2 VDD VDD sg13_lv_pmos w=0.8u l=0.18u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ off in standby
+* detect the fall and drive the SAE gate
+XOUTN OUT SENSE VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ on in standby, holds OUT low
+XOUTP OUT SENSE VDD VDD sg13_lv_pmos w=0.8u l=0.18u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ strong for a high trip, long because it is off in standby
 .ends trim_delay

@@ -37,17 +37,20 @@ def read_trials(path):
             raise InputError(f"{path}: line {number} has another supply ({supply} V)")
         trials[int(data)].append((level, bool(passed)))
     for data, found in trials.items():
-        if len(found) < 3:
-            raise InputError(f"{path}: only {len(found)} trials for data {data}")
+        if not found:
+            raise InputError(f"{path}: no trials for data {data}")
     return vdd, trials
 
 
 def margin(vdd, trials):
-    """Return (margin in V, note) for one data value.
+    """Return (margin in V, settled, note) for one data value.
 
     The margin is VDD less the lowest level that wrote. If even the highest
-    level failed, the margin is at most VDD less that level, and that bound
-    is returned.
+    level failed, the margin is at most VDD less that level, and if every
+    level wrote, it is at least VDD less the lowest one; that bound is
+    returned with a note. A margin is not settled when the levels that
+    failed and wrote lie further apart than the resolution, or when no level
+    wrote and none of them was above VDD.
     """
     passed = [level for level, ok in trials if ok]
     failed = [level for level, ok in trials if not ok]
@@ -55,13 +58,28 @@ def margin(vdd, trials):
         raise InputError(
             f"a write failed at {max(failed):.4f} V above one that passed at {min(passed):.4f} V")
     if not passed:
-        return vdd - max(failed), "no level wrote, so the margin is a bound"
+        # Only a cell that fails with WL above VDD is scored by this bound
+        return vdd - max(failed), max(failed) > vdd, "no level wrote, so the margin is a bound"
     if not failed:
-        return vdd - min(passed), "every level wrote, so the margin is a bound"
+        return vdd - min(passed), True, "every level wrote, so the margin is a bound"
     gap = min(passed) - max(failed)
-    if gap > RESOLUTION_V:
-        raise InputError(f"bisection stopped {1000 * gap:.1f} mV short")
-    return vdd - min(passed), ""
+    return vdd - min(passed), gap <= RESOLUTION_V, f"{1000 * gap:.1f} mV between fail and pass"
+
+
+def worst(margins, settled, trials):
+    """Return the lower margin, or fail if the data value that sets it stopped short."""
+    low = min(margins, key=lambda data: (margins[data], not settled[data]))
+    other = 1 - low
+    if not settled[low] and not (settled[other] and margins[other] <= margins[low] + RESOLUTION_V):
+        raise InputError(f"bisection of data {low} stopped short and sets the margin")
+    # A value that only wrote is a lower bound, and must not set the margin alone
+    for data in (0, 1):
+        only_wrote = all(ok for _, ok in trials[data])
+        if only_wrote and settled[1 - data] and margins[data] < margins[1 - data] - RESOLUTION_V:
+            raise InputError(
+                f"data {data} stopped at a bound of {1000 * margins[data]:.1f} mV, "
+                f"below the {1000 * margins[1 - data]:.1f} mV of data {1 - data}")
+    return margins[low]
 
 
 def main(argv):
@@ -70,17 +88,17 @@ def main(argv):
     print(f"write_margin: reading {path}", file=sys.stderr)
     try:
         vdd, trials = read_trials(path)
-        margins = {}
+        margins, settled = {}, {}
         for data in (0, 1):
-            margins[data], note = margin(vdd, trials[data])
-            if note:
-                print(f"write_margin: data {data}: {note}", file=sys.stderr)
+            margins[data], settled[data], note = margin(vdd, trials[data])
+            print(f"write_margin: data {data}: {1000 * margins[data]:.1f} mV, {note}", file=sys.stderr)
+        lowest = worst(margins, settled, trials)
     except InputError as error:
         print(f"write_margin: error: {error}", file=sys.stderr)
         return 1
     print(f"margin0_mv = {1000 * margins[0]:.2f}")
     print(f"margin1_mv = {1000 * margins[1]:.2f}")
-    print(f"margin_mv = {1000 * min(margins.values()):.2f}")
+    print(f"margin_mv = {1000 * lowest:.2f}")
     return 0
 
 

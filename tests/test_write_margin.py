@@ -10,6 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 SCRIPT = os.path.join(ROOT, "scripts", "write_margin.py")
 TOLERANCE_MV = 3
+RESOLUTION_MV = 5
 
 
 def run(tmp_path, case):
@@ -35,6 +36,50 @@ def test_worse_data_value_is_reported(tmp_path, case, margin0, margin1, worst):
     assert figures["margin0_mv"] == pytest.approx(margin0, abs=TOLERANCE_MV)
     assert figures["margin1_mv"] == pytest.approx(margin1, abs=TOLERANCE_MV)
     assert figures["margin_mv"] == figures[worst]
+
+
+# Data 1 stops once it writes at the level that wrote a 0
+def test_data1_stopped_at_data0_level(tmp_path):
+    code, figures = run(tmp_path, "write_margin_data1_stopped.csv")
+    assert code == 0
+    assert figures["margin0_mv"] == pytest.approx(1080 - 812, abs=RESOLUTION_MV)
+    assert figures["margin1_mv"] == figures["margin0_mv"]
+    assert figures["margin_mv"] == figures["margin0_mv"]
+
+
+def test_data1_bisected_after_failing_at_data0_level(tmp_path):
+    code, figures = run(tmp_path, "write_margin_data1_bisected.csv")
+    assert code == 0
+    assert figures["margin0_mv"] == pytest.approx(1080 - 700, abs=RESOLUTION_MV)
+    assert figures["margin1_mv"] == pytest.approx(1080 - 950, abs=RESOLUTION_MV)
+    assert figures["margin_mv"] == figures["margin1_mv"]
+
+
+def test_data1_bound_below_data0_fails(tmp_path):
+    code, figures = run(tmp_path, "write_margin_data1_bound_low.csv")
+    assert code != 0 and not figures
+
+
+# Both values written in each run, as the bench does
+def test_paired_data1_above_stops_early(tmp_path):
+    code, figures = run(tmp_path, "write_margin_paired_data1_above.csv")
+    assert code == 0
+    assert figures["margin0_mv"] == pytest.approx(1080 - 815, abs=RESOLUTION_MV)
+    assert figures["margin1_mv"] > figures["margin0_mv"] + 100
+    assert figures["margin_mv"] == figures["margin0_mv"]
+
+
+def test_paired_data1_worse_is_bisected(tmp_path):
+    code, figures = run(tmp_path, "write_margin_paired_data1_worse.csv")
+    assert code == 0
+    assert figures["margin0_mv"] == pytest.approx(1080 - 700, abs=RESOLUTION_MV)
+    assert figures["margin1_mv"] == pytest.approx(1080 - 950, abs=RESOLUTION_MV)
+    assert figures["margin_mv"] == figures["margin1_mv"]
+
+
+def test_paired_stopped_short_fails(tmp_path):
+    code, figures = run(tmp_path, "write_margin_paired_stopped_short.csv")
+    assert code != 0 and not figures
 
 
 def test_unwritable_cell_is_negative(tmp_path):

@@ -37,3 +37,34 @@ The largest items are the 22 registers (29 nA), the 16 row drivers (34 nA, about
 unselected row), the output drivers of control (16 nA) and the decoder (15 nA). Closing the
 periphery budget will need a structural change, for example a switched header on the row drivers
 and decoder while the macro is idle, rather than more sizing.
+
+## Data outputs low between writes
+
+The data registers used to hold the last written word on DR[15:0], so every column with a 1 kept
+its write-driver DATA device on, and only the WEN device held BLB. Each data register now ends in
+a NOR of its slave node and WRWB (subcircuit data_register), so DR is the stored bit only while
+the write window is open and is low otherwise. Both write-driver devices are then off between
+accesses.
+
+The figures below come from control alone (own supply and input buffers, a write of all ones,
+then the clock stopped low, ff_1p32V_85C, nominal, schematic, current averaged from 190 to 200
+us).
+
+| control | standby (nA) |
+|---|---|
+| without the footer enable and the data gating | 90.7 |
+| with the footer enable, ACT driver L 0.25 um | 94.6 |
+| and data gating, NOR pull-ups 0.4 um by 0.18 um | 99.3 (driver L 0.18 um) |
+| and data gating, NOR pull-ups 0.3 um by 0.5 um | 89.7 |
+| and data gating, NOR pull-ups 0.3 um by 0.3 um | 92.3 |
+
+The 0.5 um pull-ups raised DR only 0.12 ns ahead of WEN at ff_1p32V_85C, so they are 0.3 um long.
+DR then leads WEN by 0.30 ns at ff_1p32V_85C (see the array bias note for the timing run). The
+saving that the gating makes sits in the precharge supply, where BLB leaks through the write
+drivers; it was not measured apart.
+
+## Footer enable
+
+ACT comes from a set-dominant latch in control, set by the edge pulse and reset once ACC is low,
+PCHB is low and the enable master node is low. Its driver is a 3 um by 0.25 um PMOS, the largest
+off device that the change adds, and the whole enable costs 3.9 nA at ff_1p32V_85C (table above).

@@ -1,11 +1,93 @@
 # Replica column
 
+The replica times sense enable. Its 16 cells are copies of cell7t on their own bitline RBL, and
+all 16 read at once when RWLR rises, so RBL falls 16 times faster than a column bitline. One
+inverter with a high trip point turns the fall into RDONE, which the trim delay turns into SAET.
+Control gates SAET with the read qualifier and buffers it into SAE, and SAE also resets the
+access latch, which ends the row pulse.
+
+| port | direction | function |
+|---|---|---|
+| RWLR | in | replica word line, high for the read part of an access |
+| PCHB | in | column precharge, low to precharge |
+| RDONE | out | rises once RBL has fallen to the detector's trip point |
+| VDD, VSS | supply | |
+| VSSA | supply | array ground, the source of N1 and N2 in every replica cell |
+
+Every replica cell holds a just-written 0, the state that reads through the slower path at cold:
+WL and BLB are tied to VDD and FB to VSS, so N3 holds Q2 at VDD minus Vtn with N5 off, and N2
+holds Q at 0. A cell cannot be made to hold a 1 here, because N4 loses to N2 while Q2 is high.
+VDDW is tied to VDD, and N1 and N2 sit on VSSA like the real cells, so the replica loses read
+current with VSSA just as the array does, and the replica's standby leakage is cut by the same
+bias. RBL carries the same wire, write-driver drain and sense-amplifier gate as a column BL.
+
+RBL has its own precharge: two PMOS in series, gated by PCHB and by RWLR. RWLR turns the
+precharge off by itself, so the replica word line need not wait for PCHB.
+
+RWLR rises at the decode-done enable of the dummy decode, qualified with the write-enable master
+node. The read pulse driver and the row driver that follow the decode-done enable take longer
+than the replica bitline, the detector, the trim delay at code 0 and the SAE buffers together,
+so the fixed delays of the replica path overlap the word line rise.
+
+## Results
+
+All figures come from the schematic, nominal. The replica deck writes 0 into word 15 of a column
+and then raises RWL of that word and RWLR from one edge, with the trim delay at codes 0 and 7
+behind the replica. It prints the replica's delays and the slope of the column's fresh-0 read.
+
+| corner | RWLR to RDONE | RDONE to SAET, code 0 | RDONE to SAET, code 7 | fresh-0 slope |
+|---|---|---|---|---|
+| tt_1p20V_25C | 94 ps | 119 ps | 198 ps | 2.03 mV/ps |
+| ss_1p08V_m40C | 143 ps | 192 ps | 313 ps | 0.96 mV/ps |
+| ff_1p32V_85C | 74 ps | 91 ps | 159 ps | 2.82 mV/ps |
+| sf_1p08V_m40C | 112 ps | 148 ps | 245 ps | 1.24 mV/ps |
+| fs_1p08V_85C | 121 ps | 150 ps | 245 ps | 1.62 mV/ps |
+
+RBL is back within 0.3 mV of VDD 2 ns after the precharge returns at every corner. The split
+that the sense amplifiers see in the whole macro is in the read path note.
+
+The column deck keeps its figure replica_side_mv, the split of a read of 1 less the split of a
+read of a 0 written one access earlier, 0.1 ns after the word line. With the cell of this cut it
+gives 8.1 mV at ss_1p08V_m40C and -0.8 mV at sf_1p08V_m40C (hand runs, schematic), so at sf cold
+the read of 1 is now the slower one by a hair and the replica copies the faster read there. The
+project row asks for 0 mV or more at both corners.
+
+The block_leakage deck (signoff sim at ff_1p32V_85C, schematic) gives 8.5 nA for the replica in
+standby, with VSSA at its settled bias. The first landing's replica sat on VSS at zero bias, and
+the plan counted 88 to 154 nA for it.
+
+## Replica started at ACC fired before the word line
+
+With RWLR started from ACC (in parallel with the whole decode), SAE rose at 0.96 ns and the word
+line of the read row only at 1.42 to 1.44 ns after the clock edge at tt_1p20V_25C (probe, codes
+0), so the split at SAE was 0 mV and every read at code 0 failed. The same held at
+ss_1p08V_m40C (SAE at 1.54 ns, word line at 2.05 ns). The read path from ACC takes 0.5 ns (tt) to
+0.75 ns (ss) in the dummy decode and another 0.6 to 0.85 ns in the read pulse and row driver,
+while the whole replica path from RWLR to SAE takes 0.5 to 0.8 ns. RWLR now starts at the
+decode-done enable, which also guarantees that sense enable cannot come before the decode.
+
+## Read qualifier that came late after a write
+
+RWLR was first gated with RD. RD comes from the enable and write-enable registers through three
+gates, and after a write it rose at 0.76 ns at tt_1p20V_25C, 0.43 ns after ACC (probe), while
+after a read it stays high. The replica timing would then have depended on the previous access.
+RWLR now takes the inverse of the write-enable master node, which holds the sampled WE from
+before the edge while CK is high.
+
 ## Replica data that did not hold
 
-The replica cells were first given BL = VDD and RWL = VDD, so that N4 would hold Q at 1, with FB high and WL on RWLR. At tt_1p20V_25C (replica bench, schematic) the operating point left every replica cell with Q at 0.15 V and Q2 at 1.08 V, the replica bitline never fell, and RDONE never rose. N2 is much stronger than N4 (0.30 um against 0.15 um in that cell, 1.0 um by 0.35 um against 0.2 um by 0.13 um now), so N4 cannot pull Q up against it while Q2 is high. No port of the cell can then set Q to 1 while N5 is on.
-
-The replica cells now hold a 0 through their ports. WL and BLB are tied to VDD and FB to VSS, so N3 holds Q2 at VDD minus Vtn with N5 off, N2 pulls Q to 0, and inv1 sets QB to 1. This is the state of a cell just after a write of 0. The replica bitline is the cells' BL, and RWLR drives RWL, so the replica reads through N4 and N2 with N2's gate at VDD minus Vtn. With the current cell the column bench shows this side as the slower one at cold (split 161 mV against 204 mV at ss_1p08V_m40C and 198 mV against 234 mV at sf_1p08V_m40C, 0.1 ns after the wordline), and the BLB side as the slower one at tt and at both hot corners.
+The replica cells were first given BL = VDD and RWL = VDD, so that N4 would hold Q at 1, with FB
+high and WL on RWLR. At tt_1p20V_25C (replica bench, schematic) every replica cell settled with Q
+at 0.15 V and Q2 at 1.08 V, RBL never fell, and RDONE never rose, because N4 cannot pull Q up
+against N2 while Q2 is high. The cells now hold a 0 through their ports, as described above.
 
 ## Slow detector
 
-A detector PMOS of 0.3 um by 0.5 um took 156 ps to lift its output to half VDD after the replica bitline had reached 30% of VDD (ss_1p08V_m40C, schematic, with the cell sizes then in use), so fixed delay rather than the bitline set RDONE. It is now 0.5 um by 0.18 um against an NMOS of 0.5 um, and RWLR to RDONE fell from 0.46 ns to 0.30 ns at that corner.
+A detector PMOS of 0.3 um by 0.5 um took 156 ps to lift its output to half VDD after the
+replica bitline had reached 30% of VDD (ss_1p08V_m40C, schematic, with the cell of the first
+landing), so fixed delay rather than the bitline set RDONE. The detector is now a single
+inverter whose 0.6 um PMOS at minimum length trips high on RBL.
+
+## After the change of N4
+
+The figures above were taken with N4 at 0.15/0.35. N4 and the trim delay's copies of it are now 0.15/0.7, so that the read of a fresh 0 stays the slower read at cold (cell-sizing note), which lowers the read current at ss_1p08V_m40C from about 17.0 to 13.5 uA. These figures were not taken again with it.

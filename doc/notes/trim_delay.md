@@ -1,31 +1,110 @@
 # Trim delay
 
-The trim delay has three inverting stages of 1, 2 and 4 units and one output inverter. Each stage
-drives two matched inverters, one bare (bypass) and one loaded with whole units (delayed), and a
-transmission-gate mux picks one of them under its TRIM bit. A unit is the gate of a dummy inverter
-of width `unit_w`, so you change the unit step by changing that one parameter in
-cells/trim_delay.sp. All figures below come from the trim_steps bench on the schematic at
-ss_1p08V_m40C.
+The trim delay turns RDONE from the replica into SAET, and TRIM[2:0] adds a step of delay for each
+code. A step must be worth a near-constant number of millivolts of bitline at every corner, so
+the delay is made from the same thing that moves the bitline: charge drawn through the cell's
+read stack.
 
-## Code 1 faster than code 0
+A single sense node is precharged while IN is low. When IN rises it discharges through four
+copies of the cell's read stack in parallel: a copy of N4 gated by IN, as RWL gates N4, over a
+copy of N2 whose gate sits at the level that a write of 0 leaves on Q2. That level comes from a
+copy of N5 with its gate and drain at VDD, as in a cell after a write of 0 with FB and QB high.
+Three binary stages of 1, 2 and 4 unit loads hang on the node, each switched in by a
+transmission gate under its TRIM bit. A unit is an NMOS gate of `unit_w` by 0.3 um. An inverter
+with a high trip point detects the fall and drives OUT. The copies take their sizes from
+cells/cell7t.sp, so they must be changed together with the cell.
 
-The first cut drove the NMOS of the bypass pass gate from a weak local inverter of TRIM, while the
-NMOS of the delayed pass gate took the TRIM pin directly. The falling edge through the pass gate
-coupled into the weak gate node and pulled it down, so the bypass path was slower than the loaded
-one and code 1 came out 27 ps faster than code 0. Both phases of each bit now come from matched
-local inverters (TRIMB and TRIMT), so the kick is the same on both paths and the steps are
-monotonic.
+Code 0 is the discharge of the bare node. Each unit adds a fixed charge drawn at four times the
+cell's read current, which is the charge that a fixed bitline swing draws from the bitline at one
+cell's read current. The switches of the larger stages take a little of their units' charge late,
+so their units are drawn 10% and 45% wider than the single unit.
 
-## Uneven steps between stages
+## Results
 
-The middle stage sees a rising edge on its loaded node when IN rises, and its PMOS charged a unit
-about 35% slower than the NMOS of the outer stages discharged one. Its two inverters now have
-0.8 um PMOS against 0.6 um in the outer stages. The steps are now 19 to 31 ps, and the larger
-steps fall where a stage with more units is switched in.
+All figures come from the schematic, nominal (no mismatch). The trim_steps deck times each code
+on its own delay line and converts each step into millivolts with the read slope of a fresh 0
+(20 to 80 mV of fall) in a copy of the column in the same deck. Every code was monotonic at every corner.
 
-## Slow code 0
+| corner | code 0 | code 7 | fresh-0 slope | one step | code 7 over code 0 |
+|---|---|---|---|---|---|
+| tt_1p20V_25C | 105 ps | 177 ps | 2.03 mV/ps | 17.0 to 23.6 mV | 146 mV |
+| ss_1p08V_m40C | 169 ps | 281 ps | 0.96 mV/ps | 12.6 to 17.2 mV | 107 mV |
+| ff_1p32V_85C | 83 ps | 146 ps | 2.81 mV/ps | 22.0 to 27.4 mV | 177 mV |
+| sf_1p08V_m40C | 133 ps | 224 ps | 1.24 mV/ps | 14.4 to 17.2 mV | 113 mV |
+| fs_1p08V_85C | 132 ps | 218 ps | 1.62 mV/ps | 12.8 to 23.3 mV | 139 mV |
 
-With three gates a stage (a shared inverter ahead of the two matched inverters), code 0 took
-904 ps. Each stage is now a single inverting level plus the mux, and the polarity is restored by
-the output inverter. Code 0 now takes 573 ps. This delay sits in the replica path, so it is
-part of what the replica must match at code 0.
+In the whole macro a step is worth less at tt and more at ss than the deck says, because the
+split at SAE is taken while the word line is still rising at tt and well after it at ss. A
+hand-built read probe of the whole macro (the access bench's stimulus, reads of 0x0000 and
+0xFFFF from word 15 at codes 0 and 7, nominal, schematic) gave 60 to 63 mV from code 0 to code 7
+at tt_1p20V_25C (about 9 mV a step) and 145 to 159 mV at ss_1p08V_m40C (about 22 mV a step).
+
+At ff_1p32V_85C the trim delay alone leaks 25.1 nA with IN low (hand run, 2 us transient,
+schematic), against 10.6 nA for the first landing's trim delay in the same deck. The
+block_leakage deck (signoff sim at ff_1p32V_85C, schematic) gives 23.2 nA for it in the macro's
+standby state, against 9 nA for the first landing in the control leakage note.
+
+## Sizings tried
+
+Every row is a hand run of the trim_steps deck on the schematic, nominal. The first four rows
+used a stand-in cell (N4 0.2/0.13, N2 0.15/0.35) before the cell of this cut existed. Leakage is
+the trim delay alone at ff_1p32V_85C with IN low.
+
+| node | stacks | unit load | code 0 at ss | step at ss | step at tt | leakage |
+|---|---|---|---|---|---|---|
+| two per stage, three stages | 1 | 0.15 x 0.2 um gate | 890 ps | 19 to 20 mV | | |
+| one, a switch per unit | 4 | 0.3 x 0.24 um gate | 177 ps | 5 to 10 mV | | |
+| one, a switch per stage | 4 | 0.3 x 0.32 um gate | 217 ps | 10 to 18 mV | 13 to 29 mV | |
+| one, larger stages 8% and 30% wider | 4 | 0.18 x 0.3 um gate | 217 ps | 11 to 14 mV | 15 to 23 mV | |
+| one, this cell | 8 | 0.48 x 0.3 um gate | | | | 43.6 nA |
+| one, footer of 3 um under the stacks | 8 | 0.48 x 0.3 um gate | 409 ps | 49 to 91 mV | | 10.8 nA |
+| one, footer of 2 um under the stacks | 4 | 0.24 x 0.3 um gate | 506 ps | 61 to 98 mV | | 8.8 nA |
+| one, this cut | 4 | 0.18 x 0.3 um gate | 169 ps | 13 to 17 mV | 17 to 24 mV | 25.1 nA |
+
+## Three cascaded stages were too slow at code 0
+
+The first landing had three inverter stages, each with a bypassed and a loaded path and a
+transmission-gate mux, and code 0 took 573 ps at ss_1p08V_m40C. Giving each stage a bypass
+node and a delayed node that both discharge through a read stack copy, so that only the unit
+loads differed, made the steps track the cell (20 mV a step at ss_1p08V_m40C, monotonic) but
+took code 0 to 890 ps (trim_steps, hand run, schematic, with a stand-in cell of N4 0.2/0.13 and
+N2 0.15/0.35). At ss cold a discharge and its inverter cost about 250 ps a stage, and the replica
+path cannot hide that much. One sense node with switched loads pays for one discharge only:
+code 0 took 177 ps with four stacks (same deck and stand-in cell).
+
+## Larger stages lost part of their units
+
+With one switch of 0.4 um for each stage, the 4-unit stage was worth about 2.5 units at
+ss_1p08V_m40C and code 4 came out faster than code 3 (trim_steps, hand run, schematic). The
+node falls in about 50 ps, and a shared switch delays the charge of four units by a similar
+time, so the detector trips before the loads have given up their charge. Each switch is now as
+wide as its stage has units (0.4, 0.8 and 1.6 um). The remaining loss is taken up by the wider
+units of the larger stages.
+
+## Leakage of the stack copies
+
+Each stack copy leaks about 4.3 nA at ff_1p32V_85C in standby (the long N4 copy sees all of VDD
+while the N2 copy is on), so eight copies took the block from 10.6 nA (first landing) to 43.6 nA
+(hand run of the trim delay alone, IN low, 2 us transient, schematic). A footer NMOS under the
+stacks, gated by IN, cut that to 8.8 to 10.8 nA, but the N2 copies' channels then formed only
+when IN rose, and their gate charge pulled the high-impedance written-0 level down: code 0 took
+406 to 506 ps at ss_1p08V_m40C and a step was worth 49 to 98 mV (trim_steps, hand run). The
+footer was dropped, and the node now has four stack copies, which leak 25.1 nA in the same run.
+That is still 14.5 nA above the first landing and is an open item.
+
+## The written-0 level is a settled level
+
+In the cell a fresh 0 has Q2 where the 4 ns write left it, 60 to 85 mV below the level that an
+N5 copy settles at with only gate leakage as its load (trim_steps at tt_1p20V_25C and
+ss_1p08V_m40C, Q2 0.94 and 0.72 V against 1.02 and 0.80 V). The trim stacks therefore draw more
+current than a fresh cell, more so at cold where the overdrive is small. With the level forced to
+the fresh value in a diagnostic run (voltage source in place of the N5 copy, not a design), code 7
+was worth 212 mV at tt_1p20V_25C and 209 mV at ss_1p08V_m40C, so the stack copy tracks once its
+gate level is right. Loads of two stacked diode-connected NMOS or a wide off NMOS under the N5
+copy either missed the fresh level by 40 to 230 mV across the corners or drew tens of nA at
+ff_1p32V_85C, so none was kept. A level that is refreshed in each access, as a write refreshes Q2,
+is still open.
+
+## After the change of N4
+
+The figures above were taken with N4 at 0.15/0.35. N4 and the trim delay's copies of it are now 0.15/0.7, so that the read of a fresh 0 stays the slower read at cold (cell-sizing note), which lowers the read current at ss_1p08V_m40C from about 17.0 to 13.5 uA. These figures were not taken again with it.

@@ -1,0 +1,141 @@
+# Array bias
+
+The array's sources (N1 and N2 of every cell, the 256 cells and the 16 replica cells) share one
+net, VSSA. A wide NMOS footer ties VSSA to VSS while ACT is high. Between accesses the footer is
+off and a clamp from VSSA to VSS carries the array's leakage. The leakage charges VSSA until the
+clamp carries all of it, and the raised VSSA gives every off NMOS of the cells a negative
+gate-source voltage and reverse body bias, so the cells leak less.
+
+| port | direction | function |
+|---|---|---|
+| ACT | in | high turns the footer on, from control |
+| VSSA | inout | array ground |
+| VDD | supply | gate of the clamp |
+| VSS | supply | ground |
+
+| device | size | reason |
+|---|---|---|
+| XFOOTER | 40 um by 0.13 um | a read of 16 cells with under 20 mV of drop at every corner; minimum length, because longer NMOS leak more in this kit |
+| XCLAMP | 0.15 um by 140 um, gate on VDD | about 4 Mohm; minimum width gives the least gate area, and so the least gate current, for a given resistance |
+
+## Standby level
+
+The clamp is a resistor, not a diode. VSSA settles where the array's leakage times the clamp's
+resistance equals VSSA. Leakage falls by about two decades from ff hot to the cold corners, while
+the resistance of a channel held on by VDD changes little, so VSSA is highest at ff_1p32V_85C and
+close to VSS at cold, where the cell's hold margin is smallest.
+
+The level has one operating point, because the array's leakage falls and the clamp's current rises
+as VSSA rises. The array_bias bench starts from a supply ramp, holds standby for 1 ms and prints
+VSSA at 100 us and 1 ms (vssa_standby_mv and vssa_drift_mv).
+
+The clamp costs gate current. Every channel that is held on by VDD leaks through its gate, about 4
+nA for each square micron at ff_1p32V_85C, so a longer clamp raises VSSA and cuts the cells'
+leakage but adds its own. The array_bias bench prints the clamp's own supply current as bias_na.
+
+## Wake and drop
+
+The footer must bring VSSA within 20 mV of VSS before the selected word line reaches half VDD.
+ACT rises from the edge pulse, in parallel with the decode, and the word line follows the decode
+and the row driver. The array_bias bench drives ACT from a kit buffer and prints the time from ACT
+at half VDD to VSSA at 20 mV (wake_ns), the highest VSSA while 16 cells read (drop_mv) and while
+16 cells are written (write_drop_mv).
+
+## Footer enable
+
+ACT comes from control. A set-dominant latch is set by the edge pulse of an access and reset once
+ACC is low, PCHB is low (precharge back on) and the enable master node is low. The master node
+follows EN while the clock is low, so a following access holds ACT high, and the footer stays on
+through back-to-back accesses. With the clock stopped low and EN low, ACT falls after the last
+access. If the clock stops high after an access, ACT stays high until the clock falls.
+
+## Results
+
+The array_bias bench at every corner, nominal, schematic, with the single 0.15/140 clamp and
+cells/cell7t.sp as it stood at the run. The load is 256 cells in a checkerboard and 16 replica
+cells on VSSA, 16 bitline pairs with precharge and write drivers, and 20 fF of VSSA wire. The
+drift is the change of VSSA from 100 us to 1 ms of standby; every sampled cell of row 8 kept its
+data at every corner.
+
+| corner | VSSA (mV) | drift (mV) | load (nA) | clamp (nA) | wake (ns) | read drop (mV) | write drop (mV) |
+|---|---|---|---|---|---|---|---|
+| ff_1p32V_85C | 372 | 0.0 | 221 | 85.0 | 0.085 | 8.2 | 1.7 |
+| fs_1p08V_85C | 184 | 0.0 | 90 | 20.6 | 0.094 | 5.9 | 1.0 |
+| tt_1p20V_25C | 69 | 0.0 | 20 | 15.7 | 0.049 | 5.9 | 1.0 |
+| sf_1p08V_m40C | 81 | 8.9 | 34 | 2.6 | 0.067 | 4.4 | 0.7 |
+| ss_1p08V_m40C | 6 | 0.8 | 2.1 | 1.6 | 0 (already below 20 mV) | 3.9 | 0.6 |
+
+At sf_1p08V_m40C the level still rose by 8.9 mV in the last decade, so it settles a little above
+81 mV. The write drop is taken with VDDW held at VDD, which gives P2 its full strength and so the
+largest current through the flipping cells.
+
+The word line comes later than the footer at both ends of the corners. A copy of the write_timing
+bench with the array bias on ACT (hand run, nominal, schematic, not a product bench) gave:
+
+| figure | ss_1p08V_m40C | ff_1p32V_85C |
+|---|---|---|
+| clock to ACT at half VDD (ns) | 0.93 | 0.53 |
+| clock to the read word line at half VDD (ns) | 2.01 | 1.07 |
+| clock to the write word line at half VDD (ns) | 3.08 | 1.65 |
+| lowest ACT between a read and the write that follows (V) | 1.08 | 1.32 |
+| ACT falls after precharge returns (ns) | | 0.69 |
+| DR ahead of WEN in a write (ns) | 0.35 | 0.30 |
+
+With the wake time from the table above, VSSA is within 20 mV of VSS at least 0.45 ns before the
+read word line reaches half VDD at ff_1p32V_85C and about 1 ns before at ss_1p08V_m40C. The ss
+timing run used data-register pull-ups of 0.3 um by 0.5 um, which are slower than the final ones.
+
+## Sizings tried
+
+Every run below is the array_bias bench, nominal, schematic. The stand-in cell is the
+minimum-width cell of the design review (P1 and P2 0.15/0.5, N1 and N5 0.3/0.13, N2 0.15/0.35,
+N3 0.2/0.5, N4 0.2/0.13), used until cells/cell7t.sp took the new ports; "cell7t" is that file as
+it stood at the run. Load is the bench's supply current without the block (cells, precharge and
+write drivers); clamp is the block's own supply current, which is the clamp's gate current.
+
+| clamp | cell | ff VSSA (mV) | ff load + clamp (nA) | sf VSSA (mV) | ss VSSA (mV) |
+|---|---|---|---|---|---|
+| 7 x 0.15/10 in series | stand-in | 376 | 342 + 43 | 86 | 5.0 |
+| 14 x 0.15/10 in series | stand-in | 459 | 262 + 72 | 139 | 10.7 |
+| 2 diodes 0.15/0.13 in series | stand-in | 506 | 227 + 0 | 640, data lost | 408, rising |
+| 7 x 0.15/10 in series | cell7t | 295 | 286 + 48 | 48 | 2.9 |
+| 14 x 0.15/10 in series | cell7t | 370 | 222 + 80 | 84 | stopped on time step |
+| 21 x 0.15/10 in series | cell7t | 412 | 195 + 104 | 112, not settled | |
+| 14 x 0.15/10, gate from a PMOS diode 0.15/1 | cell7t | 369 (reltol 1e-4) | 223 + 26 | 105 | 8.4 |
+| 14 x 0.15/10, gate from a PMOS diode 0.3/0.5 | cell7t | 368 | 224 + 31 | stopped on time step | |
+| one 0.15/140 | cell7t | 372 | 221 + 85 | | 6.3 |
+
+Fourteen devices against seven cut the total at ff_1p32V_85C by 31 nA, and twenty-one cut only
+4 nA more while raising the cold level, so the clamp has the resistance of fourteen. A gate fed
+through a PMOS diode, a threshold below VDD, cut the clamp's gate current to about a third,
+but its runs stopped on the time step at the project's reltol of 1e-3 (ff and sf), so it is not
+used yet.
+
+## A diode clamp lost data at cold
+
+A first cut used a diode-connected NMOS, and then two in series, as the clamp. A diode's threshold
+rises at cold about as fast as the leakage it carries falls, so its level does not follow the
+leakage. With two diodes of 0.15 um by 0.13 um in series and the architecture's minimum-width cell
+of the review (array_bias bench, nominal, schematic), VSSA settled at 506 mV at ff_1p32V_85C,
+was still rising through 408 mV at ss_1p08V_m40C after 1 ms, and reached 640 mV at
+sf_1p08V_m40C, where half of the sampled row lost its data. The clamp is now a resistor, whose
+level follows the leakage.
+
+## A clamp stack that stopped the simulator
+
+The clamp was first a series stack of 0.15 um by 10 um devices. With fourteen of them and the
+current cell, the array_bias run at ss_1p08V_m40C stopped 51 ns into the standby on 'timestep too
+small' at the stack's first inner node, and two stacks with a PMOS-diode gate stopped the same
+way at the ACT buffer. The inner nodes of a long stack sit on nothing but sub-femtofarad
+junctions and nanoamps. One device of 0.15 um by 140 um has the same resistance and gate area
+and no inner node, and it ran at every corner.
+
+## A settled level that was not settled
+
+The cells were first given their states through initial conditions with Q2 of a stored 0 at VDD.
+Nothing pulls Q2 down from there at cold, so the level crept up for milliseconds as Q2 slowly
+fell and P2 began to conduct (86 mV at 1 ms and still rising by 82 mV a decade at
+sf_1p08V_m40C). The initial condition of Q2 is now VDD minus 0.6 V, below the level that N5 holds
+it at, so N5 lifts it to its own level within microseconds. The ramp also cannot set the
+checkerboard by itself: with only a small initial imbalance every cell powered up in the same
+state, so the states are forced at the start of the ramp.

@@ -1,0 +1,80 @@
+# Read path at the slow corner
+
+A read runs down two paths that meet at sense enable. The row path decodes the address and
+raises the read word line of the selected row, and the cell then discharges its bitline. The
+replica path starts at the decode-done enable and runs through the replica bitline, its
+detector, the trim delay and the SAE buffers. SAE fires the 16 sense amplifiers, resets the
+access latch, which ends the row pulse, and the set-reset latch and Q driver carry the result
+to the pin.
+
+## Measured steps
+
+The table gives each step of a read of 0x0000 from word 15 right after it was written (a fresh 0,
+read on BL through N4 and N2), at code 0, at ss_1p08V_m40C. Times are half-VDD crossings from
+the rising clock edge, from the schematic, nominal, with 10 fF on every Q. The run is a hand-built
+read probe of the whole macro (the access bench's supply ramp, input buffers and vectors for
+codes 0 and 7) that saves the internal nodes, with the cells of this cut. The bitline step ends
+where BL is 25 mV below its level at the word line's half-VDD crossing.
+
+| step | from | to | at | step | budget |
+|---|---|---|---|---|---|
+| clock buffer and own registers | clock edge | ACC | 0.49 ns | 0.49 ns | 0.40 ns |
+| dummy decode, predecode and row gate | ACC | decode-done enable | 1.24 ns | 0.75 ns | 0.45 ns |
+| read pulse driver | decode-done enable | RDP | 1.69 ns | 0.46 ns | |
+| row driver | RDP | RWL of word 15 | 2.11 ns | 0.42 ns | 0.35 ns with the read pulse |
+| bitline to 25 mV | RWL | BL 25 mV down | 2.20 ns | 0.09 ns | 0.15 ns |
+| replica word line | decode-done enable | RWLR | 1.49 ns | 0.26 ns | |
+| replica bitline and detector | RWLR | RDONE | 1.67 ns | 0.17 ns | |
+| trim delay at code 0 | RDONE | SAET | 1.92 ns | 0.26 ns | |
+| SAE gate and buffers | SAET | SAE | 2.34 ns | 0.42 ns | 0.35 ns with the StrongARM |
+| StrongARM, set-reset latch and Q driver | SAE | Q | 3.28 ns | 0.94 ns | 0.35 ns for latch and driver |
+| total | | | 3.28 ns | | 2.05 ns, limit 4.0 ns |
+
+SAE comes 0.14 ns after the 25 mV point, so the split at SAE is 116 mV on this read and 133 mV on
+the read of 0xFFFF (BLB side, Q at 3.22 ns) in the same run. At code 7 Q arrives at 3.43 and
+3.55 ns.
+
+## Where the time goes
+
+The row path from ACC to the word line takes 1.62 ns against 0.80 ns budgeted. The dummy
+decode copies the real decoder's gates with its long PMOS, and the read pulse driver and row
+driver each take more than 0.4 ns. Because RWLR waits for the decode-done enable, any speed-up
+of the dummy decode and the real decoder moves SAE and Q earlier by the same amount.
+
+SAE to Q takes 0.94 ns in six gate stages after the StrongARM. In the column bench at the same
+corner (hand run, schematic, nominal, read of 0 with a large split) the StrongARM took 134 ps to
+its output, the low-trip output inverter 150 ps, the second inverter 78 ps, the two NAND stages of
+the latch 116 and 119 ps, and the two Q driver inverters 111 and 126 ps. The low trip of the
+first inverter and the long PMOS of the latch are there for offset and leakage, so the next cut
+should drive Q straight from the set and reset pulses and leave the latch as a keeper, which
+removes two to three stages.
+
+## Other corners
+
+The table gives the same reads at the other corners from the same probe. An earlier cut with
+eight stack copies in the trim delay (probe, 0x0000 and 0xFFFF, codes 0 and 7) is kept for the
+hot and sf corners, where the final cut was not run.
+
+| corner | cut | split at code 0 (0x0000, 0xFFFF) | split at code 7 | Q at code 0 | Q at code 7 |
+|---|---|---|---|---|---|
+| tt_1p20V_25C | this cut | 35.5, 35.7 mV | 98.9, 95.8 mV | 2.18, 2.13 ns | 2.24, 2.20 ns |
+| ss_1p08V_m40C | this cut | 111.4, 125.9 mV | 270.3, 281.2 mV | 3.28, 3.23 ns | 3.46, 3.39 ns |
+| tt_1p20V_25C | eight copies | 28.6, 30.3 mV | 82.2, 78.4 mV | 2.18, 2.12 ns | 2.22, 2.18 ns |
+| ss_1p08V_m40C | eight copies | 63.4, 82.5 mV | 189.7, 216.4 mV | 3.23, 3.19 ns | 3.38, 3.36 ns |
+| ff_1p32V_85C | eight copies | 32.9, 21.3 mV | 86.6, 65.7 mV | 1.66, 1.63 ns | 1.71, 1.68 ns |
+| sf_1p08V_m40C | eight copies | 42.0, 48.0 mV | 120.9, 124.1 mV | 2.69, 2.62 ns | 2.78, 2.72 ns |
+| fs_1p08V_85C | eight copies | 30.2, 27.4 mV | 74.3, 68.9 mV | 2.77, 2.73 ns | 2.84, 2.80 ns |
+
+Every read in these runs returned the right data. Code 0 lands near 25 mV at the typical and hot
+corners but at 110 to 130 mV at ss cold. The replica path from the decode-done enable is made
+mostly of cell-tracking delays (replica bitline and trim delay), which slow about twice from tt
+to ss, while the row path is made of gates, which slow about 1.45 times. Moving delay from the
+replica bitline and the trim delay's code 0 into gates, or speeding the row path so that the
+replica can start earlier, brings ss cold back toward 25 mV. These are single nominal runs, not
+the access bench's march over mismatch samples. The access bench itself, run nominal at
+tt_1p20V_25C with this cut (signoff sim, no mismatch samples), passed at code 0 with 40.7 mV of
+split and at code 1 with 48.5 mV, picked code 1, and gave an access time of 2.160 ns.
+
+## After the change of N4
+
+The figures above were taken with N4 at 0.15/0.35. N4 and the trim delay's copies of it are now 0.15/0.7, so that the read of a fresh 0 stays the slower read at cold (cell-sizing note), which lowers the read current at ss_1p08V_m40C from about 17.0 to 13.5 uA. These figures were not taken again with it.
