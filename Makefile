@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1p20V_25C
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all generate test unit signoff bench clean
+.PHONY: all generate test unit signoff bench crossing clean
 
 # Main job: the whole macro writes and reads a checkerboard at typical
 all: generate
@@ -19,6 +19,21 @@ generate:
 # One bench at one corner while designing: make bench BENCH=rsnm CORNER=fs_1p08V_85C
 bench:
 	$(SIGNOFF) sim signoff/sram16x16.toml $(BENCH) --corner $(CORNER)
+
+# Crossings of the corners: slow and hot, fast and cold, fast at low supply (doc/notes/crossing.md)
+CROSSINGS := ss_1p08V_m40C:temp=85 ff_1p32V_85C:temp=-40 ff_1p32V_85C:vdd=1.08
+CROSSING_BENCHES := write_timing column replica trim_steps array_bias checkerboard
+CROSSING_SAMPLED := rsnm write_margin sa_offset
+crossing:
+	@for crossing in $(CROSSINGS); do \
+		corner=$${crossing%%:*}; at=$${crossing#*:}; \
+		for bench in $(CROSSING_BENCHES) $(CROSSING_SAMPLED); do \
+			samples=0; case " $(CROSSING_SAMPLED) " in *" $$bench "*) samples=2;; esac; \
+			echo "== crossing $$corner $$at: $$bench"; \
+			$(SIGNOFF) sim signoff/sram16x16.toml $$bench --corner $$corner --at $$at --samples $$samples \
+				--out build/crossing/$$bench-$$corner-$${at%%=*} || echo "== crossing $$corner $$at: $$bench failed"; \
+		done; \
+	done
 
 test: unit signoff
 

@@ -16,22 +16,30 @@ WORD = 15
 PATTERN = 0xFFFF
 TEST_VDD = 1.2
 TEST_TEMP = 25.0
-SHORT_CODES = 4
+PROBES = ["v(clk)", "v(xdut.sae)", "v(xdut.xcolumn0.bl)", "v(xdut.xcolumn0.blb)"] + [f"v(q{bit})" for bit in range(BITS)]
 # A march that ngspice stops on its time step runs again at this reltol (doc/notes/benches.md)
 RETRY_RELTOL = 1e-4
 
 
-def stimulus(codes=march.CODES):
+def progress(text):
+    print(f"access: {text}", file=sys.stderr, flush=True)
+
+
+def stimulus():
     """Prime Q with the complement, then per code: write and read the word, write and read its complement."""
     accesses = Stimulus(trim=march.CODES - 1)
     accesses.write(WORD, inverse(PATTERN))
     accesses.read(WORD, inverse(PATTERN))
-    for code in range(codes):
+    for code in range(march.CODES):
         accesses.trim = code
         for value in (PATTERN, inverse(PATTERN)):
             accesses.write(WORD, value)
             accesses.read(WORD, value)
     return accesses
+
+
+def last_cycle(accesses, code):
+    return max(cycle for cycle, access in enumerate(accesses.accesses) if access[3] == code)
 
 
 def upper_levels():
@@ -43,19 +51,10 @@ def upper_levels():
     return "\n".join(text)
 
 
-def deck(header, netlist, accesses, waves):
-    lines = preamble("access march", accesses, "scripts/access_march.py", f'.include "{header}"')
+def deck(header, netlist, vectors):
+    lines = preamble("access march", vectors, "scripts/access_march.py", f'.include "{header}"')
     lines[3:3] = [f'.include "{netlist}"', upper_levels()]
-    probes = ["v(clk)", "v(xdut.sae)", "v(xdut.xcolumn0.bl)", "v(xdut.xcolumn0.blb)"] + [f"v(q{bit})" for bit in range(BITS)]
-    lines += [
-        "", ".control",
-        "save " + " ".join(probes),
-        f"tran 20p {accesses.end_ns:g}n 0 0.5n",
-        "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-        f"wrdata {waves} " + " ".join(probes),
-        ".endc", ".end", "",
-    ]
-    return "\n".join(lines)
+    return "\n".join(lines + [".end", ""])
 
 
 def tightened(header_text, reltol=RETRY_RELTOL):
@@ -66,43 +65,108 @@ def tightened(header_text, reltol=RETRY_RELTOL):
     return header_text.rstrip("\n") + f"\n.option reltol={reltol:g}\n"
 
 
-def run_deck(folder, name, header_text, netlist, accesses):
-    """Run one march deck; return its waves file, or None where ngspice stopped on its time step."""
-    header = folder / f"{name}.header.spice"
-    header.write_text(header_text)
-    waves = folder / f"{name}.waves"
-    waves.unlink(missing_ok=True)
-    (folder / f"{name}.sp").write_text(deck(header, netlist, accesses, waves))
-    print(f"running {name} march", flush=True)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder)
-    log = (folder / f"{name}.log").read_text(errors="replace")
-    if re.search(r"(?i)timestep too small", log):
-        return None
-    if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted", log):
-        raise march.MarchError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
-    return waves
+class TimeStepStop(Exception):
+    """ngspice stopped the transient on its time step."""
 
 
-def simulate(folder, name, header_text, netlist, accesses):
-    """Run a march; where ngspice stops on its time step, run it once more with a tighter reltol."""
-    waves = run_deck(folder, name, header_text, netlist, accesses)
-    if waves is None:
-        print(f"{name} march: ngspice stopped on its time step; running it again with reltol {RETRY_RELTOL:g}",
-              flush=True)
-        waves = run_deck(folder, f"{name}_tight", tightened(header_text), netlist, accesses)
-    if waves is None:
-        raise march.MarchError(f"ngspice stopped on its time step in {name}, also with reltol {RETRY_RELTOL:g}; "
-                               f"see {folder}")
-    return march.load(waves)
+class Simulator:
+    """One ngspice in pipe mode, so that the march can read each code before it simulates the next."""
+
+    def __init__(self, folder, name, deck_path, end_ns):
+        self.folder, self.name, self.end_ns, self.marks = folder, name, end_ns, 0
+        self.log = open(folder / f"{name}.log", "w", buffering=1)
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, text=True, bufsize=1, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.command(f"source {deck_path.name}")
+        self.command("save " + " ".join(PROBES))
+        self.started = False
+
+    def command(self, text):
+        self.marks += 1
+        mark = f"march_mark_{self.marks}"
+        self.process.stdin.write(f"{text}\necho {mark}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise march.MarchError(f"ngspice ended during '{text}' in {self.name}; see {self.log.name}")
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        if re.search(r"(?i)timestep too small", output):
+            raise TimeStepStop(text)
+        if re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|no such vector", output):
+            raise march.MarchError(f"ngspice failed on '{text}' in {self.name}; see {self.log.name}")
+        return output
+
+    def run_to(self, time_ns):
+        """Simulate up to time_ns and write the waveforms so far."""
+        self.command("delete all")
+        if time_ns < self.end_ns:
+            self.command(f"stop when time > {time_ns:g}n")
+        self.command("resume" if self.started else f"tran 20p {self.end_ns:g}n 0 0.5n")
+        self.started = True
+        waves = self.folder / f"{self.name}.waves"
+        self.command("set wr_singlescale")
+        self.command("set wr_vecnames")
+        self.command("option numdgt=7")
+        self.command(f"wrdata {waves.name} " + " ".join(PROBES))
+        return march.load(waves)
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait(timeout=60)
+        self.log.close()
 
 
-def judge(waves, accesses, vdd):
+def judge(waves, accesses, vdd, top):
+    """The result of every code up to top."""
     edges = [edge(cycle) * 1e-9 for cycle in range(len(accesses.accesses) + 1)]
-    table = [(operation, word, value, trim) for operation, word, value, trim in accesses.accesses]
+    table = accesses.accesses
     reads = [march.judge_read(waves, table, cycle, edges, BITS, vdd / 2, "v(xdut.sae)",
                               ("v(xdut.xcolumn0.bl)", "v(xdut.xcolumn0.blb)"))
-             for cycle, access in enumerate(table) if access[0] == "read" and cycle > 1]
+             for cycle, access in enumerate(table) if access[0] == "read" and cycle > 1 and access[3] <= top]
     return march.codes(reads)
+
+
+def march_once(folder, name, header_text, netlist, vdd, least):
+    """March codes from 0 until the code after the first pass and code least have been read."""
+    accesses = stimulus()
+    header = folder / f"{name}.header.spice"
+    header.write_text(header_text)
+    vectors = folder / f"{name}.vec"
+    vectors.write_text(accesses.vectors("access march", "scripts/access_march.py"))
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck(header, netlist, vectors))
+    simulator = Simulator(folder, name, deck_path, accesses.end_ns)
+    try:
+        for code in range(march.CODES):
+            waves = simulator.run_to(edge(last_cycle(accesses, code) + 1))
+            table = judge(waves, accesses, vdd, code)
+            progress(f"{name} march, code {code}: " + ("pass" if table[code]["pass"] else "fail"))
+            if march.enough(table, least):
+                return table
+        return table
+    finally:
+        simulator.close()
+
+
+def simulate(folder, name, header_text, netlist, vdd, least=None):
+    """A march; where ngspice stops on its time step, the march runs once more with a tighter reltol."""
+    try:
+        return march_once(folder, name, header_text, netlist, vdd, least)
+    except TimeStepStop:
+        progress(f"{name} march: ngspice stopped on its time step; running it again with reltol {RETRY_RELTOL:g}")
+    try:
+        return march_once(folder, f"{name}_tight", tightened(header_text), netlist, vdd, least)
+    except TimeStepStop:
+        raise march.MarchError(f"ngspice stopped on its time step in {name}, also with reltol {RETRY_RELTOL:g}; "
+                               f"see {folder}") from None
 
 
 def main():
@@ -110,48 +174,38 @@ def main():
     header_text = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    accesses = stimulus()
+    at_test = abs(vdd - TEST_VDD) < 1e-6 and abs(temp - TEST_TEMP) < 1e-6
 
-    # March the lower codes at the corner, and all of them only where the part needs a higher code
-    short = stimulus(SHORT_CODES)
-    table = judge(simulate(folder, "corner", header_text, netlist, short), short, vdd)
-    first, picked = march.pick(table, SHORT_CODES)
-    if first is None or picked not in table:
-        table = judge(simulate(folder, "corner_full", header_text, netlist, accesses), accesses, vdd)
+    # March at the test condition first, same process and sample, to name the code that is fused
+    fused = None
+    if not at_test:
+        test_header = re.sub(r"(?m)^\.temp .*$", f".temp {TEST_TEMP:g}", header_text)
+        test_header = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={TEST_VDD:g}", test_header)
+        test_table = simulate(folder, "test", test_header, netlist, TEST_VDD)
+        _, fused = march.pick(test_table, max(test_table) + 1)
+
+    # March at the corner until it has read the code after its own first pass and the fused code
+    table = simulate(folder, "corner", header_text, netlist, vdd, least=fused)
     for code, result in table.items():
         print(f"pass_code{code} = {int(result['pass'])}")
         if result["access_ns"] is not None:
             print(f"access_code{code}_ns = {result['access_ns']:.4f}")
         if result["split_mv"] is not None:
             print(f"split_code{code}_mv = {result['split_mv']:.2f}")
-    first, picked = march.pick(table, len(table))
+    first, picked = march.pick(table, max(table) + 1)
+    if at_test:
+        fused = picked
     print(f"first_pass_code = {-1 if first is None else first}")
     print(f"picked_code = {-1 if picked is None else picked}")
+    print(f"fused_code = {-1 if fused is None else fused}")
     if picked is not None and table[picked]["pass"]:
         print(f"access_ns = {table[picked]['access_ns']:.4f}")
     else:
-        print("the march found no code to fuse, or the fused code reads wrongly", file=sys.stderr)
-
-    # March at the test condition, same process and sample, then hold its code at the corner
-    if abs(vdd - TEST_VDD) > 1e-6 or abs(temp - TEST_TEMP) > 1e-6:
-        test_header = re.sub(r"(?m)^\.temp .*$", f".temp {TEST_TEMP:g}", header_text)
-        test_header = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={TEST_VDD:g}", test_header)
-        # March the lower codes first, since the test condition only has to name the code to fuse
-        short = stimulus(SHORT_CODES)
-        test_table = judge(simulate(folder, "test", test_header, netlist, short), short, TEST_VDD)
-        first, fused = march.pick(test_table, SHORT_CODES)
-        if first is None:
-            test_table = judge(simulate(folder, "test_full", test_header, netlist, accesses), accesses, TEST_VDD)
-            _, fused = march.pick(test_table)
-    else:
-        fused = picked
-    print(f"fused_code = {-1 if fused is None else fused}")
-    if fused is not None and fused not in table:
-        table = (judge(simulate(folder, "corner_full", header_text, netlist, accesses), accesses, vdd))
+        progress("the march found no code to fuse, or the fused code reads wrongly")
     if fused is not None and table[fused]["pass"]:
         print(f"access_fused_ns = {table[fused]['access_ns']:.4f}")
     else:
-        print("the code fused at the test condition reads wrongly at this corner", file=sys.stderr)
+        progress("the code fused at the test condition reads wrongly at this corner")
 
 
 if __name__ == "__main__":

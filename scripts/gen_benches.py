@@ -1,88 +1,69 @@
 #!/usr/bin/env python3
-"""Types out the whole-macro pattern, leakage and energy benches under benches/."""
+"""Types out the whole-macro pattern, leakage and energy benches and their vector files under benches/."""
 
 import pathlib
 
-from stimulus import BITS, PERIOD_NS, WORDS, Stimulus, bits_of, checkerboard, edge, inverse, preamble
+from stimulus import BITS, WORDS, Stimulus, checkerboard, edge, inverse, preamble
 
-GRID_NS = 0.05
-LEAKAGE_IDLE_NS = 20000.0
-SAMPLE_BEFORE_EDGE_NS = 0.3
-
-
-def index(time_ns):
-    return round(time_ns / GRID_NS)
+GENERATOR = "scripts/gen_benches.py"
+MAX_STEP_NS = 0.5
+STANDBY_MAX_STEP_NS = 500.0
+RETENTION_STANDBY_NS = 50000.0
+LEAKAGE_STANDBY_NS = 50000.0
 
 
-def pattern_checks(stimulus):
-    """The .control lines that count wrong bits, Qs changed by a write, and the highest unselected wordline."""
-    lines = [f"linearize v(vdd) {' '.join(f'v(q{n})' for n in range(BITS))} "
-             + " ".join(f"v(xdut.wl{row})" for row in range(WORDS)),
-             f"let half = v(vdd)[{index(stimulus.end_ns - 1.0)}] / 2",
-             "let errors = 0", "let unselected = 0"]
-    for cycle, (operation, word, value, _) in enumerate(stimulus.accesses):
-        start, end = index(edge(cycle)), index(edge(cycle + 1) - SAMPLE_BEFORE_EDGE_NS)
-        lines.append(f"* cycle {cycle}: {operation} word {word}" + f" {value:04x}" * (operation != "idle"))
-        if operation == "read":
-            for bit, expected in enumerate(bits_of(value)):
-                lines.append(f"let errors = errors + ((v(q{bit})[{end}] gt half) ne {expected})")
-        elif operation == "write":
-            for bit in range(BITS):
-                lines.append(f"let errors = errors + ((vecmax(v(q{bit})[{start},{end}]) gt half) and "
-                             f"(vecmin(v(q{bit})[{start},{end}]) lt half))")
-        if operation != "idle":
-            for row in range(WORDS):
-                if row != word:
-                    lines.append(f"let peak = vecmax(v(xdut.wl{row})[{start},{end}])")
-                    lines.append("let unselected = 0.5 * (unselected + peak + abs(unselected - peak))")
-    lines += ['echo "errors = $&errors"', 'echo "unselected_wl_max_v = $&unselected"']
-    return lines
+def vectors_path(name):
+    return f"$ROOT/benches/{name}.vec"
 
 
-def pattern_deck(title, stimulus):
-    saves = ["v(vdd)"] + [f"v(q{n})" for n in range(BITS)] + [f"v(xdut.wl{row})" for row in range(WORDS)]
-    lines = preamble(title, stimulus)
-    lines += ["", ".control", "save " + " ".join(saves), f"tran {GRID_NS:g}n {stimulus.end_ns:g}n 0 0.5n"]
-    lines += pattern_checks(stimulus)
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def leakage_deck():
-    """All words 0, settle, all words 1, settle; the supply current is read twice a state, a decade apart."""
-    stimulus = Stimulus()
-    write_all(stimulus, [0] * WORDS)
-    first_end = edge(len(stimulus.accesses))
-    second = Stimulus()
-    write_all(second, [inverse(0)] * WORDS)
-    lines = preamble("standby leakage", _joined(stimulus, second, LEAKAGE_IDLE_NS))
-    second_start = first_end + LEAKAGE_IDLE_NS
-    second_end = second_start + WORDS * PERIOD_NS
-    stop = second_end + LEAKAGE_IDLE_NS
-    lines += ["", ".control", "save i(vmacro)",
-              f"tran 1n {stop:g}n 0 {LEAKAGE_IDLE_NS / 100:g}n"]
-    for state, end in (("0", first_end), ("1", second_end)):
-        for name, after in (("early", LEAKAGE_IDLE_NS / 10), ("late", LEAKAGE_IDLE_NS - 1)):
-            lines.append(f"meas tran current{state}_{name} find i(vmacro) at={end + after:g}n")
-        lines += [f"let leak{state} = -current{state}_late * 1e9 / {WORDS * BITS}",
-                  f"let drift{state} = abs(current{state}_late - current{state}_early) / abs(current{state}_late)"]
-    lines += ["let settled = (drift0 lt 0.02) and (drift1 lt 0.02)",
-              "let leakage = 0.5 * (leak0 + leak1 + abs(leak0 - leak1))",
-              'echo "leak0_na = $&leak0"', 'echo "leak1_na = $&leak1"',
-              'echo "drift0 = $&drift0"', 'echo "drift1 = $&drift1"',
-              'echo "settled = $&settled"', 'echo "leakage_na = $&leakage"',
+def pattern_deck(name, title, stimulus):
+    """The macro under the vectors; scripts/pattern_check.py judges the waveforms."""
+    standby = bool(stimulus.restarts())
+    paces = stimulus.paces() if standby else ()
+    step = STANDBY_MAX_STEP_NS if standby else MAX_STEP_NS
+    probes = (["v(vdd)", "v(xdut.vssa)"] + [f"v(q{bit})" for bit in range(BITS)]
+              + [f"v(xdut.wl{row})" for row in range(WORDS)])
+    lines = preamble(title, vectors_path(name), GENERATOR, paces=paces)
+    lines += ["", ".control", "save " + " ".join(probes),
+              f"tran 50p {stimulus.end_ns:g}n 0 {step:g}n",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "wrdata pattern.waves " + " ".join(probes),
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def _joined(first, second, gap_ns):
-    """The accesses of both, with idle cycles between them that stand for a stopped clock."""
-    joined = Stimulus()
-    joined.accesses = first.accesses + [("stop", 0, 0, first.trim)] * round(gap_ns / PERIOD_NS) + second.accesses
-    return joined
+def leakage_deck(name):
+    """Every word 0, clock stopped until VSSA settles; then every word 1, the same; the worse state counts."""
+    stimulus = Stimulus()
+    write_all(stimulus, [0] * WORDS)
+    first_end = edge(len(stimulus.accesses))
+    stimulus.stop(LEAKAGE_STANDBY_NS)
+    write_all(stimulus, [inverse(0)] * WORDS)
+    second_end = edge(len(stimulus.accesses))
+    stimulus.stop(LEAKAGE_STANDBY_NS)
+    lines = preamble("standby leakage", vectors_path(name), GENERATOR, paces=stimulus.paces())
+    lines += ["", ".control", "save i(vmacro) v(xdut.vssa)",
+              f"tran 1n {edge(len(stimulus.accesses)):g}n 0 {STANDBY_MAX_STEP_NS:g}n"]
+    for state, end in (("0", first_end), ("1", second_end)):
+        late = end + LEAKAGE_STANDBY_NS - 1
+        early = end + LEAKAGE_STANDBY_NS / 10
+        for moment, at in (("early", early), ("late", late)):
+            lines.append(f"meas tran current{state}_{moment} find i(vmacro) at={at:g}n")
+        lines.append(f"meas tran vssa{state} find v(xdut.vssa) at={late:g}n")
+        lines += [f"let leak{state} = -current{state}_late * 1e9 / {WORDS * BITS}",
+                  f"let drift{state} = abs(current{state}_late - current{state}_early) / abs(current{state}_late)",
+                  f"let vssa{state}_mv = vssa{state} * 1e3"]
+    lines += ["let settled = (drift0 lt 0.02) and (drift1 lt 0.02)",
+              "let leakage = 0.5 * (leak0 + leak1 + abs(leak0 - leak1))",
+              'echo "leak0_na = $&leak0"', 'echo "leak1_na = $&leak1"',
+              'echo "vssa0_mv = $&vssa0_mv"', 'echo "vssa1_mv = $&vssa1_mv"',
+              'echo "drift0 = $&drift0"', 'echo "drift1 = $&drift1"',
+              'echo "settled = $&settled"', 'echo "leakage_na = $&leakage"',
+              ".endc", ".end", ""]
+    return stimulus, "\n".join(lines)
 
 
-def energy_deck():
+def energy_deck(name):
     """Supply energy of one read and one write, each changing every Q or every stored bit."""
     stimulus = Stimulus()
     stimulus.write(5, checkerboard(5))
@@ -93,14 +74,14 @@ def energy_deck():
     write_cycle = len(stimulus.accesses)
     stimulus.write(5, checkerboard(6))
     stimulus.idle()
-    lines = preamble("read and write energy", stimulus)
+    lines = preamble("read and write energy", vectors_path(name), GENERATOR)
     lines += ["", ".control", "save i(vmacro) v(vdd)", f"tran 20p {stimulus.end_ns:g}n 0 0.2n"]
-    for name, cycle in (("read", read_cycle), ("write", write_cycle)):
-        lines.append(f"meas tran charge_{name} integ i(vmacro) from={edge(cycle):g}n to={edge(cycle + 1):g}n")
-        lines.append(f"meas tran supply_{name} avg v(vdd) from={edge(cycle):g}n to={edge(cycle + 1):g}n")
-        lines.append(f"let {name}_energy = -charge_{name} * supply_{name} * 1e12")
+    for operation, cycle in (("read", read_cycle), ("write", write_cycle)):
+        lines.append(f"meas tran charge_{operation} integ i(vmacro) from={edge(cycle):g}n to={edge(cycle + 1):g}n")
+        lines.append(f"meas tran supply_{operation} avg v(vdd) from={edge(cycle):g}n to={edge(cycle + 1):g}n")
+        lines.append(f"let {operation}_energy = -charge_{operation} * supply_{operation} * 1e12")
     lines += ['echo "read_pj = $&read_energy"', 'echo "write_pj = $&write_energy"', ".endc", ".end", ""]
-    return "\n".join(lines)
+    return stimulus, "\n".join(lines)
 
 
 def write_all(stimulus, values):
@@ -113,39 +94,51 @@ def read_all(stimulus, values):
         stimulus.read(word, value)
 
 
-def render():
-    """Every bench this script writes, by name."""
-    decks = {}
-
+def patterns():
+    """The stimulus of each pattern bench by name, with its title."""
     board = [checkerboard(word) for word in range(WORDS)]
+    found = {}
+
+    # Read the checkerboard back, stop the clock until VSSA settles, and read it back again
     stimulus = Stimulus()
     write_all(stimulus, board)
     read_all(stimulus, board)
-    decks["checkerboard"] = pattern_deck("checkerboard", stimulus)
+    stimulus.stop(RETENTION_STANDBY_NS)
+    read_all(stimulus, board)
+    found["checkerboard"] = ("checkerboard with retention", stimulus)
 
-    # Write the checkerboard first so that each word is overwritten with its inverse, and read it at once
+    # Overwrite each word of a checkerboard with its inverse, and read it at once
     stimulus = Stimulus()
     write_all(stimulus, board)
     for word, value in enumerate(board):
         stimulus.write(word, inverse(value))
         stimulus.read(word, inverse(value))
-    decks["inverse"] = pattern_deck("inverse checkerboard", stimulus)
+    found["inverse"] = ("inverse checkerboard", stimulus)
 
     diagonal = [1 << word for word in range(WORDS)]
     stimulus = Stimulus()
     write_all(stimulus, diagonal)
     read_all(stimulus, diagonal)
-    decks["walking"] = pattern_deck("diagonal walking one", stimulus)
+    found["walking"] = ("diagonal walking one", stimulus)
+    return found
 
-    decks["leakage"] = leakage_deck()
-    decks["energy"] = energy_deck()
-    return decks
+
+def render():
+    """Every file this script writes, by its name under benches/."""
+    files = {}
+    for name, (title, stimulus) in patterns().items():
+        files[f"{name}.sp"] = pattern_deck(name, title, stimulus)
+        files[f"{name}.vec"] = stimulus.vectors(title, GENERATOR)
+    for name, title, make in (("leakage", "standby leakage", leakage_deck), ("energy", "read and write energy", energy_deck)):
+        stimulus, files[f"{name}.sp"] = make(name)
+        files[f"{name}.vec"] = stimulus.vectors(title, GENERATOR)
+    return files
 
 
 def main():
     root = pathlib.Path(__file__).resolve().parent.parent
     for name, text in render().items():
-        target = root / "benches" / f"{name}.sp"
+        target = root / "benches" / name
         target.write_text(text)
         print(f"wrote {target.relative_to(root)}")
 

@@ -116,3 +116,14 @@ def pick(table, marched=CODES):
         if table[code]["pass"]:
             return (code, code + 1) if code + 1 < CODES else (code, None)
     return None, None
+
+
+def enough(table, least=None):
+    """Whether a march has read far enough: the code after the first pass, code least, or the last code."""
+    top = max(table)
+    first, picked = pick(table, top + 1)
+    if least is not None and top < least:
+        return False
+    if first is None or picked is None:
+        return first is not None or top == CODES - 1
+    return top >= picked

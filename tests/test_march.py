@@ -156,3 +156,26 @@ def test_pick_within_a_short_march():
     assert march.pick(table, 4) == (None, None)
     table[3]["pass"] = True
     assert march.pick(table, 4) == (3, 4)
+
+
+def marched(first_pass, top):
+    return {code: {"pass": first_pass is not None and code >= first_pass, "access_ns": 1.0, "split_mv": 20}
+            for code in range(top + 1)}
+
+
+def test_a_march_stops_at_the_code_after_the_first_pass():
+    assert not march.enough(marched(2, 2))
+    assert march.enough(marched(2, 3))
+    assert march.enough(marched(0, 1))
+    assert not march.enough(marched(0, 0))
+
+
+def test_a_march_goes_on_to_a_code_it_must_hold():
+    assert not march.enough(marched(0, 1), least=4)
+    assert march.enough(marched(0, 4), least=4)
+
+
+def test_a_march_with_no_pass_runs_to_the_last_code():
+    assert not march.enough(marched(None, 5))
+    assert march.enough(marched(None, 7))
+    assert march.enough(marched(7, 7))

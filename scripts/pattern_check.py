@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+# Pattern check of the whole macro
+
+import os
+import re
+import sys
+
+import march
+from inputs import InputError, require_file
+from stimulus import BITS, COLUMNS, WORDS
+
+WAVES = "pattern.waves"
+SAMPLE_BEFORE_EDGE_S = 0.3e-9
+STANDBY_CYCLES = 3
+
+
+def read_vectors(path):
+    """Return the accesses of a d_source vector file as (time, enable, write, word, data) at each rising clock."""
+    require_file(path)
+    accesses, clock = [], 0
+    with open(path) as stream:
+        for number, line in enumerate(stream, start=1):
+            fields = line.split()
+            if not fields or fields[0].startswith("*"):
+                continue
+            if len(fields) != len(COLUMNS) + 1:
+                raise InputError(f"{path}: line {number} has {len(fields)} fields, not {len(COLUMNS) + 1}")
+            try:
+                time = float(fields[0])
+                levels = dict(zip(COLUMNS, (int(re.fullmatch(r"([01])s", state)[1]) for state in fields[1:])))
+            except (TypeError, ValueError):
+                raise InputError(f"{path}: line {number} is not a time and {len(COLUMNS)} states") from None
+            if accesses and time <= accesses[-1][0] or levels["CLK"] and clock:
+                raise InputError(f"{path}: line {number} is out of order")
+            if levels["CLK"] and not clock:
+                word = sum(levels[f"A{bit}"] << bit for bit in range(4))
+                data = sum(levels[f"D{bit}"] << bit for bit in range(BITS))
+                accesses.append((time, levels["EN"], levels["WE"], word, data))
+            clock = levels["CLK"]
+    if not accesses:
+        raise InputError(f"{path}: no rising clock edge")
+    return accesses
+
+
+def period_of(accesses):
+    gaps = [later[0] - earlier[0] for earlier, later in zip(accesses, accesses[1:])]
+    if not gaps:
+        raise InputError("one clock edge gives no period")
+    return min(gaps)
+
+
+def check(accesses, waves):
+    """Wrong bits, Qs changed by a write, highest unselected word line and VSSA at each selected word line."""
+    time = march.signal(waves, "time")
+    half = march.signal(waves, "v(vdd)")[-1] / 2
+    period = period_of(accesses)
+    memory = {}
+    result = {"errors": 0, "unselected_wl_max_v": 0.0, "vssa_at_wordline_mv": None, "missing_wordlines": 0}
+    for time_edge, enable, write, word, data in accesses:
+        if not enable:
+            continue
+        start, end = time_edge, time_edge + period - SAMPLE_BEFORE_EDGE_S
+        if end > time[-1]:
+            raise InputError(f"the waveforms end before the access at {time_edge * 1e9:.4g} ns does")
+        if write:
+            memory[word] = data
+            for bit in range(BITS):
+                wave = march.signal(waves, f"v(q{bit})")
+                inside = wave[(time >= start) & (time <= end)]
+                if len(inside) and inside.max() > half > inside.min():
+                    result["errors"] += 1
+        else:
+            if word not in memory:
+                raise InputError(f"word {word} is read at {time_edge * 1e9:.4g} ns before any write")
+            for bit in range(BITS):
+                level = march.value_at(time, march.signal(waves, f"v(q{bit})"), end) > half
+                result["errors"] += level != bool((memory[word] >> bit) & 1)
+        for row in range(WORDS):
+            wave = march.signal(waves, f"v(xdut.wl{row})")
+            if row != word:
+                inside = wave[(time >= start) & (time <= end)]
+                result["unselected_wl_max_v"] = max(result["unselected_wl_max_v"], float(inside.max()))
+        rise = march.crossing(time, march.signal(waves, f"v(xdut.wl{word})"), half, True, start, end)
+        if rise is None:
+            result["missing_wordlines"] += 1
+            continue
+        vssa = 1e3 * march.value_at(time, march.signal(waves, "v(xdut.vssa)"), rise)
+        if result["vssa_at_wordline_mv"] is None or vssa > result["vssa_at_wordline_mv"]:
+            result["vssa_at_wordline_mv"] = vssa
+    return result
+
+
+def standby(accesses, waves):
+    """VSSA at the end of the longest stop of the clock, and its change over the last nine tenths of it."""
+    period = period_of(accesses)
+    gaps = [(later[0] - earlier[0], earlier[0] + period, later[0])
+            for earlier, later in zip(accesses, accesses[1:]) if later[0] - earlier[0] > STANDBY_CYCLES * period]
+    if not gaps:
+        return None
+    _, start, end = max(gaps)
+    time, vssa = march.signal(waves, "time"), march.signal(waves, "v(xdut.vssa)")
+    settled = march.value_at(time, vssa, end)
+    earlier = march.value_at(time, vssa, start + (end - start) / 10)
+    return 1e3 * settled, 1e3 * (settled - earlier)
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: pattern_check.py VECTOR_FILE", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, WAVES)
+    print(f"pattern_check: {argv[1]} against {path}", file=sys.stderr)
+    try:
+        accesses = read_vectors(argv[1])
+        require_file(path)
+        waves = march.load(path)
+        result = check(accesses, waves)
+        held = standby(accesses, waves)
+    except (InputError, march.MarchError) as error:
+        print(f"pattern_check: error: {error}", file=sys.stderr)
+        return 1
+    print(f"errors = {result['errors']}")
+    print(f"unselected_wl_max_v = {result['unselected_wl_max_v']:.4f}")
+    if held is not None:
+        print(f"vssa_standby_mv = {held[0]:.2f}")
+        print(f"vssa_standby_drift_mv = {held[1]:.2f}")
+    if result["missing_wordlines"]:
+        print(f"pattern_check: {result['missing_wordlines']} accesses raised no word line", file=sys.stderr)
+        return 1
+    print(f"vssa_at_wordline_mv = {result['vssa_at_wordline_mv']:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -52,3 +52,35 @@ In a whole `signoff run` on a clean clone (with KLU), the test-condition march o
 | trapezoidal, reltol 1e-3, step at most 0.5 ns | 2.671, 2.705, 2.701, 2.719 | 1636 |
 
 The access march now runs a march that ngspice stops on its time step once more with reltol 1e-4 (any other ngspice failure still fails the run) (scripts/access_march.py), and says so in its log. The table also shows that the bench's reltol of 1e-3 reads this access about 60 ps (2.5%) later than reltol 1e-4 does, and the trapezoidal method about 230 ps later, so the trapezoidal method is not used. The access figures of the results table are therefore on the slow side by about that much; the whole configuration stays at reltol 1e-3, because 1e-4 takes about three times as many time points.
+
+## Cost of a cycle
+
+With `rusage all` on the energy deck of the first landing (whole macro, 81 ns, tt_1p20V_25C, schematic), ngspice spent 118 s of its 129 s of analysis loading the device equations, over 1177 time points and 5189 iterations. Factoring took 5 s and solving 1 s, so the solver is no longer the cost, and each iteration costs about 22 ms of PSP evaluations whatever the solver. The same deck was run with other settings:
+
+| settings | time points | iterations | analysis (s) | read (pJ) | write (pJ) |
+|---|---|---|---|---|---|
+| the configuration's (reltol 1e-3, gear, klu), step at most 0.2 ns | 1177 | 5189 | 128 | 2.5081 | 1.5147 |
+| the same with `bypass=1` | | | 134 s of user time against 136 s | | |
+| vntol 1e-4, abstol 1e-10 | 1179 | 4976 | 113 | 2.5082 | 1.5184 |
+| trtol 14, chgtol 1e-13 | 673 | 3645 | 84 | 2.5337 | 1.6018 |
+| step at most 2 ns | 1030 | 4885 | 110 | 2.5075 | 1.5135 |
+| step at most 10 ns | 1031 | 4910 | 114 | 2.5158 | 1.5135 |
+
+Device bypass does nothing for the kit's OSDI devices. A looser truncation error cuts the time points by 43% but moves the write energy by 6%, so it is not used. The maximum step hardly matters inside a cycle, where the input edges and the self-timed chains set the step.
+
+## Vector files
+
+The pattern, leakage and energy benches read their inputs from a vector file beside the deck (benches/NAME.vec), one row for each change, through XSPICE `d_source` and a `dac_bridge` with 0.1 ns edges into the kit buffers. The file states each access in a comment above its rows, so a reader can check the pattern, and scripts/pattern_check.py replays the file's writes to know what each read must return. The deck names the file by `$ROOT`, which signoff replaces with the project's folder, so a deck run by hand needs that path typed in.
+
+## A march read code by code
+
+The access march runs ngspice in pipe mode (`ngspice -p`) and stops the transient after the last read of each code (`stop when time > ...`, then `resume`). After each stop it writes the waveforms so far and judges every read, and it stops once it has read the code after the first pass and the code fused at the test condition. It marches the test condition first, so the corner march knows how far it must go. On the first landing's design, one sample at ss_1p08V_m40C then took 13.5 core-minutes for both marches (signoff sim access, 2 samples, schematic), with the same access times as before.
+
+## The retention standby
+
+The checkerboard bench stops the clock for 50 us after its read-back, so that VSSA settles, and then reads the pattern again. Under the 0.5 ns maximum step of the other pattern decks that standby alone would take 100,000 time points, so the checkerboard and leakage decks take a maximum step of 500 ns. Two failures came with the long step, both 'timestep too small' in an input buffer:
+
+- A first checkerboard run at tt_1p20V_25C with a 1 us step and a 200 us standby stopped at 200.335 us, the first input change after the standby, because the step had grown to the maximum.
+- A walking run at ff_1p32V_85C with a 500 ns step stopped at the clock edge of 190 ns, in the middle of the pattern, where the step had grown during the quiet end of a cycle.
+
+A piecewise-linear source of 0 V (Vpace) now puts breakpoints 2 ns and 0.5 ns ahead of every input change, and a ladder from 1 us down to 1 ns ahead of each restart of the clock, in the decks with a standby. A short deck of five accesses around a 200 us standby then ran through at tt_1p20V_25C with no error, VSSA at 43.6 mV at the end of the standby, within 2.2 mV of its level a decade earlier, and 0.9 mV as the next word line rose. The walking and inverse decks, which have no standby, keep the 0.5 ns step.
