@@ -314,14 +314,13 @@ XPCHDP PCHB PCH2 VDD VDD sg13_lv_pmos w=6u l=0.35u ad=2.04p as=2.04p pd=12.68u p
 * RWLR itself turns the replica's precharge off, so it need not wait for PCHB. It starts at the
 * decode-done enable: the read pulse and the row driver that follow it take longer than the
 * replica bitline, the detector, the trim delay at code 0 and the SAE buffers, so those overlap
-* the word line rise. It takes the read from the write enable master node, which holds the
-* sampled WE while CK is high, because RD settles only after ACC when a write came before.
-XWEMIN WEMB WEM VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, one gate load on the master node
-XWEMIP WEMB WEM VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ off while WE is high, long for leakage
+* the word line rise. It takes the read from RD, as RDP does. The write enable master node was
+* used first, but it follows the next WE while CK is low, so a write whose decode-done enable
+* outlasted the clock's fall could fire the replica, and the read after it then senses at once.
 XRWLRGN1 RWLRB DEC_DONE rwlrg_1 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ stacked, off in standby
-XRWLRGN2 rwlrg_1 WEMB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ series, sized with the stack
+XRWLRGN2 rwlrg_1 RD VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ series, sized with the stack
 XRWLRGP1 RWLRB DEC_DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ on in standby
-XRWLRGP2 RWLRB WEMB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ parallel, sized with its pair
+XRWLRGP2 RWLRB RD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ parallel, sized with its pair
 XRWLRDN RWLR RWLRB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ holds RWLR low
 XRWLRDP RWLR RWLRB VDD VDD sg13_lv_pmos w=2.5u l=0.25u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ 16 N4 gates, the replica precharge gate and wire, off in standby
 

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by readers who had no part in it. Each finding below was
 worked through a concrete case, and the plan was changed before any block was designed. The last
 column names the test or run that now covers the case, or the pending row where its part is not built
-yet. Findings R1 to R12 come from the first review and S1 to S5 from a second reading of the plan.
+yet. Findings R1 to R12 come from the first review, S1 to S5 from a second reading of the plan, and R13 to
+R17 from the review of the assisted, source-biased cell that replaced the first landing's cell.
 
 .. list-table::
    :header-rows: 1
@@ -135,3 +136,41 @@ yet. Findings R1 to R12 come from the first review and S1 to S5 from a second re
      - The leakage bench measures settled current with all 256 bits at 0 and at 1, and reports the
        larger.
      - leakage bench
+   * - R13
+     - high
+     - A write of 0 at ss and sf cold clears 150 mV only with a 4 ns pulse, and a timer set by PMOS
+       pull-ups shrinks to about 2 ns at sf while the write of 0 does not get faster.
+     - The write pulse lasts at least 4 ns at ss and sf cold, from a timer limited by NMOS devices, and
+       the selected row's VDDW drops by at least 0.4 V at the cold corners during the pulse alone.
+     - write_margin at every corner with the real VDDW driver and the design's own pulse;
+       write_timing prints the pulse width and the VDDW drop at every corner
+   * - R14
+     - high
+     - A read of a stored 0 at fs, 1.08 V, 85 C with N2 0.15/0.35 and N4 0.2/0.13 has a read ratio near
+       0.3, and Q rises past inv1's trip, so the cell flips with no mismatch.
+     - The Q lobe at fs hot and ss cold is sized first, with N2's gate at the level that a write of 0
+       leaves, at a read ratio of about 1 or more (a weaker N4 and a wider N2).
+     - rsnm at every corner with Q2 from a transient write of 0; the inverse bench reads each word
+       right after its write
+   * - R15
+     - high
+     - At ff, 85 C the replica's 16 cells on plain VSS draw 88 to 154 nA, and the periphery of the first
+       landing about 130 nA more, so the macro lands above its 384 nA.
+     - The replica cells sit on VSSA, DATA returns low after a write, and the budget is 0.75 nA a cell
+       and 120 nA for the periphery with the replica, kept in a table by block.
+     - leakage bench at ff hot; leakage table by block in doc/notes/leakage.md
+   * - R16
+     - medium
+     - A typical ss part fused at 1.20 V, 25 C and read at 1.08 V, -40 C loses about 5 mV a step,
+       because the read current falls about three times while an inverter slows only 1.7 times.
+     - Each trim unit discharges a small load through a copy of the cell's read stack, so a step is a
+       near-constant number of millivolts at every corner.
+     - trim_steps prints the millivolts of each step at every corner; row access_time_fused
+   * - R17
+     - high
+     - CI on a 2-core machine: 412 to 437 core-minutes, and more with retention runs and the extracted
+       column, against 200 for 120 minutes on 2 cores.
+     - Retention is folded into the checkerboard bench, the access march stops after the code past the
+       first pass, the write-margin bisection takes only the steps its resolution needs, and the pattern
+       decks read short vector files.
+     - core-minute table in the README, from the CI run

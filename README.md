@@ -8,8 +8,14 @@ no. 4, April 2007): an extra NMOS opens the inverter loop during a write, so the
 from BLB alone. Sense enable comes from a replica bitline through a 3-bit delay that production
 trims, so each part is fused to its own sense timing.
 
-This is the first transistor-level cut. Every block is a hand-written SPICE subcircuit and every
-figure below comes from the schematic. Nothing is drawn yet.
+The cell is drawn from minimum widths. A write lowers the supply of the selected row's second
+inverter (VDDW) for the length of the write pulse, which makes a 0 easy to write without any
+half-selected cell, because a word is a whole row. Between accesses the sources of every cell
+(VSSA) float up to a bias set by the array's own leakage, which cuts the cell leakage about ten
+times at the fast, hot corner and stays near 0 V at cold, where retention is hardest.
+
+Every block is a hand-written SPICE subcircuit and every figure below comes from the schematic.
+The column is not drawn yet.
 
 ```
             CLK EN WE A[3:0] D[15:0]                     TRIM[2:0]
@@ -18,14 +24,17 @@ figure below comes from the schematic. Nothing is drawn yet.
           |     control      |--------->| replica |-------->| trim_delay |
           | registers, ACC,  |<---------------------------------------------+ SAET
           | dummy decode,    |
-          | write timer      |  RDP WRP WRW        PCHB WEN SAE DR[15:0]
+          | write timer, ACT |  RDP WRP WRW        PCHB WEN SAE DR[15:0]
           +--+----------+----+------+              |
-             | AR[3:0]  |           |              |
+             | AR[3:0]  |    ACT    |              |
       +------v------+   |   +-------v------+   +---v-----------------------+
       | row_decoder |---+-->| 16 wl_driver |-->| 16 column                 |
-      | ROWSEL_B    |       | WL RWL FB    |   | 16 cell7t, precharge,     |
-      +-------------+       +--------------+   | write_driver, sense_amp   |--> Q[15:0]
-                                               +---------------------------+
+      | ROWSEL_B    |   |   | WL RWL FB    |   | 16 cell7t, precharge,     |--> Q[15:0]
+      +-------------+   |   | VDDW         |   | write_driver, sense_amp   |
+                        |   +--------------+   +-------------+-------------+
+                        |   +------------+                   | VSSA
+                        +-->| array_bias |<------------------+
+                            +------------+
 ```
 
 ## Ports
@@ -41,46 +50,45 @@ figure below comes from the schematic. Nothing is drawn yet.
 | TRIM[2:0] | in | sense delay code from fuses, static; 0 is the fastest |
 | VDD, VSS | supply | one supply for array and periphery |
 
+## Operation
+
+A rising clock edge with EN high sets the access latch and raises ACT, which turns on the array
+footer while the address decodes, so VSSA is back at VSS before any word line rises. A read raises
+WL and RWL of the selected row. The replica word line starts from the dummy decode's done signal,
+and the replica bitline, its detector and the trim delay then give SAE, which fires the 16 sense
+amplifiers and ends the row pulse. A write first lowers FB of the selected row, then raises WL and
+lowers its VDDW, and puts them back in the reverse order when the write timer ends the pulse. The
+write timer is made of NMOS stacks, so it tracks the NMOS-limited write of 0 and lasts at least
+4 ns at the slow, cold corners. ACT falls once precharge has restored the bitlines, and the
+array's leakage then charges VSSA until the clamp of array_bias carries it.
+
 ## Results
 
-Every figure is from the schematic, with the run that made it. "CI run 0d2a3d4" is `.ci/run` on a clean
-clone of commit 0d2a3d4 with an empty HOME: the unit tests, then a whole `signoff run` of this
-configuration (with the KLU solver), which ended SIGNOFF OPEN. In it the test-condition march of one
-access sample (sf_1p08V_m40C, sample 3) stopped on its time step and ran again at a tighter tolerance
-(doc/notes/benches.md). A row that is not met stands in signoff/pending with its reason.
+Each figure names the run that made it. "signoff sim" runs are single benches of the
+configuration at one corner, on the schematic, run while designing this cut.
 
 | row | limit | result | corners | run |
 |---|---|---|---|---|
-| function_tt, checkerboard | 0 bits | 0 wrong bits, highest unselected WL 9 to 16 mV | all five | CI run 0d2a3d4 |
-| inverse_checkerboard | 0 bits | 0 wrong bits | all five | CI run 0d2a3d4 |
-| walking_one | 0 bits | 0 wrong bits | all five | CI run 0d2a3d4 |
-| access_time, access_time_fused | 4.0 ns | 2.48 to 2.52 ns at code 1, 3 samples | tt_1p20V_25C | CI run 0d2a3d4 |
-| access_time, access_time_fused | 4.0 ns | 1.89 to 1.90 ns at code 1, 3 samples | ff_1p32V_85C | CI run 0d2a3d4 |
-| access_time, access_time_fused | 4.0 ns | 3.14 to 3.20 ns at code 1, 3 samples | sf_1p08V_m40C | CI run 0d2a3d4 |
-| access_time, access_time_fused | 4.0 ns | 3.75 to 3.84 ns at code 1, 3 samples | ss_1p08V_m40C | CI run 0d2a3d4 |
-| access_time, access_time_fused | 4.0 ns | 3.19 to 3.22 ns at code 1, 3 samples | fs_1p08V_85C | CI run 0d2a3d4 |
-| read_snm | 60 mV, mean - 3 sigma | 124.5 mV, the lowest of the five corners | fs_1p08V_85C, 100 samples a corner | CI run 0d2a3d4 |
-| read_snm_every_sample (project row) | 0 mV | lowest sample 125.1 mV | all five, 500 samples | CI run 0d2a3d4 |
-| write_margin | 150 mV, mean - 3 sigma | **124.8 mV**, the lowest of the five corners | ss_1p08V_m40C, 100 samples a corner | CI run 0d2a3d4 |
-| write_margin_every_sample (project row) | 0 mV | lowest sample 127.0 mV | all five, 500 samples | CI run 0d2a3d4 |
-| sa_offset_sigma | 12 mV | 11.4 mV | tt, 100 samples | CI run 0d2a3d4 |
-| replica_slow_side (project row) | 0 mV | 44 mV (ss), 38 mV (sf): a read of 1 splits faster than the read of a fresh 0, which the replica copies | ss_1p08V_m40C, sf_1p08V_m40C | CI run 0d2a3d4 |
-| standby_leakage | 1.5 nA a bit | **22.5 nA** (all 1s), 12.5 nA (all 0s), settled | ff_1p32V_85C | CI run 0d2a3d4 |
-| read_energy | 2.5 pJ | **2.51 pJ** | tt | CI run 0d2a3d4 |
-| write_energy | 2.5 pJ | 1.51 pJ | tt | CI run 0d2a3d4 |
+| function_tt, checkerboard (with retention) | 0 bits | 0 wrong bits | ss_1p08V_m40C | signoff sim checkerboard |
+| vssa_at_wordline (project row) | within 20 mV | 0.41 mV | ss_1p08V_m40C | signoff sim checkerboard |
+| write_margin | 150 mV, mean - 3 sigma | 184.2 mV at ss, 285.4 at sf, 525.8 at fs, 589.4 at tt, 796.7 at ff | all five, 100 samples each | signoff sim write_margin |
+| write_margin_every_sample (project row) | 0 mV | lowest sample 195.6 mV | ss_1p08V_m40C | signoff sim write_margin |
+| read_snm | 60 mV, mean - 3 sigma | 123.7 mV at fs, 102.6 at ss | fs_1p08V_85C, ss_1p08V_m40C, 100 samples each | signoff sim rsnm |
+| read_snm_every_sample (project row) | 0 mV | lowest sample 128.1 mV at fs | fs_1p08V_85C | signoff sim rsnm |
+| replica_slow_side (project row) | 0 mV | 27.4 mV at ss, 25.2 mV at sf | ss_1p08V_m40C, sf_1p08V_m40C | signoff sim column |
+| read_energy | 2.5 pJ | 1.96 pJ | tt_1p20V_25C | signoff sim energy, before the last N4 change |
+| write_energy | 2.5 pJ | 1.63 pJ | tt_1p20V_25C | signoff sim energy, before the last N4 change |
+| standby_leakage | 1.5 nA a bit | **2.34 nA a bit** (598.7 nA), unmet | ff_1p32V_85C | block_leakage bench, nominal |
 | model_split, trim rows | | not built | | |
 
-The sense enable fires late: the slow-side split at SAE is 0.8 to 1.0 V at every code at tt, against a budget of
-about 25 mV at code 0 and 12 mV a step. Every part therefore passes at code 0 and
-is fused at code 1, and the trim codes move access by only about 15 ps a step. The cell reads 30 to
-60 uA, three to six times the current that the sense budget assumed, and the replica detector and
-the trim delay at code 0 alone take longer than the bitline needs. The standby leakage and the
-write margin at ss cold conflict inside the cell (doc/notes/cell-sizing.md), so both wait for an
-architecture change. The periphery leaks about 133 nA in control, decoder, row drivers and trim
-delay alone, against 128 nA for the whole periphery. The leakage bench cannot split array and
-periphery current, because the macro has one supply; the block figures come from the block runs in
-doc/notes. The access figures are about 60 ps on the slow side of a run at reltol 1e-4
-(doc/notes/benches.md).
+The cells meet their share of the leakage budget: 0.72 nA a cell at the settled VSSA of 369 mV.
+The periphery draws 414 nA against the 120 nA planned for it, and the clamp's own gate current is
+85 nA of that (doc/notes/leakage.md). The sense timing is not yet where the plan puts it: on a
+nominal part the slow-side split at SAE at code 0 is about 35 mV at tt and 21 to 48 mV at the hot
+and sf corners, but 110 to 130 mV at ss cold, because the replica path is made of cell-tracking
+delays, which slow about twice from tt to ss, while the row path is made of gates, which slow
+about 1.45 times (doc/notes/read_path.md). A read at ss takes about 3.3 ns at code 0 on a nominal
+part, against the plan's 2.05 ns and the limit of 4.0 ns.
 
 ## Getting started
 
@@ -94,42 +102,19 @@ miss stands in signoff/pending, and this cut ends there.
 | `make` | regenerates the top level and the whole-macro benches, then runs the main job: the checkerboard bench on the whole macro at the typical corner |
 | `make test` | the unit tests, then `signoff run` on every configuration in signoff/, then the pending list and the core-minutes of every bench; this is what CI runs |
 | `make bench BENCH=rsnm CORNER=fs_1p08V_85C` | one bench at one corner while you design |
+| `make crossing` | the shortest bench of each block and the checkerboard at the crossings of the corners (ss 1.08 V 85 C, ff 1.32 V -40 C, ff 1.08 V 85 C) |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one block a file; sram16x16.sp is typed out by scripts/gen_top.py |
-| benches/ | ngspice decks; the whole-macro decks are typed out by scripts/gen_benches.py |
-| scripts/ | bench generators, the trim march of the access bench, and the SNM, write-margin and offset extractions |
+| benches/ | ngspice decks; the whole-macro decks and their vector files are typed out by scripts/gen_benches.py |
+| scripts/ | bench generators, the pattern check, the trim march of the access bench, and the SNM, write-margin and offset extractions |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest tests of every measurement the project writes; own inputs in tests/cases/ |
-| doc/ | the design review table and a note for each design failure |
+| tests/ | pytest tests of every measurement the project writes; own inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | the design review table and a note for each block and design failure |
 
 ## CPU time
 
-`make test` prints the core-minutes of every bench at the end of each sign-off run. The table below
-comes from CI run 0d2a3d4 (8 parallel runs on an 8-core machine, each single-threaded).
-
-| bench | ngspice runs | core-minutes |
-|---|---|---|
-| access | 15 | 176 |
-| inverse | 5 | 72 |
-| write_margin | 500 | 57 |
-| checkerboard | 5 | 52 |
-| walking | 5 | 49 |
-| sa_offset | 100 | 11 |
-| leakage | 1 | 10 |
-| rsnm | 500 | 6 |
-| energy | 1 | 3 |
-| column | 2 | 1 |
-| total | 1134 | 437 |
-
-The spec check took 63 minutes of wall time on 8 cores. The KLU solver cut the whole run from about
-690 to 440 core-minutes: the default sparse solver had filled the matrix seven times over at ss cold
-(doc/notes/benches.md). That is still about twice the aim of 240 core-minutes. The plan to get under
-it: the access march takes 176 core-minutes in 28 transients of about 6 minutes (one a retry); the march at the
-test condition (12 of them) only has to name the fused code, so it can stop at the first passing code
-plus one rather than march codes 0 to 3; and the inverse bench already writes the checkerboard into
-every word before its own writes, so the checkerboard reads can share its transient once the
-configuration lets one deck serve both rows. A 2-core machine would need about four hours for this CI.
+`make test` prints the core-minutes of every bench at the end of each sign-off run.
