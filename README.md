@@ -65,30 +65,39 @@ array's leakage then charges VSSA until the clamp of array_bias carries it.
 ## Results
 
 Each figure names the run that made it. "signoff sim" runs are single benches of the
-configuration at one corner, on the schematic, run while designing this cut.
+configuration at one corner, on the schematic, run while designing this cut. "CI run" is
+`.ci/run` on a clean clone of commit 6115e49 with an empty HOME, on the schematic.
 
 | row | limit | result | corners | run |
 |---|---|---|---|---|
-| function_tt, checkerboard (with retention) | 0 bits | 0 wrong bits | ss_1p08V_m40C | signoff sim checkerboard |
-| vssa_at_wordline (project row) | within 20 mV | 0.41 mV | ss_1p08V_m40C | signoff sim checkerboard |
+| function_tt | 0 bits | 0 wrong bits | tt_1p20V_25C | CI run |
+| checkerboard (with retention) | 0 bits | 0 wrong bits, **8 at ff** (first read after the writes) | all five | CI run |
+| inverse_checkerboard | 0 bits | 0 wrong bits | all five | CI run |
+| walking_one | 0 bits | 0 at ss and sf, **2 at tt and fs, 15 at ff** (first read after the writes) | all five | CI run |
+| vssa_at_wordline (project row) | within 20 mV | 0.43 to 2.35 mV | all five | CI run |
+| VSSA at the end of the 50 us standby | | 7.6 mV (ss), 68 (sf), 68 (tt), 184 (fs), 369 (ff) | all five | CI run, checkerboard |
+| access_time, access_time_fused | 4.0 ns | 2.30 to 2.32 ns at code 1, 3 samples | tt_1p20V_25C | CI run |
+| access_time | 4.0 ns | 1.79 to 1.80 ns at code 1, 3 samples | ff_1p32V_85C | signoff sim access |
 | write_margin | 150 mV, mean - 3 sigma | 184.2 mV at ss, 285.4 at sf, 525.8 at fs, 589.4 at tt, 796.7 at ff | all five, 100 samples each | signoff sim write_margin |
 | write_margin_every_sample (project row) | 0 mV | lowest sample 195.6 mV | ss_1p08V_m40C | signoff sim write_margin |
 | read_snm | 60 mV, mean - 3 sigma | 123.7 mV at fs, 102.6 at ss | fs_1p08V_85C, ss_1p08V_m40C, 100 samples each | signoff sim rsnm |
 | read_snm_every_sample (project row) | 0 mV | lowest sample 128.1 mV at fs | fs_1p08V_85C | signoff sim rsnm |
 | replica_slow_side (project row) | 0 mV | 27.4 mV at ss, 25.2 mV at sf | ss_1p08V_m40C, sf_1p08V_m40C | signoff sim column |
+| write_pulse, write_assist_drop (project rows) | 4 ns, 0.4 V | 4.93 ns and 0.59 V at ss, 4.16 ns and 0.54 V at sf | ss_1p08V_m40C, sf_1p08V_m40C | signoff sim write_timing |
 | read_energy | 2.5 pJ | 1.96 pJ | tt_1p20V_25C | signoff sim energy, before the last N4 change |
 | write_energy | 2.5 pJ | 1.63 pJ | tt_1p20V_25C | signoff sim energy, before the last N4 change |
 | standby_leakage | 1.5 nA a bit | **2.34 nA a bit** (598.7 nA), unmet | ff_1p32V_85C | block_leakage bench, nominal |
 | model_split, trim rows | | not built | | |
 
-The cells meet their share of the leakage budget: 0.72 nA a cell at the settled VSSA of 369 mV.
-The periphery draws 414 nA against the 120 nA planned for it, and the clamp's own gate current is
-85 nA of that (doc/notes/leakage.md). The sense timing is not yet where the plan puts it: on a
-nominal part the slow-side split at SAE at code 0 is about 35 mV at tt and 21 to 48 mV at the hot
-and sf corners, but 110 to 130 mV at ss cold, because the replica path is made of cell-tracking
-delays, which slow about twice from tt to ss, while the row path is made of gates, which slow
-about 1.45 times (doc/notes/read_path.md). A read at ss takes about 3.3 ns at code 0 on a nominal
-part, against the plan's 2.05 ns and the limit of 4.0 ns.
+The first read after a run of writes returns wrong bits at ff, and at tt and fs in the walking
+pattern, while every later read is right. The cause is not found yet, and the checkerboard and
+walking_one rows stand in signoff/pending (doc/notes/benches.md). The cells meet their share of
+the leakage budget, 0.72 nA a cell at the settled VSSA of 369 mV, but the periphery draws 414 nA
+against the 120 nA planned for it, and the clamp's own gate current is 85 nA of that
+(doc/notes/leakage.md). The sense timing is not yet where the plan puts it: on a nominal part the
+slow-side split at SAE at code 0 is about 35 mV at tt but 110 to 130 mV at ss cold, because the
+replica path is made of cell-tracking delays, which slow about twice from tt to ss, while the row
+path is made of gates, which slow about 1.45 times (doc/notes/read_path.md).
 
 ## Getting started
 

@@ -84,3 +84,9 @@ The checkerboard bench stops the clock for 50 us after its read-back, so that VS
 - A walking run at ff_1p32V_85C with a 500 ns step stopped at the clock edge of 190 ns, in the middle of the pattern, where the step had grown during the quiet end of a cycle.
 
 A piecewise-linear source of 0 V (Vpace) now puts breakpoints 2 ns and 0.5 ns ahead of every input change, and a ladder from 1 us down to 1 ns ahead of each restart of the clock, in the decks with a standby. A short deck of five accesses around a 200 us standby then ran through at tt_1p20V_25C with no error, VSSA at 43.6 mV at the end of the standby, within 2.2 mV of its level a decade earlier, and 0.9 mV as the next word line rose. The walking and inverse decks, which have no standby, keep the 0.5 ns step.
+
+## A first read after a run of writes
+
+In the CI run of this cut, the first read after the sixteen writes of a pattern returned wrong bits, and every later read was right. The checkerboard bench at ff_1p32V_85C read 0xFFFF for word 0, where 0xAAAA was written, and the read-back of the same word after the standby was right. The walking bench read 0xC001 for word 0 at tt_1p20V_25C and fs_1p08V_85C, where 0x0001 was written, so the two columns written with 1 most recently (bits 14 and 15) read 1, and 0xFFFF at ff_1p32V_85C. The walking bench keeps the 0.5 ns maximum step, so the long step of the checkerboard deck is not the cause. The inverse bench, which reads each word right after writing that same word, read every word right at every corner. In the checkerboard run at ff, word line 0 rose 1.21 ns after the clock and the Qs moved 1.86 to 2.01 ns after it, as in every other read, so sense enable fired at its usual time on bitlines that favoured BLB. A probe of three accesses (write word 0, write word 15, read word 0) at ff_1p32V_85C with a 0.2 ns maximum step read the word right, so the failure needs more writes before the read. The cause is not found yet, and both rows stand in signoff/pending.
+
+The checkerboard deck, with its long step and the breakpoints ahead of each input change, also took about three times the CPU of the inverse deck for the same number of cycles, so the retention standby needs another scheme.

@@ -43,3 +43,12 @@ VSSA. A raised VSSA does not cut that path, because N2 is on.
 The periphery is about three and a half times its budget. The largest parts are control, the sense
 amplifiers with their Q drivers, the row drivers and the clamp's gate current. The clamp trades
 gate current against the cells' current; the array bias note has the sizings tried.
+
+## Attempts on the leakage row
+
+| attempt | what changed | run | figure |
+|---|---|---|---|
+| 1 | first landing: large cell on plain VSS, sized for the write of 0 at cold | leakage bench, ff_1p32V_85C, schematic | 22.5 nA a bit |
+| 2 | minimum-width cell with VDDW assist, VSSA clamped between accesses, replica on VSSA, DATA low between writes | block_leakage bench, ff_1p32V_85C, schematic, nominal | 2.34 nA a bit (598.7 nA) |
+
+The second attempt leaves the cells at 0.72 nA each, inside their share. The next cut has to take about 215 nA out of the periphery: the clamp's gate current (85 nA), the sense amplifiers and Q drivers (93 nA), control (107 nA) and the row drivers (61 nA) are the largest parts.

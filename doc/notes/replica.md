@@ -91,3 +91,7 @@ inverter whose 0.6 um PMOS at minimum length trips high on RBL.
 ## After the change of N4
 
 The figures above were taken with N4 at 0.15/0.35. N4 and the trim delay's copies of it are now 0.15/0.7, so that the read of a fresh 0 stays the slower read at cold (cell-sizing note), which lowers the read current at ss_1p08V_m40C from about 17.0 to 13.5 uA. These figures were not taken again with it.
+
+## Replica word line qualified by RD
+
+RWLR first took the read from the write enable master node, because RD settles only after ACC when a write came before. The master node follows the next WE while CK is low, so in a write whose decode-done enable is still high when the clock falls, RWLR can rise and leave the replica and the trim delay discharged for the next read. RWLR now takes RD, as RDP does, so it can only rise in a registered read. This change was made while the walking bench at ff_1p32V_85C read 0xFFFF for the first read after its sixteen writes, but the same failure remained after it (CI run of this cut, 15 wrong bits), so that failure has another cause (benches note).
