@@ -76,16 +76,16 @@ configuration at one corner, on the schematic, run while designing this cut. "CI
 | walking_one | 0 bits | 0 at ss and sf, **2 at tt and fs, 15 at ff** (first read after the writes) | all five | CI run |
 | vssa_at_wordline (project row) | within 20 mV | 0.43 to 2.35 mV | all five | CI run |
 | VSSA at the end of the 50 us standby | | 7.6 mV (ss), 68 (sf), 68 (tt), 184 (fs), 369 (ff) | all five | CI run, checkerboard |
-| access_time, access_time_fused | 4.0 ns | 2.30 to 2.32 ns at code 1, 3 samples | tt_1p20V_25C | CI run |
-| access_time | 4.0 ns | 1.79 to 1.80 ns at code 1, 3 samples | ff_1p32V_85C | signoff sim access |
-| write_margin | 150 mV, mean - 3 sigma | 184.2 mV at ss, 285.4 at sf, 525.8 at fs, 589.4 at tt, 796.7 at ff | all five, 100 samples each | signoff sim write_margin |
-| write_margin_every_sample (project row) | 0 mV | lowest sample 195.6 mV | ss_1p08V_m40C | signoff sim write_margin |
-| read_snm | 60 mV, mean - 3 sigma | 123.7 mV at fs, 102.6 at ss | fs_1p08V_85C, ss_1p08V_m40C, 100 samples each | signoff sim rsnm |
-| read_snm_every_sample (project row) | 0 mV | lowest sample 128.1 mV at fs | fs_1p08V_85C | signoff sim rsnm |
-| replica_slow_side (project row) | 0 mV | 27.4 mV at ss, 25.2 mV at sf | ss_1p08V_m40C, sf_1p08V_m40C | signoff sim column |
-| write_pulse, write_assist_drop (project rows) | 4 ns, 0.4 V | 4.93 ns and 0.59 V at ss, 4.16 ns and 0.54 V at sf | ss_1p08V_m40C, sf_1p08V_m40C | signoff sim write_timing |
-| read_energy | 2.5 pJ | 1.96 pJ | tt_1p20V_25C | signoff sim energy, before the last N4 change |
-| write_energy | 2.5 pJ | 1.63 pJ | tt_1p20V_25C | signoff sim energy, before the last N4 change |
+| access_time, access_time_fused | 4.0 ns | 2.30 to 2.32 ns (tt), 3.38 to 3.41 (ss), 1.79 to 1.80 (ff), 2.79 to 2.81 (sf), 2.95 to 2.98 (fs), every sample fused and picked at code 1 | all five, 3 samples each | CI run |
+| write_margin | 150 mV, mean - 3 sigma | 184.6 mV (ss), 285.9 (sf), 526.1 (fs), 589.6 (tt), 797.0 (ff) | all five, 100 samples each | CI run |
+| write_margin_every_sample (project row) | 0 mV | lowest sample 195.6 mV | all five | CI run |
+| read_snm | 60 mV, mean - 3 sigma | 115.9 mV (ss), 123.8 (fs), 143.7 (ff), 150.7 (sf), 195.9 (tt) | all five, 100 samples each | CI run |
+| read_snm_every_sample (project row) | 0 mV | lowest sample 119.8 mV | all five | CI run |
+| sa_offset_sigma | 12 mV | 11.4 mV | tt_1p20V_25C, 100 samples | CI run |
+| replica_slow_side (project row) | 0 mV | 27.4 mV (ss), 25.2 mV (sf) | ss_1p08V_m40C, sf_1p08V_m40C | CI run |
+| write_pulse, write_assist_drop (project rows) | 4 ns, 0.4 V | 4.92 ns and 0.59 V (ss), 4.16 ns and 0.54 V (sf) | ss_1p08V_m40C, sf_1p08V_m40C | CI run |
+| read_energy | 2.5 pJ | 2.23 pJ | tt_1p20V_25C | CI run |
+| write_energy | 2.5 pJ | 1.54 pJ | tt_1p20V_25C | CI run |
 | standby_leakage | 1.5 nA a bit | **2.34 nA a bit** (598.7 nA), unmet | ff_1p32V_85C | block_leakage bench, nominal |
 | model_split, trim rows | | not built | | |
 
