@@ -8,6 +8,9 @@ from stimulus import BITS, WORDS, Stimulus, checkerboard, edge, inverse, preambl
 GENERATOR = "scripts/gen_benches.py"
 MAX_STEP_NS = 0.5
 STANDBY_MAX_STEP_NS = 500.0
+# The leakage deck judges no read, so it takes the step that served the first landing's leakage deck
+# and breakpoints only ahead of each restart, which makes it about three times cheaper.
+LEAKAGE_MAX_STEP_NS = 200.0
 RETENTION_STANDBY_NS = 50000.0
 LEAKAGE_STANDBY_NS = 50000.0
 
@@ -41,9 +44,9 @@ def leakage_deck(name):
     write_all(stimulus, [inverse(0)] * WORDS)
     second_end = edge(len(stimulus.accesses))
     stimulus.stop(LEAKAGE_STANDBY_NS)
-    lines = preamble("standby leakage", vectors_path(name), GENERATOR, paces=stimulus.paces())
+    lines = preamble("standby leakage", vectors_path(name), GENERATOR, paces=stimulus.paces(every_change=False))
     lines += ["", ".control", "save i(vmacro) v(xdut.vssa)",
-              f"tran 1n {edge(len(stimulus.accesses)):g}n 0 {STANDBY_MAX_STEP_NS:g}n"]
+              f"tran 1n {edge(len(stimulus.accesses)):g}n 0 {LEAKAGE_MAX_STEP_NS:g}n"]
     for state, end in (("0", first_end), ("1", second_end)):
         late = end + LEAKAGE_STANDBY_NS - 1
         early = end + LEAKAGE_STANDBY_NS / 10

@@ -61,10 +61,10 @@ class Stimulus:
         active = [cycle for cycle, access in enumerate(self.accesses) if access[0] != "stop"]
         return [edge(later) - PERIOD_NS / 2 for earlier, later in zip(active, active[1:]) if later > earlier + 1]
 
-    def paces(self):
-        """Breakpoints ahead of every input change, and a longer ladder of them ahead of each restart, in ns."""
+    def paces(self, every_change=True):
+        """Breakpoints ahead of each restart, and optionally ahead of every input change, in ns."""
         changes = [round(float(line.split()[0]) * 1e9, 6) for line in self.vectors("", "").splitlines() if not line.startswith("*")]
-        points = {change - lead for change in changes for lead in PACE_EDGE_NS}
+        points = {change - lead for change in changes for lead in PACE_EDGE_NS} if every_change else set()
         points |= {restart - lead for restart in self.restarts() for lead in PACE_RESTART_NS}
         return sorted(point for point in points if point > 0)
 

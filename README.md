@@ -86,7 +86,7 @@ configuration at one corner, on the schematic, run while designing this cut. "CI
 | write_pulse, write_assist_drop (project rows) | 4 ns, 0.4 V | 4.92 ns and 0.59 V (ss), 4.16 ns and 0.54 V (sf) | ss_1p08V_m40C, sf_1p08V_m40C | CI run |
 | read_energy | 2.5 pJ | 2.23 pJ | tt_1p20V_25C | CI run |
 | write_energy | 2.5 pJ | 1.54 pJ | tt_1p20V_25C | CI run |
-| standby_leakage | 1.5 nA a bit | **2.34 nA a bit** (598.7 nA), unmet | ff_1p32V_85C | block_leakage bench, nominal |
+| standby_leakage | 1.5 nA a bit | **2.49 nA a bit** (all 0s, VSSA at 363 mV), 2.31 (all 1s), unmet | ff_1p32V_85C | CI run |
 | model_split, trim rows | | not built | | |
 
 The first read after a run of writes returns wrong bits at ff, and at tt and fs in the walking
@@ -126,4 +126,10 @@ miss stands in signoff/pending, and this cut ends there.
 
 ## CPU time
 
-`make test` prints the core-minutes of every bench at the end of each sign-off run.
+`make test` prints the core-minutes of every bench at the end of each sign-off run. The spec check
+of the CI run took 106 minutes of wall time on 8 cores, and the whole run about 110, so it is far
+above the aim of 200 core-minutes and near CI's limit of 120 minutes. A whole-macro cycle of this
+cut costs about twice the first landing's, and the checkerboard deck, with its long step and the
+breakpoints ahead of every input change, about three times the inverse deck (doc/notes/benches.md).
+The leakage deck, which ran last and alone for about 20 minutes, now takes breakpoints only ahead of
+each restart.

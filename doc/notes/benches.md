@@ -83,7 +83,7 @@ The checkerboard bench stops the clock for 50 us after its read-back, so that VS
 - A first checkerboard run at tt_1p20V_25C with a 1 us step and a 200 us standby stopped at 200.335 us, the first input change after the standby, because the step had grown to the maximum.
 - A walking run at ff_1p32V_85C with a 500 ns step stopped at the clock edge of 190 ns, in the middle of the pattern, where the step had grown during the quiet end of a cycle.
 
-A piecewise-linear source of 0 V (Vpace) now puts breakpoints 2 ns and 0.5 ns ahead of every input change, and a ladder from 1 us down to 1 ns ahead of each restart of the clock, in the decks with a standby. A short deck of five accesses around a 200 us standby then ran through at tt_1p20V_25C with no error, VSSA at 43.6 mV at the end of the standby, within 2.2 mV of its level a decade earlier, and 0.9 mV as the next word line rose. The walking and inverse decks, which have no standby, keep the 0.5 ns step.
+A piecewise-linear source of 0 V (Vpace) now puts breakpoints 2 ns and 0.5 ns ahead of every input change, and a ladder from 1 us down to 1 ns ahead of each restart of the clock, in the decks with a standby. A short deck of five accesses around a 200 us standby then ran through at tt_1p20V_25C with no error, VSSA at 43.6 mV at the end of the standby, within 2.2 mV of its level a decade earlier, and 0.9 mV as the next word line rose. The walking and inverse decks, which have no standby, keep the 0.5 ns step. The leakage deck judges no read and takes a 200 ns step with breakpoints only ahead of each restart, as the first landing's leakage deck did.
 
 ## A first read after a run of writes
 
