@@ -66,7 +66,9 @@ array's leakage then charges VSSA until the clamp of array_bias carries it.
 
 Each figure names the run that made it. "signoff sim" runs are single benches of the
 configuration at one corner, on the schematic, run while designing this cut. "CI run" is
-`.ci/run` on a clean clone of commit 6115e49 with an empty HOME, on the schematic.
+`.ci/run` on a clean clone of commit 6115e49 with an empty HOME, on the schematic. It ended
+SIGNOFF FAIL on the checkerboard and walking_one rows, which then stand in signoff/pending, and
+the planted sense-amplifier fault was caught.
 
 | row | limit | result | corners | run |
 |---|---|---|---|---|
@@ -127,8 +129,8 @@ miss stands in signoff/pending, and this cut ends there.
 ## CPU time
 
 `make test` prints the core-minutes of every bench at the end of each sign-off run. The spec check
-of the CI run took 106 minutes of wall time on 8 cores, and the whole run about 110, so it is far
-above the aim of 200 core-minutes and near CI's limit of 120 minutes. A whole-macro cycle of this
+of the CI run took 106 minutes of wall time on 8 cores and 745 core-minutes, and the whole run 108
+minutes, so it is far above the aim of 200 core-minutes and near CI's limit of 120 minutes. A whole-macro cycle of this
 cut costs about twice the first landing's, and the checkerboard deck, with its long step and the
 breakpoints ahead of every input change, about three times the inverse deck (doc/notes/benches.md).
 The leakage deck, which ran last and alone for about 20 minutes, now takes breakpoints only ahead of
