@@ -67,7 +67,7 @@ array's leakage then charges VSSA until the clamp of array_bias carries it.
 Each figure names the run that made it. "signoff sim" runs are single benches of the
 configuration at one corner, on the schematic, run while designing this cut. "CI run" is
 `.ci/run` on a clean clone of commit 6115e49 with an empty HOME, on the schematic. It ended
-SIGNOFF FAIL on the checkerboard and walking_one rows, which then stand in signoff/pending, and
+SIGNOFF FAIL on the checkerboard and walking_one rows, which now stand in signoff/pending, and
 the planted sense-amplifier fault was caught.
 
 | row | limit | result | corners | run |
@@ -135,3 +135,18 @@ cut costs about twice the first landing's, and the checkerboard deck, with its l
 breakpoints ahead of every input change, about three times the inverse deck (doc/notes/benches.md).
 The leakage deck, which ran last and alone for about 20 minutes, now takes breakpoints only ahead of
 each restart.
+
+| bench | ngspice runs | core-minutes, CI run |
+|---|---|---|
+| checkerboard | 5 | 205.1 |
+| inverse | 5 | 180.0 |
+| access | 15 | 168.1 |
+| walking | 5 | 97.6 |
+| write_margin | 500 | 32.5 |
+| leakage | 1 | 17.6 |
+| write_timing | 5 | 17.5 |
+| sa_offset | 100 | 11.2 |
+| rsnm | 500 | 10.1 |
+| energy | 1 | 4.0 |
+| column | 2 | 0.7 |
+| total | 1139 | 744.5 |
