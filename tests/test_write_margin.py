@@ -47,16 +47,19 @@ def test_data1_stopped_at_data0_level(tmp_path):
     assert figures["margin_mv"] == figures["margin0_mv"]
 
 
-def test_data1_bisected_after_failing_at_data0_level(tmp_path):
-    code, figures = run(tmp_path, "write_margin_data1_bisected.csv")
+# Data 1 bisected after failing at the data 0 level, in separate runs and in paired runs
+@pytest.mark.parametrize("case", ["write_margin_data1_bisected.csv", "write_margin_paired_data1_worse.csv"])
+def test_data1_worse_is_bisected(tmp_path, case):
+    code, figures = run(tmp_path, case)
     assert code == 0
     assert figures["margin0_mv"] == pytest.approx(1080 - 700, abs=RESOLUTION_MV)
     assert figures["margin1_mv"] == pytest.approx(1080 - 950, abs=RESOLUTION_MV)
     assert figures["margin_mv"] == figures["margin1_mv"]
 
 
-def test_data1_bound_below_data0_fails(tmp_path):
-    code, figures = run(tmp_path, "write_margin_data1_bound_low.csv")
+@pytest.mark.parametrize("case", ["write_margin_data1_bound_low.csv", "write_margin_paired_stopped_short.csv"])
+def test_bisection_stopped_short_fails(tmp_path, case):
+    code, figures = run(tmp_path, case)
     assert code != 0 and not figures
 
 
@@ -67,19 +70,6 @@ def test_paired_data1_above_stops_early(tmp_path):
     assert figures["margin0_mv"] == pytest.approx(1080 - 815, abs=RESOLUTION_MV)
     assert figures["margin1_mv"] > figures["margin0_mv"] + 100
     assert figures["margin_mv"] == figures["margin0_mv"]
-
-
-def test_paired_data1_worse_is_bisected(tmp_path):
-    code, figures = run(tmp_path, "write_margin_paired_data1_worse.csv")
-    assert code == 0
-    assert figures["margin0_mv"] == pytest.approx(1080 - 700, abs=RESOLUTION_MV)
-    assert figures["margin1_mv"] == pytest.approx(1080 - 950, abs=RESOLUTION_MV)
-    assert figures["margin_mv"] == figures["margin1_mv"]
-
-
-def test_paired_stopped_short_fails(tmp_path):
-    code, figures = run(tmp_path, "write_margin_paired_stopped_short.csv")
-    assert code != 0 and not figures
 
 
 def test_unwritable_cell_is_negative(tmp_path):
