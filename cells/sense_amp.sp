@@ -12,8 +12,10 @@ XLPT OUTT OUTC VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u 
 XLPC OUTC OUTT VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ matches XLPT
 
 * reset while SAE is low
-XRST OUTT SAE VDD VDD sg13_lv_pmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ resets OUTT, and MIDT through XLNT, between reads
+XRST OUTT SAE VDD VDD sg13_lv_pmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ resets OUTT between reads
 XRSC OUTC SAE VDD VDD sg13_lv_pmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ matches XRST
+XRMT MIDT SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ MIDT floated between reads, and writes on the bitlines pumped the pair apart
+XRMC MIDC SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ matches XRMT
 
 * buffer both outputs alike, so the latch state loads neither
 XBTP SET OUTT VDD VDD sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ off in standby, long for leakage, weak for a low trip

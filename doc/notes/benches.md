@@ -68,6 +68,8 @@ With `rusage all` on the energy deck of the first landing (whole macro, 81 ns, t
 
 Device bypass does nothing for the kit's OSDI devices. A looser truncation error cuts the time points by 43% but moves the write energy by 6%, so it is not used. The maximum step hardly matters inside a cycle, where the input edges and the self-timed chains set the step.
 
+The same deck on the assisted, source-biased design (energy bench at tt_1p20V_25C, schematic, the sense amplifier with its inner nodes reset, run by hand with `rusage all`) took 262 s of analysis: 1676 accepted and 569 rejected time points, 8552 iterations, 237 s of device loading. Against the first landing that is 1.4 times the accepted points, 1.65 times the iterations and about 1.25 times the load time of an iteration, for the extra devices of the row drivers, the array bias and the access latch. A quarter of the time points are rejected, so the next cut of the run time should find which nodes make ngspice reject them.
+
 ## Vector files
 
 The pattern, leakage and energy benches read their inputs from a vector file beside the deck (benches/NAME.vec), one row for each change, through XSPICE `d_source` and a `dac_bridge` with 0.1 ns edges into the kit buffers. The file states each access in a comment above its rows, so a reader can check the pattern, and scripts/pattern_check.py replays the file's writes to know what each read must return. The deck names the file by `$ROOT`, which signoff replaces with the project's folder, so a deck run by hand needs that path typed in.
@@ -87,6 +89,14 @@ A piecewise-linear source of 0 V (Vpace) now puts breakpoints 2 ns and 0.5 ns ah
 
 ## A first read after a run of writes
 
-In the CI run of this cut, the first read after the sixteen writes of a pattern returned wrong bits, and every later read was right. The checkerboard bench at ff_1p32V_85C read 0xFFFF for word 0, where 0xAAAA was written, and the read-back of the same word after the standby was right. The walking bench read 0xC001 for word 0 at tt_1p20V_25C and fs_1p08V_85C, where 0x0001 was written, so the two columns written with 1 most recently (bits 14 and 15) read 1, and 0xFFFF at ff_1p32V_85C. The walking bench keeps the 0.5 ns maximum step, so the long step of the checkerboard deck is not the cause. The inverse bench, which reads each word right after writing that same word, read every word right at every corner. In the checkerboard run at ff, word line 0 rose 1.21 ns after the clock and the Qs moved 1.86 to 2.01 ns after it, as in every other read, so sense enable fired at its usual time on bitlines that favoured BLB. A probe of three accesses (write word 0, write word 15, read word 0) at ff_1p32V_85C with a 0.2 ns maximum step read the word right, so the failure needs more writes before the read. The cause is not found yet, and both rows stand in signoff/pending.
+In the CI run of the first cut of the assisted cell, the first read after the sixteen writes of a pattern returned wrong bits, and every later read was right. The checkerboard bench at ff_1p32V_85C read 0xFFFF for word 0, where 0xAAAA was written, and the walking bench read 0xC001 for word 0 at tt_1p20V_25C and fs_1p08V_85C, where 0x0001 was written. Every wrong bit was a 0 read as 1.
+
+A probe deck of the walking pattern's sixteen writes and first read at tt_1p20V_25C, with the sense amplifiers' inner nodes saved, showed the cause. The sense amplifier reset only OUTT and OUTC, so MIDT and MIDC floated between reads, each held through its latch device at whatever the last event left. Each write of a 1 pulls BLB to 0 and lets it back up to the precharge level, and XINC's gate-drain capacitance pumped MIDC up with every such swing, to 1.47 V, while MIDT sat at 0.97 V. At the first read, SAE fired on a correct split of 86 mV (BL 1.161 V, BLB 1.247 V), but MIDC had 0.5 V more to lose than MIDT, so OUTT fell first and the amplifier latched a 1. A read discharges both nodes, which is why every later read was right, and why the inverse pattern, which reads after every write, never failed. The columns most recently written with 1 had the most pumped MIDC, and at ff the pumping outran the leakage in every column.
+
+Two PMOS switches now reset MIDT and MIDC to VDD while SAE is low, as in the usual StrongARM latch. The same probe with them read word 0 right in every column, with MIDT and MIDC both at 1.200 V before SAE.
 
 The checkerboard deck, with its long step and the breakpoints ahead of each input change, also took about three times the CPU of the inverse deck for the same number of cycles, so the retention standby needs another scheme.
+
+## Initial words in the inverse bench
+
+The inverse bench tests the write of each word's inverse over a stored checkerboard and the read right after it, so it no longer writes the checkerboard first. Initial conditions store it in every cell (Q, QB and Q2), and the macro's supply is up from the start, because a ramp from 0 V would lose what they store. That takes 16 of its 48 cycles away. ngspice only warns about an initial condition on a node that does not exist, and the extracted column names its inner nodes xcell0_q where the schematic has xcell0.q, so the deck reads two cells back at 0.1 ns and the run fails on a missing node.
