@@ -2,13 +2,22 @@
 .subckt array_bias ACT VSSA VDD VSS
 
 * footer, on through an access
-XFOOTER VSSA ACT VSS VSS sg13_lv_nmos w=40u l=0.13u ad=13.6p as=13.6p pd=80.68u ps=80.68u $ 16 read currents with under 10 mV of drop at every corner; minimum length because longer NMOS leak more here
+* The footer's own leakage is most of what carries VSSA at ff hot, so it is no wider than a read
+* of 16 cells needs. A narrower footer lets VSSA settle higher there, where the cells leak most.
+XFOOTER VSSA ACT VSS VSS sg13_lv_nmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u $ about 16 mV of drop in a read of 16 cells at ff hot, 9 mV at ss cold
+
+* clamp gate, two PMOS thresholds below VDD
+* The clamp's gate leaks about 4 nA for each square micron with VDD across it. Two diodes hold the
+* gate near 0.8 V at ff hot, where it leaks under a tenth of that, and the long channel's low
+* threshold keeps the clamp on at cold.
+XCLAMPG1 clampg_1 clampg_1 VDD VDD sg13_lv_pmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, so that the gate current sets a low level
+XCLAMPG2 CLAMPG CLAMPG clampg_1 VDD sg13_lv_pmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ second diode
 
 * standby clamp
-* The clamp is one long channel held on by VDD, so it acts as a resistor of about 4 Mohm. VSSA
-* settles at the array's leakage times that resistance, which is high at ff hot and close to VSS
-* at cold. A diode clamp does the opposite, because its threshold rises at cold as fast as the
-* leakage falls. One device and not a series stack, because the stack's inner nodes stopped
-* ngspice on its time step at ss cold.
-XCLAMP VSSA VDD VSS VSS sg13_lv_nmos w=0.15u l=140u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum width for the least gate area, and so the least gate current, for the resistance
+* The clamp is one long channel held on, so it acts as a resistor. VSSA settles at the array's
+* leakage times that resistance, which is high at ff hot and close to VSS at cold. A diode clamp
+* does the opposite, because its threshold rises at cold as fast as the leakage falls. One device
+* and not a series stack, because the stack's inner nodes stopped ngspice on its time step at ss
+* cold.
+XCLAMP VSSA CLAMPG VSS VSS sg13_lv_nmos w=0.15u l=140u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum width for the least gate area for the resistance
 .ends array_bias

@@ -174,15 +174,18 @@ XRDIN RD RDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps
 XRDIP RD RDB VDD VDD sg13_lv_pmos w=0.4u l=0.25u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ off in standby
 
 * edge pulse, a few gates wide
-XCKD1N ckd_1 CK VSS VSS sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, so the set pulse outlasts the flip of the access latch
+XCKD1N ckd_1 CK ckd1_s VSS sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, so the set pulse outlasts the flip of the access latch
+XCKD1S ckd1_s CK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, the long device alone leaked 5.5 nA at ff hot
 XCKD1P ckd_1 CK VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the pulse width
 XCKD2N ckd_2 ckd_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the pulse width
 XCKD2P ckd_2 ckd_1 VDD VDD sg13_lv_pmos w=0.3u l=0.6u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, so the set pulse outlasts the flip of the access latch
-XCKD3N ckd_3 ckd_2 VSS VSS sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, so the set pulse outlasts the flip of the access latch
+XCKD3N ckd_3 ckd_2 ckd3_s VSS sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, so the set pulse outlasts the flip of the access latch
+XCKD3S ckd3_s ckd_2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, the long device alone leaked 5.5 nA at ff hot
 XCKD3P ckd_3 ckd_2 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the pulse width
 XCKD4N ckd_4 ckd_3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the pulse width
 XCKD4P ckd_4 ckd_3 VDD VDD sg13_lv_pmos w=0.3u l=0.6u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, so the set pulse outlasts the flip of the access latch
-XCKD5N CKDN ckd_4 VSS VSS sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, so the set pulse outlasts the flip of the access latch
+XCKD5N CKDN ckd_4 ckd5_s VSS sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, so the set pulse outlasts the flip of the access latch
+XCKD5S ckd5_s ckd_4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, the long device alone leaked 5.5 nA at ff hot
 XCKD5P CKDN ckd_4 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the pulse width
 XSETGN1 SETB CK setg_1 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ stacked, sets ACC
 XSETGN2 setg_1 CKDN setg_2 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ series, sized with the stack
@@ -194,7 +197,7 @@ XSETGP3 SETB ENM VDD VDD sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28
 * access latch
 XACCGN1 ACC SETB accg_1 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ stacked
 XACCGN2 accg_1 ACCB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ series, sized with the stack
-XACCGP1 ACC SETB VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ sets ACC and six gates within the edge pulse
+XACCGP1 ACC SETB VDD VDD sg13_lv_pmos w=1.2u l=0.18u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ sets ACC and six gates within the edge pulse, L 0.18 for standby leakage
 XACCGP2 ACC ACCB VDD VDD sg13_lv_pmos w=0.5u l=0.18u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ parallel, sized with its pair
 XACCRN1 ACCB RSTB accr_1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ stacked
 XACCRN2 accr_1 ACC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ series, sized with the stack

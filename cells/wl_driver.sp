@@ -13,7 +13,7 @@ XWLGP1 WLB SEL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u 
 XWLGP2 WLB RDP wlg_2 VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ ends the word line pulse, turns the WL inverter over quickly
 XWLGP3 wlg_2 WRP VDD VDD sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ series with RDP
 XWLN WL WLB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ ends the pulse on about 40 fF of N3 gates and wire before precharge returns
-XWLP WL WLB VDD VDD sg13_lv_pmos w=1.2u l=0.25u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ about 40 fF in 0.2 ns at ss, L 0.25 for standby leakage
+XWLP WL WLB VDD VDD sg13_lv_pmos w=1.6u l=0.35u ad=0.544p as=0.544p pd=3.88u ps=3.88u $ about 40 fF in 0.2 ns at ss, L 0.35 for standby leakage
 
 * read word line: SEL and RDP
 XRWLGN1 RWLB SEL rwlg_1 VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ stacked, off in standby

@@ -10,20 +10,21 @@ gate-source voltage and reverse body bias, so the cells leak less.
 |---|---|---|
 | ACT | in | high turns the footer on, from control |
 | VSSA | inout | array ground |
-| VDD | supply | gate of the clamp |
+| VDD | supply | feeds the clamp's gate through two diodes |
 | VSS | supply | ground |
 
 | device | size | reason |
 |---|---|---|
-| XFOOTER | 40 um by 0.13 um | a read of 16 cells with under 20 mV of drop at every corner; minimum length, because longer NMOS leak more in this kit |
-| XCLAMP | 0.15 um by 140 um, gate on VDD | about 4 Mohm; minimum width gives the least gate area, and so the least gate current, for a given resistance |
+| XFOOTER | 16 um by 0.13 um | a read of 16 cells with about 16 mV of drop at ff hot and 9 mV at ss cold, and no wider, because its own leakage carries most of VSSA's current at ff hot and so sets the level there. Minimum length, because longer NMOS leak more in this kit |
+| XCLAMPG1, XCLAMPG2 | PMOS 0.15 um by 5 um, diodes in series from VDD | hold the clamp's gate near 0.8 V at ff hot, which cuts its gate current from 85 nA to 5 nA |
+| XCLAMP | 0.15 um by 140 um | a resistor of a few Mohm; minimum width gives the least gate area, and so the least gate current, for a given resistance |
 
 ## Standby level
 
 The clamp is a resistor, not a diode. VSSA settles where the array's leakage times the clamp's
 resistance equals VSSA. Leakage falls by about two decades from ff hot to the cold corners, while
-the resistance of a channel held on by VDD changes little, so VSSA is highest at ff_1p32V_85C and
-close to VSS at cold, where the cell's hold margin is smallest.
+the clamp's resistance changes far less, so VSSA is highest at ff_1p32V_85C and close to VSS at
+cold, where the cell's hold margin is smallest.
 
 The level has one operating point, because the array's leakage falls and the clamp's current rises
 as VSSA rises. The array_bias bench starts from a supply ramp, holds standby for 1 ms and prints
@@ -31,7 +32,21 @@ VSSA at 100 us and 1 ms (vssa_standby_mv and vssa_drift_mv).
 
 The clamp costs gate current. Every channel that is held on by VDD leaks through its gate, about 4
 nA for each square micron at ff_1p32V_85C, so a longer clamp raises VSSA and cuts the cells'
-leakage but adds its own. The array_bias bench prints the clamp's own supply current as bias_na.
+leakage but adds its own. The gate therefore sits two PMOS thresholds below VDD, where it leaks
+under a tenth as much. The long clamp has a threshold near 0 V at ff hot and a low one at cold,
+so it still conducts at the cold corners, where a DC operating point of the block alone puts its
+gate at 0.40 V at ss_1p08V_m40C and 0.54 V at sf_1p08V_m40C. The array_bias bench prints the
+block's own supply current, which is the gate current, as bias_na.
+
+At ff hot most of VSSA's current runs through the off footer, not the clamp. The footer is
+therefore as narrow as the read drop allows, and VSSA settles near 520 mV there, against 370 mV
+with the 40 um footer and the clamp's gate on VDD. At the cold corners the footer's leakage is
+negligible and the clamp alone sets the level.
+
+The two diodes charge the clamp's gate slowly after power-up, over about 20 us at ff hot and
+over milliseconds at ss cold. Until then the clamp is weak and VSSA is higher than its settled
+level, which the pattern benches see as a higher VSSA in the first standby. Accesses do not
+move the gate, so this happens once.
 
 ## Wake and drop
 
@@ -51,23 +66,27 @@ access. If the clock stops high after an access, ACT stays high until the clock 
 
 ## Results
 
-The array_bias bench at every corner, nominal, schematic, with the single 0.15/140 clamp and
-cells/cell7t.sp as it stood at the run. The load is 256 cells in a checkerboard and 16 replica
-cells on VSSA, 16 bitline pairs with precharge and write drivers, and 20 fF of VSSA wire. The
-drift is the change of VSSA from 100 us to 1 ms of standby; every sampled cell of row 8 kept its
-data at every corner.
+The array_bias bench at every corner, runs build/leakage/ab2_CORNER, nominal, schematic, with
+the cells of the work tree at the run. The load is 256 cells in a checkerboard, the replica
+column with its word line low, 16 bitline pairs with precharge and write drivers, and 20 fF of
+VSSA wire. Rows 0 and 1 are read and written from kit buffers with VDDW at VDD, and rows 2 to 15
+take their lines from unselected row drivers on a supply of their own. The load column is the
+block VDD (cells, precharge, replica) and the rows column the idle row drivers, which includes
+the cells' current through VDDW. The drift is the change of VSSA from 100 us to 1 ms of standby,
+and every sampled cell of row 8 kept its data at every corner.
 
-| corner | VSSA (mV) | drift (mV) | load (nA) | clamp (nA) | wake (ns) | read drop (mV) | write drop (mV) |
-|---|---|---|---|---|---|---|---|
-| ff_1p32V_85C | 372 | 0.0 | 221 | 85.0 | 0.085 | 8.2 | 1.7 |
-| fs_1p08V_85C | 184 | 0.0 | 90 | 20.6 | 0.094 | 5.9 | 1.0 |
-| tt_1p20V_25C | 69 | 0.0 | 20 | 15.7 | 0.049 | 5.9 | 1.0 |
-| sf_1p08V_m40C | 81 | 8.9 | 34 | 2.6 | 0.067 | 4.4 | 0.7 |
-| ss_1p08V_m40C | 6 | 0.8 | 2.1 | 1.6 | 0 (already below 20 mV) | 3.9 | 0.6 |
+| corner | VSSA (mV) | drift (mV) | load (nA) | rows (nA) | clamp (nA) | wake (ns) | read drop (mV) | write drop (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ff_1p32V_85C | 522 | 0.0 | 77.9 | 117.4 | 4.79 | 0.197 | 16.2 | 3.4 |
+| fs_1p08V_85C | 339 | 0.9 | 24.3 | 37.2 | 0.47 | 0.200 | 11.8 | 2.0 |
+| tt_1p20V_25C | 95 | 1.1 | 5.8 | 13.0 | 0.49 | 0.077 | 12.2 | 2.1 |
+| sf_1p08V_m40C | 156 | 13.1, rising | 3.7 | 18.8 | 0.089 | 0.121 | 9.8 | 1.5 |
+| ss_1p08V_m40C | 26 | 106, falling | 0.49 | 1.5 | 0.022 | 0.049 | 8.9 | 1.3 |
 
-At sf_1p08V_m40C the level still rose by 8.9 mV in the last decade, so it settles a little above
-81 mV. The write drop is taken with VDDW held at VDD, which gives P2 its full strength and so the
-largest current through the flipping cells.
+At ss_1p08V_m40C VSSA was still falling from its power-up level (245 mV at 1 us, 132 mV at 100
+us), because the clamp's gate charges over milliseconds at cold. At sf_1p08V_m40C it still rose
+by 13 mV in the last decade. The write drop is taken with VDDW held at VDD, which gives P2 its
+full strength and so the largest current through the flipping cells.
 
 The word line comes later than the footer at both ends of the corners. A copy of the write_timing
 bench with the array bias on ACT (hand run, nominal, schematic, not a product bench) gave:
@@ -81,9 +100,10 @@ bench with the array bias on ACT (hand run, nominal, schematic, not a product be
 | ACT falls after precharge returns (ns) | | 0.69 |
 | DR ahead of WEN in a write (ns) | 0.35 | 0.30 |
 
-With the wake time from the table above, VSSA is within 20 mV of VSS at least 0.45 ns before the
+With the wake time from the table above, VSSA is within 20 mV of VSS at least 0.3 ns before the
 read word line reaches half VDD at ff_1p32V_85C and about 1 ns before at ss_1p08V_m40C. The ss
-timing run used data-register pull-ups of 0.3 um by 0.5 um, which are slower than the final ones.
+timing run used data-register pull-ups of 0.3 um by 0.5 um, which are slower than the final ones,
+and the 40 um footer, whose larger gate made ACT a little slower than it is now.
 
 ## Sizings tried
 
@@ -108,8 +128,38 @@ write drivers); clamp is the block's own supply current, which is the clamp's ga
 Fourteen devices against seven cut the total at ff_1p32V_85C by 31 nA, and twenty-one cut only
 4 nA more while raising the cold level, so the clamp has the resistance of fourteen. A gate fed
 through a PMOS diode, a threshold below VDD, cut the clamp's gate current to about a third,
-but its runs stopped on the time step at the project's reltol of 1e-3 (ff and sf), so it is not
-used yet.
+but those runs, with a stack, stopped on the time step at the project's reltol of 1e-3 (ff and
+sf). The single 0.15/140 device with its gate on diodes runs at every corner (table above).
+
+The footer and the clamp's gate were then sized with the block_leakage bench at ff_1p32V_85C
+(hand runs in build/leakage, nominal, schematic, with the stacked sense tail and edge-pulse
+delay of the same cut). The total is the whole macro.
+
+| footer | clamp gate | run | VSSA (mV) | clamp (nA) | total (nA) |
+|---|---|---|---|---|---|
+| 40 um | VDD | bl0_ff (before the other changes) | 369 | 85.4 | 605.1 |
+| 40 um | one PMOS diode 0.15/5 | v_all_b | 366 | 18.3 | 500.0 |
+| 20 um | one PMOS diode 0.15/5 | v_f20 | 457 | 16.7 | 444.2 |
+| 12 um | one PMOS diode 0.15/5 | v_f12 | 499 | 16.1 | 424.9 |
+| 16 um | two PMOS diodes 0.15/5 | v_g16 | 522 | 4.8 | 404.4 |
+| 8 um | two PMOS diodes 0.15/5 | v_g8 | 586 | 4.7 | 383.5 |
+
+A DC sweep of the clamp alone (hand run, VSSA held at each level, nominal) shows what it sinks
+at the cold corners, where the footer leaks nothing:
+
+| gate | corner | sunk at 20 mV (nA) | at 100 mV | at 400 mV |
+|---|---|---|---|---|
+| VDD | ss_1p08V_m40C | 7.9 | 40 | 128 |
+| two diodes 0.15/5 | ss_1p08V_m40C | 1.4 | 5.3 | 6.7 |
+| VDD | sf_1p08V_m40C | 7.5 | 42 | 135 |
+| two diodes 0.15/5 | sf_1p08V_m40C | 3.4 | 15 | 28 |
+| two diodes 0.15/5 | fs_1p08V_85C | 2.0 | 11 | 26 |
+
+With two diodes the clamp saturates near 7 nA at ss and 28 nA at sf, so VSSA there rises until
+the array's leakage falls to that. The array draws about 20 nA at sf and 2 nA at ss (table
+above), so the level stays near 150 mV and 30 mV. A part whose cold leakage is several times
+the nominal would settle higher, and the checkerboard bench at sf and ss is the check of its
+retention.
 
 ## A diode clamp lost data at cold
 

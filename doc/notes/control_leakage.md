@@ -68,3 +68,18 @@ drivers; it was not measured apart.
 ACT comes from a set-dominant latch in control, set by the edge pulse and reset once ACC is low,
 PCHB is low and the enable master node is low. Its driver is a 3 um by 0.25 um PMOS, the largest
 off device that the change adds, and the whole enable costs 3.9 nA at ff_1p32V_85C (table above).
+
+## Edge pulse and access latch
+
+The edge pulse is timed by three long NMOS (0.15 um by 0.5 um) that pull ckd_1, ckd_3 and CKDN
+down slowly. They are off in standby with VDD across them, and because long NMOS have low
+thresholds in this kit each leaked 5.5 nA at ff_1p32V_85C. Each now has a minimum-length NMOS in
+series on the same gate (XCKD1S, XCKD3S, XCKD5S), which keeps the slow fall and cuts the three to
+well under 1 nA in all. The pull-up that sets ACC (XACCGP1) was 1.0 um by 0.13 um and leaked 4.2
+nA. It is now 1.2 um by 0.18 um, about 13 % weaker, and leaks about 1.4 nA.
+
+Both changes are in subcircuit control only. With them and the sense amplifier stacks, control
+draws 87.5 nA in the block_leakage bench (run build/leakage/bl4_ff, ff_1p32V_85C, schematic),
+against 106.2 nA before (run build/leakage/bl0_ff). The write_timing bench at ss_1p08V_m40C and
+sf_1p08V_m40C (runs build/leakage/wt2_CORNER) gave a write pulse of 4.95 ns and 4.17 ns, FB
+leads of 0.94 ns and 0.80 ns, and the write order held at both.

@@ -13,9 +13,10 @@ the write window WRW and the write pulse WRP from control, and drives the four l
 RWL is driven to the full VDD. The read ratio of the cell is held by a weak N4 instead of an
 underdriven RWL (doc/notes/cell-sizing.md), so the read path needs no reference level.
 
-The WL output stage is a 1.2/0.25 PMOS and a 0.8/0.13 NMOS. The first landing needed 2.4/0.18 for a
+The WL output stage is a 1.6/0.35 PMOS and a 0.8/0.13 NMOS. The first landing needed 2.4/0.18 for a
 word line of about 110 fF, which leaked about 3 nA a row at ff_1p32V_85C. The smaller cell brings
-the word line to about 35 fF, so the stage was shrunk and the PMOS lengthened to 0.25 um.
+the word line to about 35 fF, so the stage was shrunk and the PMOS lengthened, first to 1.2/0.25,
+which leaked 0.78 nA off, and now to 1.6/0.35, which has about the same drive and leaks about 0.65 nA.
 
 ## Write assist
 
@@ -93,6 +94,13 @@ the bench finds no event at fs_1p08V_85C.
 One row driver in standby at ff_1p32V_85C draws 3.6 nA, of which 0.96 nA is the write assist
 (hand-run deck of one driver with and without the assist devices, nominal devices, current taken
 from a 20 us transient, not part of the project).
+
+In the block_leakage bench (run build/leakage/bl4_ff, ff_1p32V_85C, schematic) the 16 drivers draw
+59.2 nA of their own, about 3.3 nA for an unselected row and 10 nA for the row whose select is
+still high from the last access. The largest parts of an unselected row are XWLP, the assist's
+diode and switch (0.48 nA with VDDW at VDD) and XRWLP (0.38 nA). The row's VDDW also carries 77 nA
+into the cells through P2. VDDW stays at VDD in standby, because a lower VDDW turns on P1 of
+every stored 1 (Standby leakage by block, "Lowering VDDW in standby raised the leakage").
 
 ## Design failures and fixes
 
