@@ -23,13 +23,9 @@ XACTIVE13 RBL VDD VDD RWLR VSS VDD VDD VSSA VSS cell7t
 XACTIVE14 RBL VDD VDD RWLR VSS VDD VDD VSSA VSS cell7t
 XACTIVE15 RBL VDD VDD RWLR VSS VDD VDD VSSA VSS cell7t
 
-* load the replica bitline with 40 um of Metal2 at 0.2 fF/um, a capacitor a quarter
-CRBL0 RBL VSS 2f
-CRBL1 RBL VSS 2f
-CRBL2 RBL VSS 2f
-CRBL3 RBL VSS 2f
-
 * copy the periphery load of a column BL
+* RBL carries no wire capacitor, unlike BL. With it, the replica's share of the sense delay grew
+* faster from tt to ss than the word line's, and code 0 sensed 127 mV at ss against 65 mV at tt.
 XWRITEDUMMY1 RBL VSS wd_mid VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.204p pd=3.08u ps=1.54u $ drain of the write driver
 XWRITEDUMMY2 wd_mid VSS VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.204p as=0.408p pd=1.54u ps=3.08u $ its second device
 XSENSEDUMMY VDD RBL VDD VSS sg13_lv_nmos w=4u l=0.15u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ gate of one sense amplifier input
@@ -40,6 +36,6 @@ XPRE1 rpre PCHB VDD VDD sg13_lv_pmos w=1.2u l=0.18u ad=0.408p as=0.408p pd=3.08u
 XPRE2 RBL RWLR rpre VDD sg13_lv_pmos w=1.2u l=0.18u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ series, sized with XPRE1
 
 * detect the fall of RBL
-XDETP RDONE RBL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ strong, so the trip sits high and RDONE follows RBL early
-XDETN RDONE RBL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ on in standby, holds RDONE low
+XDETP RDONE RBL VDD VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ ten times the NMOS, so the trip sits high and RDONE follows RBL early
+XDETN RDONE RBL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ on in standby, holds RDONE low
 .ends

@@ -78,3 +78,32 @@ split and at code 1 with 48.5 mV, picked code 1, and gave an access time of 2.16
 ## After the change of N4
 
 The figures above were taken with N4 at 0.15/0.35. N4 and the trim delay's copies of it are now 0.15/0.7, so that the read of a fresh 0 stays the slower read at cold (cell-sizing note), which lowers the read current at ss_1p08V_m40C from about 17.0 to 13.5 uA. These figures were not taken again with it.
+
+## Sense timing of this cut
+
+A read probe of the whole macro with the cells of this cut, before the replica and trim delay
+were changed (hand run, schematic, nominal, 0x0000 and 0xFFFF from word 15), gave a split at
+code 0 of 65.1 mV at tt_1p20V_25C, 126.7 mV at ss_1p08V_m40C, 75.7 mV at ff_1p32V_85C, 82.6 mV
+at sf_1p08V_m40C and 61.2 mV at fs_1p08V_85C, on the read of 0x0000, with Q at 2.28, 3.38,
+1.78, 2.78 and 2.94 ns. The 35 mV at tt in the table above no longer held. The wanted delay from
+RWLR to SAET scales like the row driver, not like the cell, and the replica note gives the
+analysis and the attempts. The replica and trim delay were changed so that RWLR to SAET at code
+0 moves 58 ps earlier at tt and 146 ps earlier at ss in the replica note's deck.
+
+The same probe, run again at tt_1p20V_25C after the change and with the column, word-line
+driver, sense amplifier and control of that moment, gave RWLR to SAET in 252 ps (the deck
+predicted 256 ps) and SAE 98 ps after RWL, against 127 ps before. The split at code 0 still came
+out at 86.1 mV on the read of 0x0000 (Q at 2.37 ns), and 196.1 mV at code 7, because the other
+blocks had changed meanwhile. BL now reaches 25 mV 57 ps after RWL, against 75 ps, and falls at
+about 1.5 mV/ps at SAE, against 0.8 mV/ps, and SAET to SAE takes 310 ps, against 280 ps. The
+wanted delays of the replica note must therefore be measured again before the replica is tuned
+further. At tt SAE must come about 40 ps earlier still.
+
+The access bench with the tree of that moment (signoff sim, 2 mismatch samples, schematic) gave
+at ss_1p08V_m40C, sample 1, a pass at code 0 with 77.9 mV of split and 3.513 ns, and at code 1
+with 89.2 mV and 3.526 ns, so it picked and fused code 1 with an access of 3.526 ns. At
+tt_1p20V_25C, sample 1, it passed at code 0 with 80.7 mV and 2.403 ns and at code 1 with
+92.6 mV and 2.414 ns, and picked code 1. The second sample of both corners did not finish: both
+ngspice runs were ended by a signal from outside the bench (exit -15), the ss one while its test
+march ran again at reltol 1e-4 after a time-step stop. The access at ss is 0.12 ns longer than in the CI run, and the tt
+probe above puts about 95 ps of that in SAE to Q, which the replica does not drive.

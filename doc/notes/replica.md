@@ -1,8 +1,9 @@
 # Replica column
 
 The replica times sense enable. Its 16 cells are copies of cell7t on their own bitline RBL, and
-all 16 read at once when RWLR rises, so RBL falls 16 times faster than a column bitline. One
-inverter with a high trip point turns the fall into RDONE, which the trim delay turns into SAET.
+all 16 read at once when RWLR rises. RBL carries the write-driver drain and sense-amplifier gate
+of a column BL but not its wire, so it falls somewhat more than 16 times faster than a column
+bitline. One inverter with a high trip point (PMOS 1.5 um, NMOS 0.15 um) turns the fall into RDONE, which the trim delay turns into SAET.
 Control gates SAET with the read qualifier and buffers it into SAE, and SAE also resets the
 access latch, which ends the row pulse.
 
@@ -19,7 +20,7 @@ WL and BLB are tied to VDD and FB to VSS, so N3 holds Q2 at VDD minus Vtn with N
 holds Q at 0. A cell cannot be made to hold a 1 here, because N4 loses to N2 while Q2 is high.
 VDDW is tied to VDD, and N1 and N2 sit on VSSA like the real cells, so the replica loses read
 current with VSSA just as the array does, and the replica's standby leakage is cut by the same
-bias. RBL carries the same wire, write-driver drain and sense-amplifier gate as a column BL.
+bias.
 
 RBL has its own precharge: two PMOS in series, gated by PCHB and by RWLR. RWLR turns the
 precharge off by itself, so the replica word line need not wait for PCHB.
@@ -95,3 +96,53 @@ The figures above were taken with N4 at 0.15/0.35. N4 and the trim delay's copie
 ## Replica word line qualified by RD
 
 RWLR first took the read from the write enable master node, because RD settles only after ACC when a write came before. The master node follows the next WE while CK is low, so in a write whose decode-done enable is still high when the clock falls, RWLR can rise and leave the replica and the trim delay discharged for the next read. RWLR now takes RD, as RDP does, so it can only rise in a registered read. This change was made while the walking bench at ff_1p32V_85C read 0xFFFF for the first read after its sixteen writes, but the same failure remained after it (CI run of this cut, 15 wrong bits), so that failure has another cause (benches note).
+
+## Sense timing against the row path
+
+A hand-built read probe of the whole macro (the access bench's supply ramp, input buffers and
+vector format, nominal, schematic, the cells of this cut before the change below) wrote and
+read 0x0000 and 0xFFFF in word 15 at codes 0 and 7. Times are half-VDD crossings after the clock
+edge. "Row" is the decode-done enable to RWL of word 15, "25 mV" the time from RWL to the point
+where BL has fallen 25 mV, and "RWLR and SAE" the control's own gates of the replica path (the
+RWLR driver plus SAET to SAE). "Replica and trim" is RWLR to SAET, and "wanted" is the value of
+it that puts SAE at the 25 mV point.
+
+| corner | row | 25 mV | RWLR and SAE | replica and trim | wanted | split at code 0 | split at code 7 |
+|---|---|---|---|---|---|---|---|
+| tt_1p20V_25C | 657 ps | 75 ps | 470 ps | 314 ps | 262 ps | 65.1 mV | 158.5 mV |
+| ss_1p08V_m40C | 904 ps | 137 ps | 696 ps | 543 ps | 345 ps | 126.7 mV | 270.9 mV |
+| ff_1p32V_85C | 520 ps | 51 ps | 355 ps | 249 ps | 216 ps | 75.7 mV | 177.1 mV |
+| sf_1p08V_m40C | 769 ps | 108 ps | 587 ps | 395 ps | 290 ps | 82.6 mV | 197.5 mV |
+| fs_1p08V_85C | 860 ps | 93 ps | 594 ps | 402 ps | 359 ps | 61.2 mV | 141.5 mV |
+
+The wanted delay is 0.76 to 0.78 times the real row driver's own stage (RDP to RWL) at tt, ss,
+ff and sf, so it scales like a gate with a long PMOS (1.32 from tt to ss), and the bitline's
+own 25 mV is a small part of it. The replica and trim delay scaled 1.73 from tt to ss, partly
+because the trim's level node and the replica cells' Q2 had not settled since the supply ramp
+(trim delay note). Every read in the probe returned the right data.
+
+The fix shortens the cell-like delays of the replica path and keeps the gate-like ones. Each
+attempt below was timed in a hand-built deck that drives RWLR through a copy of the control's
+RWLR driver and loads SAET with a copy of the SAE gate, 100 ns after a 10 ns supply ramp as in
+the macro (schematic, nominal). With the cells of the probe it gave 314, 525, 248 and 391 ps at
+tt, ss, ff and sf, within 18 ps of the macro. The error is the deck's RWLR to SAET at code 0
+less the wanted delay.
+
+| attempt | error at tt, ss, ff, sf, fs |
+|---|---|
+| cells of the probe | +52, +180, +32, +100 ps |
+| trim N2 copies at VDD | +39, +89, +31, +66 ps |
+| and detector PMOS 1.5 um, NMOS 0.15 um | +18, +64, +13, +51 ps |
+| and no wire capacitor on RBL (this cut) | -6, +35, -3, +4, -28 ps |
+| and no write-driver dummy, detector PMOS 2 um | -15, +23, -14, -4, -28 ps |
+| and no sense-amplifier dummy either | -30, -20, -25, -28 ps |
+| the last, with a pair of 0.35 um long inverters after the detector | +163 to +195 ps |
+
+Every cell-like delay of the replica path slows 1.4 to 1.6 times from tt to ss, against 1.32
+wanted, so ss stays late by about 35 ps (about 18 mV) when tt is right. At fs the path is 28 ps
+early, because the row's rising edges come from PMOS and the replica's come mostly from NMOS.
+Inverter pairs with long devices slow less at ss (1.22 times with 0.7 um devices on both sides)
+but cost far more delay than the 25 to 30 ps that was missing. A copy of the row driver's RWL
+stage inside the replica would track all five corners, but it takes longer than the whole
+wanted delay, because RWLR already starts only 190 ps (tt) ahead of RDP, and SAET to SAE takes
+another 280 ps. That copy needs RWLR to start earlier in control or a shorter SAE buffer chain.

@@ -7,12 +7,11 @@ read stack.
 
 A single sense node is precharged while IN is low. When IN rises it discharges through four
 copies of the cell's read stack in parallel: a copy of N4 gated by IN, as RWL gates N4, over a
-copy of N2 whose gate sits at the level that a write of 0 leaves on Q2. That level comes from a
-copy of N5 with its gate and drain at VDD, as in a cell after a write of 0 with FB and QB high.
-Three binary stages of 1, 2 and 4 unit loads hang on the node, each switched in by a
-transmission gate under its TRIM bit. A unit is an NMOS gate of `unit_w` by 0.3 um. An inverter
-with a high trip point detects the fall and drives OUT. The copies take their sizes from
-cells/cell7t.sp, so they must be changed together with the cell.
+copy of N2 with its gate at VDD. Three binary stages of 1, 2 and 4 unit loads hang on the node,
+each switched in by a transmission gate under its TRIM bit. A unit is an NMOS gate of `unit_w`
+by `unit_l` (0.18 um by 0.2 um). An inverter with a high trip point detects the fall and drives
+OUT. The copies take their sizes from cells/cell7t.sp, so they must be changed together with
+the cell.
 
 Code 0 is the discharge of the bare node. Each unit adds a fixed charge drawn at four times the
 cell's read current, which is the charge that a fixed bitline swing draws from the bitline at one
@@ -108,3 +107,45 @@ is still open.
 ## After the change of N4
 
 The figures above were taken with N4 at 0.15/0.35. N4 and the trim delay's copies of it are now 0.15/0.7, so that the read of a fresh 0 stays the slower read at cold (cell-sizing note), which lowers the read current at ss_1p08V_m40C from about 17.0 to 13.5 uA. These figures were not taken again with it.
+
+## The written-0 level crept after power-up
+
+Until this cut the N2 copies took their gate from a copy of N5 with gate and drain at VDD. That
+node has only gate leakage as its load, so it follows VDD minus Vtn by subthreshold current
+alone. At ss_1p08V_m40C it sat at 0.646 V 100 ns after a 10 ns supply ramp, 0.691 V at 1 us,
+0.740 V at 10 us and 0.775 V at 100 us, against 0.778 V at the operating point (hand run of the
+trim delay alone, schematic). Every whole-macro bench reads within a few hundred ns of its ramp,
+while the trim_steps deck starts from the operating point, so the same circuit gave code 0 in
+292 ps in the macro and in 227 ps in the deck at ss, and 210 ps against 144 ps from code 0 to
+code 7. A part would likewise change its sense timing for the first 100 us after power-up. The
+N2 copies now take VDD on their gates, which settles at once. The replica cells' Q2 creeps the
+same way (their RWLR to RDONE delay was 233 ps after the ramp and 209 ps from the operating
+point at ss), and is not changed.
+
+## Unit loads of this cut
+
+With the N2 copies at VDD the stacks draw more current at cold, so a step fell to about 10 mV
+at ss, and the units were kept at 0.18 um wide but shortened from 0.3 to 0.2 um to bring the
+other corners closer to 12 mV. The table gives the trim_steps deck (signoff sim at each corner,
+schematic, nominal).
+
+| corner | code 0 | code 7 | fresh-0 slope | one step | code 7 over code 0 |
+|---|---|---|---|---|---|
+| tt_1p20V_25C | 143 ps | 231 ps | 1.33 mV/ps | 14.0 to 18.5 mV | 118 mV |
+| ss_1p08V_m40C | 191 ps | 295 ps | 0.73 mV/ps | 7.9 to 12.2 mV | 76 mV |
+| ff_1p32V_85C | 122 ps | 205 ps | 1.72 mV/ps | 18.6 to 21.6 mV | 143 mV |
+| sf_1p08V_m40C | 158 ps | 249 ps | 0.91 mV/ps | 10.7 to 12.7 mV | 83 mV |
+| fs_1p08V_85C | 186 ps | 299 ps | 2.02 mV/ps | 24.4 to 36.5 mV | 228 mV |
+
+Every code is monotonic at every corner, and step 4 is the smallest everywhere, so the 4-unit
+stage still gives up part of its charge late. The steps no longer track the cell: they take
+1.25 times longer at ss than at ff, while the fresh-0 read slows 2.4 times, because a fresh 0
+is limited by N2 at its low written level and the copies are now limited by N4. The fs slope of
+the column copy in this deck rose from 1.07 to 2.02 mV/ps between two runs of the same trim
+delay, while the column's cells were being changed, and has not been checked. A level for the
+N2 copies that tracks the written 0 and settles within the first access is still open, and
+R16 of the design review is not met at ff and fs until it is found.
+
+Before this cut the same deck, with the N5 copy and units of 0.3 um, gave one step of 19.3 to
+22.9 mV at tt, 14.5 to 16.9 mV at ss, 23.5 to 28.4 mV at ff, 15.1 to 18.0 mV at sf and 17.9 to
+22.7 mV at fs (signoff sim, schematic).
