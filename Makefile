@@ -15,6 +15,7 @@ all: generate
 generate:
 	$(PYTHON) scripts/gen_top.py
 	$(PYTHON) scripts/gen_benches.py
+	$(PYTHON) scripts/gen_block_benches.py
 
 # One bench at one corner while designing: make bench BENCH=rsnm CORNER=fs_1p08V_85C
 bench:
@@ -35,7 +36,7 @@ crossing:
 		done; \
 	done
 
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -49,6 +50,19 @@ signoff:
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== core-minutes of each bench"; $(PYTHON) scripts/core_minutes.py || status=1; \
 	exit $$status
+
+# Column layout: the GDS of layout/column.py, the own LU.b and wide-line checks, and the schematic
+# that LVS compares it with
+KLAYOUT ?= klayout
+.PHONY: layout layout-picture
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/column.py
+	$(PYTHON) layout/rules.py build/gds/cell7t.gds
+	$(PYTHON) layout/rules.py build/gds/column.gds
+	$(PYTHON) layout/lvs_schematic.py cells/column.sp build/lvs/column.sp
+
+layout-picture: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/picture.py
 
 clean:
 	rm -rf build

@@ -27,6 +27,7 @@ XCELL14 BL BLB WL14 RWL14 FB14 VDDW14 VDD VSSA VSS cell7t
 XCELL15 BL BLB WL15 RWL15 FB15 VDDW15 VDD VSSA VSS cell7t
 
 * load each bitline with 40 um of Metal2 at 0.2 fF/um, a capacitor a quarter
+* The drawn column has 18.9 fF, and LVS is run on this file without these lines.
 CBL0 BL VSS 2f
 CBL1 BL VSS 2f
 CBL2 BL VSS 2f
