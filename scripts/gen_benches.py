@@ -3,6 +3,7 @@
 
 import pathlib
 
+import gen_top
 from stimulus import BITS, WORDS, Stimulus, checkerboard, edge, inverse, preamble
 
 GENERATOR = "scripts/gen_benches.py"
@@ -19,16 +20,41 @@ def vectors_path(name):
     return f"$ROOT/benches/{name}.vec"
 
 
-def pattern_deck(name, title, stimulus):
+def initial_words(values):
+    """Initial conditions that store a value in every word, in place of writes that a bench does not test."""
+    lines = ["", "* start with the words stored, in place of writes that this bench does not test",
+             "* ngspice ignores an initial condition on an unknown node, and the extracted column names its",
+             "* inner nodes otherwise (xcell0_q), so the control section reads two cells back and fails on a",
+             "* missing one."]
+    for word, value in enumerate(values):
+        nodes = []
+        for bit in range(BITS):
+            cell = f"xdut.xcolumn{bit}.xcell{word}"
+            high, low = ("{vdd}", "0") if (value >> bit) & 1 else ("0", "{vdd}")
+            nodes += [f"v({cell}.q)={high}", f"v({cell}.qb)={low}", f"v({cell}.q2)={low}"]
+        lines += [".ic " + " ".join(nodes[start:start + 6]) for start in range(0, len(nodes), 6)]
+    return lines
+
+
+def pattern_deck(name, title, stimulus, initial=None):
     """The macro under the vectors; scripts/pattern_check.py judges the waveforms."""
     standby = bool(stimulus.restarts())
     paces = stimulus.paces() if standby else ()
     step = STANDBY_MAX_STEP_NS if standby else MAX_STEP_NS
     probes = (["v(vdd)", "v(xdut.vssa)"] + [f"v(q{bit})" for bit in range(BITS)]
               + [f"v(xdut.wl{row})" for row in range(WORDS)])
-    lines = preamble(title, vectors_path(name), GENERATOR, paces=paces)
+    lines = preamble(title, vectors_path(name), GENERATOR, paces=paces, ramp=initial is None)
+    if initial is not None:
+        lines += initial_words(initial)
+    stored = []
+    if initial is not None:
+        probes += [f"v(xdut.xcolumn0.xcell{word}.q)" for word in (0, 1)]
+        stored = ["meas tran stored0 find v(xdut.xcolumn0.xcell0.q) at=0.1n",
+                  "meas tran stored1 find v(xdut.xcolumn0.xcell1.q) at=0.1n",
+                  f"let stored_split = {'stored1 - stored0' if initial[1] & 1 else 'stored0 - stored1'}",
+                  'echo "stored_split_v = $&stored_split"']
     lines += ["", ".control", "save " + " ".join(probes),
-              f"tran 50p {stimulus.end_ns:g}n 0 {step:g}n",
+              f"tran 50p {stimulus.end_ns:g}n 0 {step:g}n"] + stored + [
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "wrdata pattern.waves " + " ".join(probes),
               ".endc", ".end", ""]
@@ -108,31 +134,90 @@ def patterns():
     read_all(stimulus, board)
     stimulus.stop(RETENTION_STANDBY_NS)
     read_all(stimulus, board)
-    found["checkerboard"] = ("checkerboard with retention", stimulus)
+    found["checkerboard"] = ("checkerboard with retention", stimulus, None)
 
-    # Overwrite each word of a checkerboard with its inverse, and read it at once
+    # Overwrite each word of a stored checkerboard with its inverse, and read it at once
     stimulus = Stimulus()
-    write_all(stimulus, board)
     for word, value in enumerate(board):
         stimulus.write(word, inverse(value))
         stimulus.read(word, inverse(value))
-    found["inverse"] = ("inverse checkerboard", stimulus)
+    found["inverse"] = ("inverse checkerboard", stimulus, board)
 
     diagonal = [1 << word for word in range(WORDS)]
     stimulus = Stimulus()
     write_all(stimulus, diagonal)
     read_all(stimulus, diagonal)
-    found["walking"] = ("diagonal walking one", stimulus)
+    found["walking"] = ("diagonal walking one", stimulus, None)
     return found
+
+
+# Load that each of the other 15 columns hangs on a shared line: its gate area, um2, at 15 fF/um2
+# with overlaps, and its own wire, fF, as the extracted column gives it
+COLUMN_GATE_UM2 = {"WL": 0.15 * 0.7, "RWL": 0.15 * 0.7, "FB": 0.4 * 0.13, "VDDW": 0.0,
+                   "PCHB": (0.8 + 0.8 + 0.5) * 0.18, "WEN": 1.2 * 0.13,
+                   "SAE": (0.8 + 0.8 + 0.4 + 0.4 + 0.3 + 0.3) * 0.13}
+COLUMN_WIRE_FF = {"WL": 2.07, "RWL": 2.59, "FB": 2.49, "VDDW": 1.52, "PCHB": 1.99, "WEN": 1.62, "SAE": 4.43}
+GATE_FF_PER_UM2 = 15.0
+
+
+def column_load_ff(wire):
+    return (WORDS - 1) * (COLUMN_GATE_UM2[wire] * GATE_FF_PER_UM2 + COLUMN_WIRE_FF[wire])
+
+
+def column_slice():
+    """The macro with column 0 alone, the other 15 columns' loads as capacitors on the lines they share."""
+    lines = gen_top.render().splitlines()
+    start = lines.index(next(line for line in lines if line.startswith(".subckt sram16x16")))
+    body = [line for line in lines[start + 1:] if not line.startswith(".ends")]
+    body = [line for line in body if not (line.startswith("Xcolumn") and not line.startswith("Xcolumn0 "))]
+    loads = ["", "* the other 15 columns, as the loads they hang on shared lines (estimates)"]
+    for row in range(WORDS):
+        for wire in ("WL", "RWL", "FB", "VDDW"):
+            loads.append(f"Cc{wire}{row} {wire}{row} VSS {column_load_ff(wire):.3g}f")
+    for wire in ("PCHB", "WEN", "SAE"):
+        loads.append(f"Cc{wire} {wire} VSS {column_load_ff(wire):.3g}f")
+    pins = f"CLK EN WE {gen_top.bus('A', 4)} {gen_top.bus('D', BITS)} TRIM0 TRIM1 TRIM2 Q0 VDD VSS"
+    return [f".subckt column_slice {pins}"] + body + loads + [".ends column_slice"]
+
+
+def column_patterns():
+    """Column 0's share of the three patterns, one after the other, with the inverse written over the checkerboard."""
+    board = [checkerboard(word) for word in range(WORDS)]
+    stimulus = Stimulus()
+    write_all(stimulus, board)
+    read_all(stimulus, board)
+    for word, value in enumerate(board):
+        stimulus.write(word, inverse(value))
+        stimulus.read(word, inverse(value))
+    # Column 15's walking one, moved to bit 0: its 1 is the last word written before the reads
+    walking = [int(word == WORDS - 1) for word in range(WORDS)]
+    write_all(stimulus, walking)
+    read_all(stimulus, walking)
+    return stimulus
+
+
+def column_deck(name):
+    """The drawn column with the macro's own periphery under the three patterns; scripts/pattern_check.py judges it."""
+    stimulus = column_patterns()
+    probes = ["v(vdd)", "v(xdut.vssa)", "v(q0)"] + [f"v(xdut.wl{row})" for row in range(WORDS)]
+    lines = preamble("column under the three patterns", vectors_path(name), GENERATOR, bits=1)
+    lines[3:3] = [""] + column_slice()
+    lines += ["", ".control", "save " + " ".join(probes),
+              f"tran 50p {stimulus.end_ns:g}n 0 {MAX_STEP_NS:g}n",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "wrdata pattern.waves " + " ".join(probes),
+              ".endc", ".end", ""]
+    return stimulus, "\n".join(lines)
 
 
 def render():
     """Every file this script writes, by its name under benches/."""
     files = {}
-    for name, (title, stimulus) in patterns().items():
-        files[f"{name}.sp"] = pattern_deck(name, title, stimulus)
+    for name, (title, stimulus, initial) in patterns().items():
+        files[f"{name}.sp"] = pattern_deck(name, title, stimulus, initial)
         files[f"{name}.vec"] = stimulus.vectors(title, GENERATOR)
-    for name, title, make in (("leakage", "standby leakage", leakage_deck), ("energy", "read and write energy", energy_deck)):
+    for name, title, make in (("leakage", "standby leakage", leakage_deck), ("energy", "read and write energy", energy_deck),
+                              ("column_patterns", "column under the three patterns", column_deck)):
         stimulus, files[f"{name}.sp"] = make(name)
         files[f"{name}.vec"] = stimulus.vectors(title, GENERATOR)
     return files

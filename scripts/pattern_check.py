@@ -49,7 +49,7 @@ def period_of(accesses):
     return min(gaps)
 
 
-def check(accesses, waves):
+def check(accesses, waves, bits=BITS):
     """Wrong bits, Qs changed by a write, highest unselected word line and VSSA at each selected word line."""
     time = march.signal(waves, "time")
     half = march.signal(waves, "v(vdd)")[-1] / 2
@@ -64,7 +64,7 @@ def check(accesses, waves):
             raise InputError(f"the waveforms end before the access at {time_edge * 1e9:.4g} ns does")
         if write:
             memory[word] = data
-            for bit in range(BITS):
+            for bit in range(bits):
                 wave = march.signal(waves, f"v(q{bit})")
                 inside = wave[(time >= start) & (time <= end)]
                 if len(inside) and inside.max() > half > inside.min():
@@ -72,7 +72,7 @@ def check(accesses, waves):
         else:
             if word not in memory:
                 raise InputError(f"word {word} is read at {time_edge * 1e9:.4g} ns before any write")
-            for bit in range(BITS):
+            for bit in range(bits):
                 level = march.value_at(time, march.signal(waves, f"v(q{bit})"), end) > half
                 result["errors"] += level != bool((memory[word] >> bit) & 1)
         for row in range(WORDS):
@@ -105,9 +105,10 @@ def standby(accesses, waves):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: pattern_check.py VECTOR_FILE", file=sys.stderr)
+    if len(argv) not in (2, 3) or len(argv) == 3 and argv[2] not in ("--bits=1", f"--bits={BITS}"):
+        print(f"usage: pattern_check.py VECTOR_FILE [--bits=1|--bits={BITS}]", file=sys.stderr)
         return 2
+    bits = int(argv[2].split("=")[1]) if len(argv) == 3 else BITS
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, WAVES)
     print(f"pattern_check: {argv[1]} against {path}", file=sys.stderr)
@@ -115,7 +116,7 @@ def main(argv):
         accesses = read_vectors(argv[1])
         require_file(path)
         waves = march.load(path)
-        result = check(accesses, waves)
+        result = check(accesses, waves, bits)
         held = standby(accesses, waves)
     except (InputError, march.MarchError) as error:
         print(f"pattern_check: error: {error}", file=sys.stderr)

@@ -3,6 +3,7 @@ import pathlib
 import pytest
 
 import gen_benches
+import gen_block_benches
 import gen_top
 import pattern_check
 import stimulus
@@ -21,6 +22,11 @@ def test_committed_benches_match_their_generator():
     for name, text in gen_benches.render().items():
         print(f"checking benches/{name}")
         assert (ROOT / "benches" / name).read_text() == text, f"benches/{name} is stale: run make generate"
+
+
+def test_committed_block_benches_match_their_generator():
+    assert (ROOT / "benches" / "array_bias.sp").read_text() == gen_block_benches.array_bias_deck()
+    assert (ROOT / "benches" / "block_leakage.sp").read_text() == gen_block_benches.block_leakage_deck()
 
 
 def test_committed_top_level_matches_its_generator():
@@ -44,11 +50,23 @@ def test_checkerboard_is_written_read_held_and_read_again(tmp_path):
 
 def test_inverse_reads_follow_their_own_write(tmp_path):
     accesses = accesses_of("inverse", tmp_path)
+    assert len(accesses) == 32
     for word in range(16):
-        write, read = accesses[16 + 2 * word], accesses[17 + 2 * word]
+        write, read = accesses[2 * word], accesses[1 + 2 * word]
         assert (write[2], write[3], write[4]) == (1, word, stimulus.inverse(stimulus.checkerboard(word)))
         assert (read[2], read[3]) == (0, word)
         assert read[0] - write[0] == pytest.approx(stimulus.PERIOD_NS * 1e-9)
+
+
+def test_inverse_deck_starts_with_the_checkerboard_stored():
+    deck = gen_benches.render()["inverse.sp"]
+    assert "v(xdut.xcolumn0.xcell0.q)=0 " in deck
+    assert "v(xdut.xcolumn1.xcell0.q)={vdd} " in deck
+    assert "v(xdut.xcolumn0.xcell1.q)={vdd} " in deck
+    assert "v(xdut.xcolumn15.xcell15.q2)={vdd}" in deck
+    assert deck.count(".ic ") == 16 * 16 * 3 // 6
+    assert "let stored_split = stored1 - stored0" in deck
+    assert "Vmacro VDD 0 {vdd}" in deck
 
 
 def test_walking_one_is_diagonal(tmp_path):

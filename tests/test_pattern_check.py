@@ -1,6 +1,7 @@
 import numpy
 import pytest
 
+import march
 import pattern_check
 import stimulus
 from inputs import InputError
@@ -143,3 +144,25 @@ def test_main_fails_without_waves(tmp_path, monkeypatch):
     path, _ = vectors(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert pattern_check.main(["pattern_check.py", str(path)]) == 1
+
+
+def test_one_bit_check_counts_only_bit_0(tmp_path):
+    path, source = vectors(tmp_path)
+    found = waves(source, q_values={2: 0x00F1, 3: 0x8000})
+    for bit in range(1, 16):
+        del found[f"v(q{bit})"]
+    result = pattern_check.check(pattern_check.read_vectors(path), found, bits=1)
+    assert result["errors"] == 2
+
+
+def test_one_bit_check_needs_q0(tmp_path):
+    path, source = vectors(tmp_path)
+    found = waves(source)
+    del found["v(q0)"]
+    with pytest.raises(march.MarchError):
+        pattern_check.check(pattern_check.read_vectors(path), found, bits=1)
+
+
+def test_unknown_bit_count_is_refused(tmp_path):
+    path, _ = vectors(tmp_path)
+    assert pattern_check.main(["pattern_check.py", str(path), "--bits=4"]) == 2

@@ -14,8 +14,13 @@ half-selected cell, because a word is a whole row. Between accesses the sources 
 (VSSA) float up to a bias set by the array's own leakage, which cuts the cell leakage about ten
 times at the fast, hot corner and stays near 0 V at cold, where retention is hardest.
 
-Every block is a hand-written SPICE subcircuit and every figure below comes from the schematic.
-The column is not drawn yet.
+Every block is a hand-written SPICE subcircuit. The column (16 cells, precharge, write driver,
+sense amplifier and Q driver) is drawn by a klayout.db script from the kit's PCells, and its own
+configuration judges it extracted. The whole-macro benches still simulate the schematic column,
+because the drawn bitlines carry 18.9 fF each against the 8 fF estimate, and on them the replica
+fires sense enable before the row wires have let the bitlines move (doc/notes/layout.md).
+
+![column layout](doc/column.png)
 
 ```
             CLK EN WE A[3:0] D[15:0]                     TRIM[2:0]
@@ -103,16 +108,17 @@ path is made of gates, which slow about 1.45 times (doc/notes/read_path.md).
 
 ## Getting started
 
-You need the tools of the chip machine image: ngspice 45, the ihp-sg13g2 PDK under `PDK_ROOT`
-(default /opt/pdk), Python 3 with numpy and pytest, GNU make, and `signoff`, the project's sign-off
-command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+You need the tools of the chip machine image: ngspice 45, KLayout, Magic and Netgen, the
+ihp-sg13g2 PDK under `PDK_ROOT` (default /opt/pdk), Python 3 with numpy, pytest and the klayout
+module, GNU make, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 miss stands in signoff/pending, and this cut ends there.
 
 | command | what it does |
 |---|---|
 | `make` | regenerates the top level and the whole-macro benches, then runs the main job: the checkerboard bench on the whole macro at the typical corner |
-| `make test` | the unit tests, then `signoff run` on every configuration in signoff/, then the pending list and the core-minutes of every bench; this is what CI runs |
+| `make test` | the unit tests, the column layout, then `signoff run` on every configuration in signoff/, then the pending list and the core-minutes of every bench; this is what CI runs |
 | `make bench BENCH=rsnm CORNER=fs_1p08V_85C` | one bench at one corner while you design |
+| `make layout` | draws the column (build/gds/column.gds), runs the own LU.b and wide-line checks, and writes the schematic that LVS compares it with |
 | `make crossing` | the shortest bench of each block and the checkerboard at the crossings of the corners (ss 1.08 V 85 C, ff 1.32 V -40 C, ff 1.08 V 85 C) |
 
 ## Layout of the repository
@@ -121,6 +127,7 @@ miss stands in signoff/pending, and this cut ends there.
 |---|---|
 | cells/ | one block a file; sram16x16.sp is typed out by scripts/gen_top.py |
 | benches/ | ngspice decks; the whole-macro decks and their vector files are typed out by scripts/gen_benches.py |
+| layout/ | the column's klayout.db script, the own rule checks and the picture script |
 | scripts/ | bench generators, the pattern check, the trim march of the access bench, and the SNM, write-margin and offset extractions |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests of every measurement the project writes; own inputs in tests/cases/, planted faults in tests/faults/ |
