@@ -41,14 +41,28 @@ test: unit layout signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run at once, each line marked with its name, because the column's five long
+# pattern runs would otherwise leave cores idle ahead of the macro's run.
 signoff:
-	@status=0; \
+	@status=0; mkdir -p build; \
 	for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF_RUN) $$config || status=$$?; \
+		name=$$(basename $$config .toml); \
+		rm -f build/$$name.status; echo "== signoff run $$config"; \
+		( $(SIGNOFF_RUN) $$config; echo $$? > build/$$name.status ) 2>&1 | sed -u "s/^/$$name: /" & \
+	done; \
+	wait; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		code=$$(cat build/$$name.status 2>/dev/null || echo 1); \
+		echo "== $$name: signoff run exited $$code"; \
+		[ "$$code" = 0 ] || status=$$code; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
-	echo "== core-minutes of each bench"; $(PYTHON) scripts/core_minutes.py || status=1; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== core-minutes of each bench of $$name"; \
+		$(PYTHON) scripts/core_minutes.py build/signoff/$$name/spec || status=1; \
+	done; \
 	exit $$status
 
 # Column layout: the GDS of layout/column.py, the own LU.b and wide-line checks, and the schematic
