@@ -104,7 +104,8 @@ R17 from the review of the assisted, source-biased cell that replaced the first 
        5 fF to BLB alone costs a whole trim step unseen.
      - The analog configuration of the drawn column gets rows for the three patterns, the access march
        and the model split, with the extracted column and the schematic periphery at every corner.
-     - pending until the column is drawn
+     - row column_patterns of signoff/column.toml (three patterns on the extracted column with the
+       macro's own periphery, every corner); the access march and model split rows are pending
    * - S2
      - high
      - The march read one stored word at every code, so half the offsets were never tried, and a Q that

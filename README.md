@@ -69,42 +69,42 @@ array's leakage then charges VSSA until the clamp of array_bias carries it.
 
 ## Results
 
-Each figure names the run that made it. "signoff sim" runs are single benches of the
-configuration at one corner, on the schematic, run while designing this cut. "CI run" is
-`.ci/run` on a clean clone of commit 6115e49 with an empty HOME, on the schematic. It ended
-SIGNOFF FAIL on the checkerboard and walking_one rows, which now stand in signoff/pending, and
-the planted sense-amplifier fault was caught.
+Each figure names the run that made it. "CI run" is `.ci/run` on a clean clone of commit 913f83a
+with an empty HOME. It ended SIGNOFF OPEN on the macro's configuration, with standby_leakage and the
+rows of the unbuilt model and trim engine in signoff/pending, and SIGNOFF PASS on the drawn
+column's configuration. Both planted faults were caught. The macro's rows come from the schematic,
+and column_patterns from the extracted column.
 
 | row | limit | result | corners | run |
 |---|---|---|---|---|
 | function_tt | 0 bits | 0 wrong bits | tt_1p20V_25C | CI run |
-| checkerboard (with retention) | 0 bits | 0 wrong bits, **8 at ff** (first read after the writes) | all five | CI run |
+| checkerboard (with retention) | 0 bits | 0 wrong bits | all five | CI run |
 | inverse_checkerboard | 0 bits | 0 wrong bits | all five | CI run |
-| walking_one | 0 bits | 0 at ss and sf, **2 at tt and fs, 15 at ff** (first read after the writes) | all five | CI run |
-| vssa_at_wordline (project row) | within 20 mV | 0.43 to 2.35 mV | all five | CI run |
-| VSSA at the end of the 50 us standby | | 7.6 mV (ss), 68 (sf), 68 (tt), 184 (fs), 369 (ff) | all five | CI run, checkerboard |
-| access_time, access_time_fused | 4.0 ns | 2.30 to 2.32 ns (tt), 3.38 to 3.41 (ss), 1.79 to 1.80 (ff), 2.79 to 2.81 (sf), 2.95 to 2.98 (fs), every sample fused and picked at code 1 | all five, 3 samples each | CI run |
-| write_margin | 150 mV, mean - 3 sigma | 184.6 mV (ss), 285.9 (sf), 526.1 (fs), 589.6 (tt), 797.0 (ff) | all five, 100 samples each | CI run |
-| write_margin_every_sample (project row) | 0 mV | lowest sample 195.6 mV | all five | CI run |
-| read_snm | 60 mV, mean - 3 sigma | 115.9 mV (ss), 123.8 (fs), 143.7 (ff), 150.7 (sf), 195.9 (tt) | all five, 100 samples each | CI run |
-| read_snm_every_sample (project row) | 0 mV | lowest sample 119.8 mV | all five | CI run |
-| sa_offset_sigma | 12 mV | 11.4 mV | tt_1p20V_25C, 100 samples | CI run |
-| replica_slow_side (project row) | 0 mV | 27.4 mV (ss), 25.2 mV (sf) | ss_1p08V_m40C, sf_1p08V_m40C | CI run |
-| write_pulse, write_assist_drop (project rows) | 4 ns, 0.4 V | 4.92 ns and 0.59 V (ss), 4.16 ns and 0.54 V (sf) | ss_1p08V_m40C, sf_1p08V_m40C | CI run |
-| read_energy | 2.5 pJ | 2.23 pJ | tt_1p20V_25C | CI run |
-| write_energy | 2.5 pJ | 1.54 pJ | tt_1p20V_25C | CI run |
-| standby_leakage | 1.5 nA a bit | **2.49 nA a bit** (all 0s, VSSA at 363 mV), 2.31 (all 1s), unmet | ff_1p32V_85C | CI run |
+| walking_one | 0 bits | 0 wrong bits | all five | CI run |
+| column_patterns (drawn column, extracted) | 0 bits | 0 wrong bits | all five | CI run |
+| vssa_at_wordline (project row) | within 20 mV | 1.02 to 5.93 mV | all five | CI run |
+| VSSA at the end of the 50 us standby | | 61 mV (ss), 130 (sf), 99 (tt), 348 (fs), 522 (ff) | all five | CI run, checkerboard |
+| access_time, access_time_fused | 4.0 ns | 2.41 to 2.43 ns (tt), 3.48 to 3.51 (ss), 1.88 (ff), 2.92 to 2.94 (sf), 3.11 to 3.13 (fs), every sample fused and picked at code 1 | all five, 3 samples each | CI run |
+| split at SAE, code 0 | | 43 to 50 mV (tt), 42 to 46 (ss), 58 to 66 (ff), 36 to 41 (sf), 43 to 50 (fs) | all five, 3 samples each | CI run, access |
+| write_margin | 150 mV, mean - 3 sigma | 186.6 mV at ss, up to 847.5 | all five, 100 samples each | CI run |
+| write_margin_every_sample (project row) | 0 mV | lowest sample 200.5 mV | all five | CI run |
+| read_snm | 60 mV, mean - 3 sigma | 117.4 mV at ss, up to 257.8 | all five, 100 samples each | CI run |
+| read_snm_every_sample (project row) | 0 mV | lowest sample 121.6 mV | all five | CI run |
+| sa_offset_sigma | 12 mV | 10.4 mV | tt_1p20V_25C, 100 samples | CI run |
+| replica_slow_side (project row) | 0 mV | 23.9 mV (sf), 26.3 (ss) | ss_1p08V_m40C, sf_1p08V_m40C | CI run |
+| write_pulse, write_assist_drop (project rows) | 4 ns, 0.4 V | 4.95 ns and 0.59 V (ss), 4.17 ns and 0.54 V (sf) | ss_1p08V_m40C, sf_1p08V_m40C | CI run |
+| read_energy | 2.5 pJ | 2.36 pJ | tt_1p20V_25C | CI run |
+| write_energy | 2.5 pJ | 1.53 pJ | tt_1p20V_25C | CI run |
+| standby_leakage | 1.5 nA a bit | **1.68 nA a bit** (all 0s, VSSA at 500 mV, current still 13.8% up from 5 to 50 us), 1.52 (all 1s), unmet | ff_1p32V_85C | CI run |
 | model_split, trim rows | | not built | | |
 
-The first read after a run of writes returns wrong bits at ff, and at tt and fs in the walking
-pattern, while every later read is right. The cause is not found yet, and the checkerboard and
-walking_one rows stand in signoff/pending (doc/notes/benches.md). The cells meet their share of
-the leakage budget, 0.72 nA a cell at the settled VSSA of 369 mV, but the periphery draws 414 nA
-against the 120 nA planned for it, and the clamp's own gate current is 85 nA of that
-(doc/notes/leakage.md). The sense timing is not yet where the plan puts it: on a nominal part the
-slow-side split at SAE at code 0 is about 35 mV at tt but 110 to 130 mV at ss cold, because the
-replica path is made of cell-tracking delays, which slow about twice from tt to ss, while the row
-path is made of gates, which slow about 1.45 times (doc/notes/read_path.md).
+The first read after a run of writes no longer fails. The sense amplifier's inner nodes floated
+between reads and were pumped apart by the writes on the bitlines, so the first read after a run of
+writes latched a 1 on a correct split; they are now reset while SAE is low (doc/notes/benches.md).
+The periphery still draws more standby current than its share (doc/notes/leakage.md has the table
+by block and five attempts). The split at SAE at code 0 is now 36 to 66 mV at every corner, against
+35 to 130 mV before, but not yet the 25 mV that the plan asks for, and the drawn bitlines, at 18.9 fF
+each, will lower it once the whole-macro benches take the extracted column (doc/notes/layout.md).
 
 ## Getting started
 
@@ -135,25 +135,24 @@ miss stands in signoff/pending, and this cut ends there.
 
 ## CPU time
 
-`make test` prints the core-minutes of every bench at the end of each sign-off run. The spec check
-of the CI run took 106 minutes of wall time on 8 cores and 745 core-minutes, and the whole run 108
-minutes, so it is far above the aim of 200 core-minutes and near CI's limit of 120 minutes. A whole-macro cycle of this
-cut costs about twice the first landing's, and the checkerboard deck, with its long step and the
-breakpoints ahead of every input change, about three times the inverse deck (doc/notes/benches.md).
-The leakage deck, which ran last and alone for about 20 minutes, now takes breakpoints only ahead of
-each restart.
+`make test` runs both configurations at once and prints the core-minutes of every bench at the end.
+The CI run took 102 minutes of wall time on 8 cores, near CI's limit of 120 minutes, and 871
+core-minutes, far above the aim of 200. Core-minutes are read from each run's wall time, so runs
+that shared the cores count high. The inverse bench now starts from stored words, which took 16 of
+its 48 cycles away (doc/notes/benches.md).
 
 | bench | ngspice runs | core-minutes, CI run |
 |---|---|---|
-| checkerboard | 5 | 205.1 |
-| inverse | 5 | 180.0 |
-| access | 15 | 168.1 |
-| walking | 5 | 97.6 |
-| write_margin | 500 | 32.5 |
-| leakage | 1 | 17.6 |
-| write_timing | 5 | 17.5 |
-| sa_offset | 100 | 11.2 |
-| rsnm | 500 | 10.1 |
-| energy | 1 | 4.0 |
+| checkerboard | 5 | 203.8 |
+| column_patterns (drawn column) | 5 | 179.4 |
+| access | 15 | 177.2 |
+| inverse | 5 | 132.3 |
+| walking | 5 | 94.3 |
+| write_margin | 500 | 28.3 |
+| leakage | 1 | 16.4 |
+| write_timing | 5 | 14.5 |
+| sa_offset | 100 | 11.0 |
+| rsnm | 500 | 9.6 |
+| energy | 1 | 3.5 |
 | column | 2 | 0.7 |
-| total | 1139 | 744.5 |
+| total | 1144 | 871.0 |
