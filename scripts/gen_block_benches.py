@@ -58,6 +58,23 @@ def q_driver():
     return [line.split(" $")[0] for line in lines]
 
 
+def settled_vssa_and_vddw(early, late, supply):
+    """VSSA at two instants a decade apart, and how far an idle row's VDDW sits below its supply."""
+    return [
+        f"meas tran vssa_early find v(vssa) at={early}",
+        f"meas tran vssa_late find v(vssa) at={late}",
+        "let vssa_standby_mv = 1000 * vssa_late",
+        "let vssa_drift_mv = 1000 * abs(vssa_late - vssa_early)",
+        'echo "vssa_standby_mv = $&vssa_standby_mv"',
+        'echo "vssa_drift_mv = $&vssa_drift_mv"',
+        "",
+        "* VDDW of an idle row below VDD",
+        f"meas tran vddw_late find v(vddw8) at={late}",
+        f"let vddw_standby_drop_mv = 1000 * (v({supply})[length(v({supply})) - 1] - vddw_late)",
+        'echo "vddw_standby_drop_mv = $&vddw_standby_drop_mv"',
+    ]
+
+
 def array_bias_deck():
     wake = [f"{WAKE_NS + 0.05 + 0.01 * step:.2f}n {{vdd}}" for step in range(0, 120)]
     wake = [point.replace("1000001.00n", "1000001n") for point in wake]
@@ -142,19 +159,9 @@ def array_bias_deck():
         "",
         "* settled standby level, two instants a decade apart",
         "meas tran vssa_1u find v(vssa) at=1u",
-        "meas tran vssa_early find v(vssa) at=99.99u",
-        "meas tran vssa_late find v(vssa) at=999.99u",
         "let vssa_1u_mv = 1000 * vssa_1u",
         'echo "vssa_1u_mv = $&vssa_1u_mv"',
-        "let vssa_standby_mv = 1000 * vssa_late",
-        "let vssa_drift_mv = 1000 * abs(vssa_late - vssa_early)",
-        'echo "vssa_standby_mv = $&vssa_standby_mv"',
-        'echo "vssa_drift_mv = $&vssa_drift_mv"',
-        "",
-        "* VDDW of an idle row below VDD",
-        "meas tran vddw_late find v(vddw8) at=999.99u",
-        "let vddw_standby_drop_mv = 1000 * (v(vdd)[length(v(vdd)) - 1] - vddw_late)",
-        'echo "vddw_standby_drop_mv = $&vddw_standby_drop_mv"',
+        *settled_vssa_and_vddw("99.99u", "999.99u", "vdd"),
         "",
         "* cells of row 8 that lost the checkerboard",
         "let pattern_errors = 0",
@@ -319,17 +326,7 @@ def block_leakage_deck():
         f"let cell_na = vssa_current_na / {WORDS * BITS + WORDS}",
         'echo "vssa_current_na = $&vssa_current_na"',
         'echo "cell_na = $&cell_na"',
-        "meas tran vssa_early find v(vssa) at=100u",
-        "meas tran vssa_late find v(vssa) at=1m",
-        "let vssa_standby_mv = 1000 * vssa_late",
-        "let vssa_drift_mv = 1000 * abs(vssa_late - vssa_early)",
-        'echo "vssa_standby_mv = $&vssa_standby_mv"',
-        'echo "vssa_drift_mv = $&vssa_drift_mv"',
-        "",
-        "* VDDW of an idle row below VDD",
-        "meas tran vddw_late find v(vddw8) at=1m",
-        "let vddw_standby_drop_mv = 1000 * (v(vddc)[length(v(vddc)) - 1] - vddw_late)",
-        'echo "vddw_standby_drop_mv = $&vddw_standby_drop_mv"',
+        *settled_vssa_and_vddw("100u", "1m", "vddc"),
         "",
         "* total of every supply of the macro",
         f"let total_na = -1e9 * ({total})",
