@@ -195,6 +195,9 @@ echo "leak_0p4_na = $&leak_0p4_na"
 let leak_0p5_na = leak1_0p5_na * (leak1_0p5_na ge leak0_0p5_na) + leak0_0p5_na * (leak1_0p5_na lt leak0_0p5_na)
 echo "leak_0p5_na = $&leak_0p5_na"
 echo "settled = $&settled"
+
+* report the run's processor time
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 
 .end

@@ -15,6 +15,8 @@ VFB0 fb0_in 0 pwl(0n {vdd} 6.1n {vdd} 6.15n 0 7.5n 0 7.55n {vdd})
 XBFB0 fb0 fb0_in vdd 0 sg13g2_buf_4
 VWL15 wl15_in 0 pwl(0n 0 1.3n 0 1.35n {vdd} 2.3n {vdd} 2.35n 0 11.2n 0 11.25n {vdd} 11.9n {vdd} 11.95n 0)
 XBWL15 wl15 wl15_in vdd 0 sg13g2_buf_4
+* lower VDDW of word 0 for its write, by about the row driver's assist at the cold corners
+VVDDW0 vddw0 0 pwl(0n {vdd} 6.3n {vdd} 6.35n {vdd-0.5} 7.4n {vdd-0.5} 7.45n {vdd})
 VWL0 wl0_in 0 pwl(0n 0 6.3n 0 6.35n {vdd} 7.3n {vdd} 7.35n 0 16.2n 0 16.25n {vdd} 16.9n {vdd} 16.95n 0)
 XBWL0 wl0 wl0_in vdd 0 sg13g2_buf_4
 VRWL15 rwl15_in 0 pwl(0n 0 11.2n 0 11.25n {vdd} 11.9n {vdd} 11.95n 0)
@@ -32,7 +34,7 @@ XBSAE sae sae_in vdd 0 sg13g2_buf_4
 XCOLUMN wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15
 + rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl15
 + fb0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd fb15
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vddw0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + pchb wen data sae q vdd 0 0 column
 CQ q 0 10f $ macro output pin load
 
@@ -90,5 +92,8 @@ meas tran precharge_on when v(pchb)=$&half fall=1
 meas tran blb_back when v(xcolumn.blb)=$&restored rise=1 td=2.5n
 let restore_ns = (blb_back - precharge_on) * 1e9
 print restore_ns
+
+* report the run's processor time
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -7,15 +7,29 @@
 VSUPPLY vdd 0 {vdd}
 
 * write 0 into word 15 of a column, then start its read and the replica from one edge
+* A row driver raises the word lines, loaded with the wire and access gates of the other 15
+* columns. RWLR comes from a copy of the control's RWLR driver.
 VPCHB pchb_in 0 pwl(0n 0 1.0n 0 1.05n {vdd} 6.0n {vdd} 6.05n 0 10.0n 0 10.05n {vdd} 14n {vdd} 14.05n 0)
 XBPCHB pchb pchb_in vdd 0 sg13g2_buf_4
-VFB fb_in 0 pwl(0n {vdd} 1.1n {vdd} 1.15n 0 5.7n 0 5.75n {vdd})
-XBFB fb15 fb_in vdd 0 sg13g2_buf_4
-VWL wl_in 0 pwl(0n 0 1.3n 0 1.35n {vdd} 5.3n {vdd} 5.35n 0)
-XBWL wl15 wl_in vdd 0 sg13g2_buf_4
+VWRW wrw_in 0 pwl(0n 0 1.0n 0 1.05n {vdd} 5.8n {vdd} 5.85n 0)
+XBWRW wrw wrw_in vdd 0 sg13g2_buf_4
+VWRP wrp_in 0 pwl(0n 0 1.3n 0 1.35n {vdd} 5.3n {vdd} 5.35n 0)
+XBWRP wrp wrp_in vdd 0 sg13g2_buf_4
 VROW row_in 0 pwl(0n 0 10.5n 0 10.55n {vdd} 13n {vdd} 13.05n 0)
-XBRWL rwl15 row_in vdd 0 sg13g2_buf_4
-XBRWLR rwlr row_in vdd 0 sg13g2_buf_4
+XBRDP rdp row_in vdd 0 sg13g2_buf_4
+XROW 0 rdp wrp wrw wl15 rwl15 fb15 vddw15 vdd 0 wl_driver
+XBRWLR rwlrb row_in vdd 0 sg13g2_inv_1
+XRWLRDN rwlr rwlrb 0 0 sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ copy of the control's RWLR driver
+XRWLRDP rwlr rwlrb vdd vdd sg13_lv_pmos w=2.5u l=0.25u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ copy of the control's RWLR driver
+
+* load the row with the other 15 columns
+CwWLROW wl15 0 31.05f $ extracted WL wire of one column, 2.07 fF, times 15
+CwRWLROW rwl15 0 38.85f $ extracted RWL wire of one column, 2.59 fF, times 15
+CwFBROW fb15 0 37.35f $ extracted FB wire of one column, 2.49 fF, times 15
+CwVDDWROW vddw15 0 22.8f $ extracted VDDW wire of one column, 1.52 fF, times 15
+XN3ROW 0 wl15 0 0 sg13_lv_nmos w=0.15u l=0.7u m=15 $ N3 gates
+XN4ROW 0 rwl15 0 0 sg13_lv_nmos w=0.15u l=0.7u m=15 $ N4 gates
+XN5ROW 0 fb15 0 0 sg13_lv_nmos w=0.4u l=0.13u m=15 $ N5 gates
 
 * replica and the trim delay at code 0 and code 7
 XREPLICA rwlr pchb rdone vdd 0 0 replica
@@ -27,15 +41,16 @@ XSAEGATE7 sae_gate7 saet7 vdd 0 sg13g2_inv_1
 XCOLUMN 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl15
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd fb15
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vddw15
 + pchb 0 0 0 q vdd 0 0 column
 CQ q 0 10f $ macro output pin load
 .ic v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0 v(xcolumn.xcell15.q2)=0
 
 .control
-save v(vdd) v(rwlr) v(rwl15) v(rdone) v(saet0) v(saet7) v(xcolumn.bl) v(xcolumn.blb) v(xreplica.rbl) v(xcolumn.xcell15.q)
+save v(vdd) v(rwlr) v(rwl15) v(rdp) v(rdone) v(saet0) v(saet7) v(xcolumn.bl) v(xcolumn.blb) v(xreplica.rbl) v(xcolumn.xcell15.q)
 tran 2p 16n
 let half = v(vdd)[0] / 2
+let split = v(xcolumn.blb) - v(xcolumn.bl)
 
 * check the write of 0
 meas tran q_written find v(xcolumn.xcell15.q) at=10n
@@ -44,35 +59,37 @@ print written_zero
 
 * time the replica path from RWLR
 meas tran rwlr_up when v(rwlr)=$&half rise=1 td=10n
+meas tran rwl_up when v(rwl15)=$&half rise=1 td=10n
 meas tran rdone_up when v(rdone)=$&half rise=1 td=10n
 meas tran saet0_up when v(saet0)=$&half rise=1 td=10n
 meas tran saet7_up when v(saet7)=$&half rise=1 td=10n
+let row_ps = (rwl_up - rwlr_up) * 1e12
 let rdone_ps = (rdone_up - rwlr_up) * 1e12
 let trim0_ps = (saet0_up - rdone_up) * 1e12
 let trim7_ps = (saet7_up - rdone_up) * 1e12
-print rdone_ps trim0_ps trim7_ps
+print row_ps rdone_ps trim0_ps trim7_ps
 
 * take the column split on the slow side at each event
-meas tran bl_start find v(xcolumn.bl) at=10.5n
-meas tran bl_rdone find v(xcolumn.bl) at=$&rdone_up
-meas tran bl_saet0 find v(xcolumn.bl) at=$&saet0_up
-meas tran bl_saet7 find v(xcolumn.bl) at=$&saet7_up
-let split_rdone_mv = (bl_start - bl_rdone) * 1000
-let split_code0_mv = (bl_start - bl_saet0) * 1000
-let split_code7_mv = (bl_start - bl_saet7) * 1000
+meas tran split_rdone find split at=$&rdone_up
+meas tran split_saet0 find split at=$&saet0_up
+meas tran split_saet7 find split at=$&saet7_up
+let split_rdone_mv = split_rdone * 1000
+let split_code0_mv = split_saet0 * 1000
+let split_code7_mv = split_saet7 * 1000
 print split_rdone_mv split_code0_mv split_code7_mv
 
-* take the bitline slope from 20 mV to 80 mV of fall
-let upper = bl_start - 0.02
-let lower = bl_start - 0.08
-meas tran bl_upper when v(xcolumn.bl)=$&upper fall=1 td=10.5n
-meas tran bl_lower when v(xcolumn.bl)=$&lower fall=1 td=10.5n
-let slope_mv_per_ps = 60 / ((bl_lower - bl_upper) * 1e12)
+* take the slope of the split from 25 mV to 110 mV, the span of the trim codes
+meas tran split_low when split=0.025 rise=1 td=10.5n
+meas tran split_high when split=0.11 rise=1 td=10.5n
+let slope_mv_per_ps = 85 / ((split_high - split_low) * 1e12)
 print slope_mv_per_ps
 
 * check that the replica bitline is restored for the next access
 meas tran rbl_restored find v(xreplica.rbl) at=16n
 let rbl_restored_mv = (v(vdd)[0] - rbl_restored) * 1000
 print rbl_restored_mv
+
+* report the run's processor time
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -73,6 +73,9 @@ alter rforceq 1e12
 alter rforceq2 1e-3
 dc vforceq2 0 $vddv 2m
 wrdata rsnm_q2_to_q.txt v(x1.q)
+
+* report the run's processor time
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 
 .end

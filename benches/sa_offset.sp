@@ -61,5 +61,8 @@ meas tran sae_up when v(sae)=$&half rise=1
 meas tran outt_down when v(xdut.outt)=$&half fall=1
 let decision_ps = (outt_down - sae_up) * 1e12
 print decision_ps
+
+* report the run's processor time
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

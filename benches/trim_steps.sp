@@ -34,28 +34,40 @@ Xbuffer7 IN7 IN_SRC VDD 0 sg13g2_buf_4
 Xdelay7 IN7 VDD VDD VDD OUT7 VDD 0 trim_delay
 Xload7 SAE_GATE7 OUT7 VDD 0 sg13g2_inv_1
 
-* a column that writes 0 into word 15 and reads it in the next access, for the bitline slope
-* The write has no VDDW assist, which the row driver would add, so the bench checks that Q is 0.
+* a column that writes 0 into word 15 and reads it in the next access, for the split's slope
+* A row driver raises the word lines, loaded with the wire and access gates of the other 15
+* columns, so that the split grows as slowly as in the macro.
 VPCHB pchb_in 0 pwl(0n 0 1.0n 0 1.05n {vdd} 6.0n {vdd} 6.05n 0 10.0n 0 10.05n {vdd})
 XBPCHB pchb pchb_in VDD 0 sg13g2_buf_4
-VFB fb_in 0 pwl(0n {vdd} 1.1n {vdd} 1.15n 0 5.7n 0 5.75n {vdd})
-XBFB fb15 fb_in VDD 0 sg13g2_buf_4
-VWL wl_in 0 pwl(0n 0 1.3n 0 1.35n {vdd} 5.3n {vdd} 5.35n 0)
-XBWL wl15 wl_in VDD 0 sg13g2_buf_4
-VRWL rwl_in 0 pwl(0n 0 10.5n 0 10.55n {vdd} 13n {vdd} 13.05n 0)
-XBRWL rwl15 rwl_in VDD 0 sg13g2_buf_4
+VWRW wrw_in 0 pwl(0n 0 1.0n 0 1.05n {vdd} 5.8n {vdd} 5.85n 0)
+XBWRW wrw wrw_in VDD 0 sg13g2_buf_4
+VWRP wrp_in 0 pwl(0n 0 1.3n 0 1.35n {vdd} 5.3n {vdd} 5.35n 0)
+XBWRP wrp wrp_in VDD 0 sg13g2_buf_4
+VRDP rdp_in 0 pwl(0n 0 10.5n 0 10.55n {vdd} 13n {vdd} 13.05n 0)
+XBRDP rdp rdp_in VDD 0 sg13g2_buf_4
+XROW 0 rdp wrp wrw wl15 rwl15 fb15 vddw15 VDD 0 wl_driver
 XCOLUMN 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl15
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD fb15
-+ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD vddw15
 + pchb 0 0 0 q VDD 0 0 column
 CQ q 0 10f $ macro output pin load
+
+* load the row with the other 15 columns
+CwWLROW wl15 0 31.05f $ extracted WL wire of one column, 2.07 fF, times 15
+CwRWLROW rwl15 0 38.85f $ extracted RWL wire of one column, 2.59 fF, times 15
+CwFBROW fb15 0 37.35f $ extracted FB wire of one column, 2.49 fF, times 15
+CwVDDWROW vddw15 0 22.8f $ extracted VDDW wire of one column, 1.52 fF, times 15
+XN3ROW 0 wl15 0 0 sg13_lv_nmos w=0.15u l=0.7u m=15 $ N3 gates
+XN4ROW 0 rwl15 0 0 sg13_lv_nmos w=0.15u l=0.7u m=15 $ N4 gates
+XN5ROW 0 fb15 0 0 sg13_lv_nmos w=0.4u l=0.13u m=15 $ N5 gates
 .ic v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0 v(xcolumn.xcell15.q2)=0
 
 .control
-save v(in0) v(out0) v(in1) v(out1) v(in2) v(out2) v(in3) v(out3) v(in4) v(out4) v(in5) v(out5) v(in6) v(out6) v(in7) v(out7) v(vdd) v(xcolumn.bl) v(rwl15) v(xcolumn.xcell15.q) v(xcolumn.xcell15.q2)
+save v(in0) v(out0) v(in1) v(out1) v(in2) v(out2) v(in3) v(out3) v(in4) v(out4) v(in5) v(out5) v(in6) v(out6) v(in7) v(out7) v(vdd) v(xcolumn.bl) v(xcolumn.blb) v(rwl15) v(xcolumn.xcell15.q) v(xcolumn.xcell15.q2)
 tran 2p 30n
 let half = v(vdd)[0] / 2
+let split = v(xcolumn.blb) - v(xcolumn.bl)
 
 * check the write of 0
 meas tran q_written find v(xcolumn.xcell15.q) at=10n
@@ -63,14 +75,12 @@ meas tran q2_written find v(xcolumn.xcell15.q2) at=10n
 let written_zero = q_written lt half
 print written_zero q2_written
 
-* take the read slope of the fresh 0 from 20 mV to 80 mV of fall
-meas tran bl_start find v(xcolumn.bl) at=10.5n
-let upper = bl_start - 0.02
-let lower = bl_start - 0.08
-meas tran bl_upper when v(xcolumn.bl)=$&upper fall=1 td=10.5n
-meas tran bl_lower when v(xcolumn.bl)=$&lower fall=1 td=10.5n
-let slope_mv_per_ps = 60 / ((bl_lower - bl_upper) * 1e12)
-print slope_mv_per_ps
+* take the slope of the split on a fresh 0 from 25 mV to 110 mV, the span of the trim codes
+meas tran split_start find split at=10.5n
+meas tran split_low when split=0.025 rise=1 td=10.5n
+meas tran split_high when split=0.11 rise=1 td=10.5n
+let slope_mv_per_ps = 85 / ((split_high - split_low) * 1e12)
+print split_start slope_mv_per_ps
 
 * time each code on the rising edge
 meas tran delay0 trig v(in0) val=$&half rise=1 targ v(out0) val=$&half rise=1
@@ -127,5 +137,8 @@ print step_min_mv step_max_mv code7_mv monotonic
 meas tran reset7 trig v(in7) val=$&half fall=1 targ v(out7) val=$&half fall=1
 let reset_code7_ps = reset7 * 1e12
 print reset_code7_ps
+
+* report the run's processor time
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -167,6 +167,9 @@ while $more
     destroy all
   end
 end
+
+* report the run's processor time
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 
 .end

@@ -431,5 +431,8 @@ if read_margin_s gt 0
 end
 echo "write_decode_margin_ns = $&write_decode_margin_ns"
 echo "deselect_margin_ns = $&deselect_margin_ns"
+
+* report the run's processor time
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -2,9 +2,9 @@
 .subckt array_bias ACT VSSA VDD VSS
 
 * footer, on through an access
-* The footer's own leakage is most of what carries VSSA at ff hot, so it is no wider than a read
-* of 16 cells needs. A narrower footer lets VSSA settle higher there, where the cells leak most.
-XFOOTER VSSA ACT VSS VSS sg13_lv_nmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u $ about 16 mV of drop in a read of 16 cells at ff hot, 9 mV at ss cold
+* The footer's own leakage carries about a third of VSSA's current at ff hot, so it is no wider
+* than the wake needs. A narrower footer lets VSSA settle higher there, where the cells leak most.
+XFOOTER VSSA ACT VSS VSS sg13_lv_nmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u $ about 12 mV of drop in a read of 16 cells at ff hot
 
 * clamp gate, two PMOS thresholds below VDD
 * The clamp's gate leaks about 4 nA for each square micron with VDD across it. Two diodes hold the

@@ -26,16 +26,81 @@ XCELL13 BL BLB WL13 RWL13 FB13 VDDW13 VDD VSSA VSS cell7t
 XCELL14 BL BLB WL14 RWL14 FB14 VDDW14 VDD VSSA VSS cell7t
 XCELL15 BL BLB WL15 RWL15 FB15 VDDW15 VDD VSSA VSS cell7t
 
-* load each bitline with 40 um of Metal2 at 0.2 fF/um, a capacitor a quarter
-* The drawn column has 18.9 fF, and LVS is run on this file without these lines.
-CBL0 BL VSS 2f
-CBL1 BL VSS 2f
-CBL2 BL VSS 2f
-CBL3 BL VSS 2f
-CBLB0 BLB VSS 2f
-CBLB1 BLB VSS 2f
-CBLB2 BLB VSS 2f
-CBLB3 BLB VSS 2f
+* wire estimates, from the extraction of the drawn column
+* The layout replaces every Cw line, and LVS is run on this file without them. Each bitline
+* couples a third of its 18.9 fF to the other, which costs split on both sides.
+CwBL BL VSSA 8.8f
+CwBLB BLB VSSA 8.7f
+CwBLX BL BLB 6.2f
+CwBLS BL VSS 3.9f
+CwBLBS BLB VSS 4f
+CwPCHB PCHB VSS 1.99f
+CwWEN WEN VSS 1.62f
+CwSAE SAE VSS 4.43f
+CwWL0 WL0 VSS 2.07f
+CwRWL0 RWL0 VSS 2.59f
+CwFB0 FB0 VSS 2.49f
+CwVDDW0 VDDW0 VSS 1.52f
+CwWL1 WL1 VSS 2.07f
+CwRWL1 RWL1 VSS 2.59f
+CwFB1 FB1 VSS 2.49f
+CwVDDW1 VDDW1 VSS 1.52f
+CwWL2 WL2 VSS 2.07f
+CwRWL2 RWL2 VSS 2.59f
+CwFB2 FB2 VSS 2.49f
+CwVDDW2 VDDW2 VSS 1.52f
+CwWL3 WL3 VSS 2.07f
+CwRWL3 RWL3 VSS 2.59f
+CwFB3 FB3 VSS 2.49f
+CwVDDW3 VDDW3 VSS 1.52f
+CwWL4 WL4 VSS 2.07f
+CwRWL4 RWL4 VSS 2.59f
+CwFB4 FB4 VSS 2.49f
+CwVDDW4 VDDW4 VSS 1.52f
+CwWL5 WL5 VSS 2.07f
+CwRWL5 RWL5 VSS 2.59f
+CwFB5 FB5 VSS 2.49f
+CwVDDW5 VDDW5 VSS 1.52f
+CwWL6 WL6 VSS 2.07f
+CwRWL6 RWL6 VSS 2.59f
+CwFB6 FB6 VSS 2.49f
+CwVDDW6 VDDW6 VSS 1.52f
+CwWL7 WL7 VSS 2.07f
+CwRWL7 RWL7 VSS 2.59f
+CwFB7 FB7 VSS 2.49f
+CwVDDW7 VDDW7 VSS 1.52f
+CwWL8 WL8 VSS 2.07f
+CwRWL8 RWL8 VSS 2.59f
+CwFB8 FB8 VSS 2.49f
+CwVDDW8 VDDW8 VSS 1.52f
+CwWL9 WL9 VSS 2.07f
+CwRWL9 RWL9 VSS 2.59f
+CwFB9 FB9 VSS 2.49f
+CwVDDW9 VDDW9 VSS 1.52f
+CwWL10 WL10 VSS 2.07f
+CwRWL10 RWL10 VSS 2.59f
+CwFB10 FB10 VSS 2.49f
+CwVDDW10 VDDW10 VSS 1.52f
+CwWL11 WL11 VSS 2.07f
+CwRWL11 RWL11 VSS 2.59f
+CwFB11 FB11 VSS 2.49f
+CwVDDW11 VDDW11 VSS 1.52f
+CwWL12 WL12 VSS 2.07f
+CwRWL12 RWL12 VSS 2.59f
+CwFB12 FB12 VSS 2.49f
+CwVDDW12 VDDW12 VSS 1.52f
+CwWL13 WL13 VSS 2.07f
+CwRWL13 RWL13 VSS 2.59f
+CwFB13 FB13 VSS 2.49f
+CwVDDW13 VDDW13 VSS 1.52f
+CwWL14 WL14 VSS 2.07f
+CwRWL14 RWL14 VSS 2.59f
+CwFB14 FB14 VSS 2.49f
+CwVDDW14 VDDW14 VSS 1.52f
+CwWL15 WL15 VSS 2.07f
+CwRWL15 RWL15 VSS 2.59f
+CwFB15 FB15 VSS 2.49f
+CwVDDW15 VDDW15 VSS 1.52f
 
 * precharge, write and sense
 XPRECHARGE BL BLB PCHB VDD precharge

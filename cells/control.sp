@@ -26,24 +26,27 @@ XI3N Q S VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.0
 XI3P Q S VDD VDD sg13_lv_pmos w=0.4u l=0.3u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ output, off for Q low
 .ends control_register
 
-* data register, a copy of control_register whose output is forced low outside the write window
+* data register, control_register with a slower, stacked slave, and its output forced low outside
+* the write window
 * Q is low unless WRWB is low, so both write-driver devices are off between accesses.
 .subckt data_register D CK CKB WRWB Q M VDD VSS
 XT1N M CKB D VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, light load on the input pin
 XT1P M CK D VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, light load on the input pin
 XI1N1 MB M i1n VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ stacked pull-down, leaks a fifth of one device
 XI1N2 i1n M VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ stacked pull-down
-XI1P MB M VDD VDD sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives the slave node, off for D high
+XI1P MB M VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives the slave node, off for D high, long because the write window opens late
 XK1N1 M MB k1n VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum keeper
 XK1N2 k1n CK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ keeper clock
 XK1P1 M MB k1p VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, off while M is low
 XK1P2 k1p CKB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ keeper clock
-XT2N S CK MB VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ clock to output path
-XT2P S CKB MB VDD sg13_lv_pmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ clock to output path
+XT2N S CK t2n VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.034p pd=1.08u ps=0.54u $ stacked, the slave holds the last word while D moves in standby
+XT2NS t2n CK MB VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.034p as=0.068p pd=0.54u ps=1.08u $ series, sized with the stack
+XT2P S CKB MB VDD sg13_lv_pmos w=0.3u l=0.4u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, because S has until the write window opens
 XI2N1 SB S i2n VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, keeper drive only
 XI2N2 i2n S VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, keeper drive only
 XI2P SB S VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, keeper drive only
-XK2N1 S SB k2n VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum keeper
+XK2N1 S SB k2s VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum keeper, stacked because its clock device is on in standby
+XK2N3 k2s SB k2n VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ series, sized with the stack
 XK2N2 k2n CKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ keeper clock
 XK2P1 S SB k2p VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, off while S is low
 XK2P2 k2p CK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ keeper clock

@@ -23,9 +23,14 @@ XACTIVE13 RBL VDD VDD RWLR VSS VDD VDD VSSA VSS cell7t
 XACTIVE14 RBL VDD VDD RWLR VSS VDD VDD VSSA VSS cell7t
 XACTIVE15 RBL VDD VDD RWLR VSS VDD VDD VSSA VSS cell7t
 
+* load RBL like a drawn bitline
+* In a column a third of the bitline's 18.9 fF couples to BLB. RBL has no partner, so all of it
+* goes to VSS here. RWLR carries no wire estimate, because the replica column is not drawn yet, and
+* the trim delay was set with RWLR driven by control's own stage against a row driver whose RWL
+* stage carries the drawn row wire.
+CwRBL RBL VSS 18.9f $ extracted wire of a drawn bitline
+
 * copy the periphery load of a column BL
-* RBL carries no wire capacitor, unlike BL. With it, the replica's share of the sense delay grew
-* faster from tt to ss than the word line's, and code 0 sensed 127 mV at ss against 65 mV at tt.
 XWRITEDUMMY1 RBL VSS wd_mid VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.204p pd=3.08u ps=1.54u $ drain of the write driver
 XWRITEDUMMY2 wd_mid VSS VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.204p as=0.408p pd=1.54u ps=3.08u $ its second device
 XSENSEDUMMY VDD RBL VDD VSS sg13_lv_nmos w=4u l=0.15u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ gate of one sense amplifier input

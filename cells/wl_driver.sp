@@ -21,7 +21,7 @@ XRWLGN2 rwlg_1 RDP VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.
 XRWLGP1 RWLB SEL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ on in standby
 XRWLGP2 RWLB RDP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ parallel, sized with its pair
 XRWLN RWL RWLB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ holds RWL low in standby, ends the read before precharge returns
-XRWLP RWL RWLB VDD VDD sg13_lv_pmos w=0.8u l=0.35u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ long, off in standby, 16 N4 gates plus wire
+XRWLP RWL RWLB VDD VDD sg13_lv_pmos w=1.2u l=0.25u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ 16 N4 gates plus 41 fF of drawn wire at ss, long for standby
 
 * feedback cut: not (SEL and WRW)
 XFBGN1 FB SEL fbg_1 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ stacked, 16 N5 gates plus wire
@@ -45,6 +45,7 @@ XWAP WA WAB VDD VDD sg13_lv_pmos w=0.4u l=0.5u ad=0.136p as=0.136p pd=1.48u ps=1
 * of 1 before FB returns. The PMOS diode from VDD holds VDDW near VDD less its threshold instead.
 XVWH VDDW WA VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ restores 16 P2 sources and wire within the FB trail
 XVWD VDDW VDDW vwd_1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ diode, pulls VDDW at least 0.4 V below VDD at cold within 1 ns
-XVWS vwd_1 WA VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ switch below the diode, stacked off in standby
+XVWS vwd_1 WA vws_1 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.085p pd=1.68u ps=0.84u $ switch below the diode, stacked because the diode holds vwd_1 high in standby
+XVWSS vws_1 WA VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.085p as=0.17p pd=0.84u ps=1.68u $ series, sized with the stack
 XVWC VDDW VDDW VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ diode from VDD, sets VDDW at fast corners, about 12 uA at ff for the pulse only
 .ends wl_driver

@@ -4,6 +4,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -11,7 +12,8 @@ import march
 from stimulus import BITS, Stimulus, edge, inverse, preamble
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-UPPER_LEVELS = ["cells/column.sp", "cells/replica.sp", "cells/sram16x16.sp"]
+# The column comes from signoff with the other cells, extracted where the configuration draws it
+UPPER_LEVELS = ["cells/replica.sp", "cells/sram16x16.sp"]
 WORD = 15
 PATTERN = 0xFFFF
 TEST_VDD = 1.2
@@ -148,7 +150,9 @@ def march_once(folder, name, header_text, netlist, vdd, least):
         for code in range(march.CODES):
             waves = simulator.run_to(edge(last_cycle(accesses, code) + 1))
             table = judge(waves, accesses, vdd, code)
-            progress(f"{name} march, code {code}: " + ("pass" if table[code]["pass"] else "fail"))
+            split = table[code]["split_mv"]
+            progress(f"{name} march, code {code}: " + ("pass" if table[code]["pass"] else "fail")
+                     + ("" if split is None else f", split {split:.1f} mV at SAE"))
             if march.enough(table, least):
                 return table
         return table
@@ -206,6 +210,10 @@ def main():
         print(f"access_fused_ns = {table[fused]['access_ns']:.4f}")
     else:
         progress("the code fused at the test condition reads wrongly at this corner")
+
+    # Report the processor time of the ngspice runs, each of which has ended
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds = {used.ru_utime + used.ru_stime:.2f}")
 
 
 if __name__ == "__main__":

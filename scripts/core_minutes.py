@@ -1,35 +1,48 @@
 #!/usr/bin/env python3
-"""Prints the core-minutes of every bench of a sign-off run, summed over its corners and samples.
-
-Each run is single-threaded, so its wall time, from its command file to its newest output, is its core time.
-"""
+"""Core-minutes of every bench of a sign-off run, summed over its corners and samples."""
 
 import pathlib
+import re
 import sys
+
+CPU_LINE = re.compile(r"(?m)^cpu_seconds = ([0-9.]+)\s*$")
+
+
+def run_seconds(log):
+    """The processor seconds that a run's log reports last; a log without them fails."""
+    found = CPU_LINE.findall(log.read_text(errors="replace"))
+    if not found:
+        raise ValueError(f"{log} reports no cpu_seconds")
+    return float(found[-1])
+
+
+def run_log(run):
+    """A deck's run.log, or the command.log of a command bench."""
+    deck = run / "run.log"
+    return deck if deck.exists() else run / "command.log"
 
 
 def bench_seconds(spec_folder):
-    """Seconds by bench, read from every ngspice log under the run's spec folder."""
+    """Seconds and runs by bench, from every run folder under the run's spec folder."""
     totals = {}
     for bench in sorted(path for path in spec_folder.iterdir() if path.is_dir()):
-        seconds, runs = 0.0, 0
-        for run in (path for path in bench.iterdir() if path.is_dir()):
-            starts = [path.stat().st_mtime for path in run.glob("*.cmd")]
-            if not starts:
-                continue
-            newest = max(path.stat().st_mtime for path in run.iterdir())
-            seconds += newest - min(starts)
-            runs += 1
-        totals[bench.name] = (seconds, runs)
+        runs = sorted(path for path in bench.iterdir() if path.is_dir())
+        if not runs:
+            raise ValueError(f"{bench} holds no run")
+        totals[bench.name] = (sum(run_seconds(run_log(run)) for run in runs), len(runs))
     return totals
 
 
 def main():
     folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/sram16x16/spec")
     if not folder.is_dir():
-        print(f"no sign-off run in {folder}", file=sys.stderr)
+        print(f"core_minutes: no sign-off run in {folder}", file=sys.stderr)
         return 1
-    totals = bench_seconds(folder)
+    try:
+        totals = bench_seconds(folder)
+    except (OSError, ValueError) as error:
+        print(f"core_minutes: {error}", file=sys.stderr)
+        return 1
     print("| bench | ngspice runs | core-minutes |")
     print("|---|---|---|")
     for name, (seconds, runs) in totals.items():

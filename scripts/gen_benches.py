@@ -2,11 +2,13 @@
 """Types out the whole-macro pattern, leakage and energy benches and their vector files under benches/."""
 
 import pathlib
+import tomllib
 
 import gen_top
-from stimulus import BITS, WORDS, Stimulus, checkerboard, edge, inverse, preamble
+from stimulus import BITS, PERIOD_NS, WORDS, Stimulus, checkerboard, edge, inverse, preamble
 
 GENERATOR = "scripts/gen_benches.py"
+CONFIG = pathlib.Path(__file__).resolve().parent.parent / "signoff" / "sram16x16.toml"
 MAX_STEP_NS = 0.5
 STANDBY_MAX_STEP_NS = 500.0
 # The leakage deck judges no read, so it takes the step that served the first landing's leakage deck
@@ -14,29 +16,40 @@ STANDBY_MAX_STEP_NS = 500.0
 LEAKAGE_MAX_STEP_NS = 200.0
 RETENTION_STANDBY_NS = 50000.0
 LEAKAGE_STANDBY_NS = 50000.0
+CPU_SECONDS = "shell python3 $ROOT/scripts/cpu_seconds.py"
+# Decks without a standby integrate by the trapezoidal rule, which needs 29% fewer time points than
+# Gear and moved no Q or word-line edge by more than 30 ps against reltol 1e-4 (doc/notes/benches.md).
+# A long standby step would let it ring, so those decks keep Gear.
+TRAPEZOIDAL = ["", "* trapezoidal rule, for the run time", ".option method=trap"]
 
 
 def vectors_path(name):
     return f"$ROOT/benches/{name}.vec"
 
 
-def initial_words(values):
+def column_is_drawn(config=CONFIG):
+    """Whether the configuration simulates the extracted column in place of its schematic."""
+    with open(config, "rb") as stream:
+        cells = tomllib.load(stream).get("cell", [])
+    return any(cell.get("name") == "column" and "layout" in cell for cell in cells)
+
+
+def initial_words(values, drawn):
     """Initial conditions that store a value in every word, in place of writes that a bench does not test."""
-    lines = ["", "* start with the words stored, in place of writes that this bench does not test",
-             "* ngspice ignores an initial condition on an unknown node, and the extracted column names its",
-             "* inner nodes otherwise (xcell0_q), so the control section reads two cells back and fails on a",
-             "* missing one."]
+    # Name each node as the netlist that runs has it. signoff maps a schematic name onto the extracted
+    # net only one level below the deck (xcolumn0.xcell0.q), and ngspice stops on an .ic of an unknown node.
+    lines = ["", "* start with the words stored, in place of writes that this bench does not test"]
     for word, value in enumerate(values):
         nodes = []
         for bit in range(BITS):
-            cell = f"xdut.xcolumn{bit}.xcell{word}"
+            cell = f"xdut.xcolumn{bit}.xcell{word}" + ("_" if drawn else ".")
             high, low = ("{vdd}", "0") if (value >> bit) & 1 else ("0", "{vdd}")
-            nodes += [f"v({cell}.q)={high}", f"v({cell}.qb)={low}", f"v({cell}.q2)={low}"]
+            nodes += [f"v({cell}q)={high}", f"v({cell}qb)={low}", f"v({cell}q2)={low}"]
         lines += [".ic " + " ".join(nodes[start:start + 6]) for start in range(0, len(nodes), 6)]
     return lines
 
 
-def pattern_deck(name, title, stimulus, initial=None):
+def pattern_deck(name, title, stimulus, initial=None, drawn=False):
     """The macro under the vectors; scripts/pattern_check.py judges the waveforms."""
     standby = bool(stimulus.restarts())
     paces = stimulus.paces() if standby else ()
@@ -44,20 +57,15 @@ def pattern_deck(name, title, stimulus, initial=None):
     probes = (["v(vdd)", "v(xdut.vssa)"] + [f"v(q{bit})" for bit in range(BITS)]
               + [f"v(xdut.wl{row})" for row in range(WORDS)])
     lines = preamble(title, vectors_path(name), GENERATOR, paces=paces, ramp=initial is None)
+    if not standby:
+        lines += TRAPEZOIDAL
     if initial is not None:
-        lines += initial_words(initial)
-    stored = []
-    if initial is not None:
-        probes += [f"v(xdut.xcolumn0.xcell{word}.q)" for word in (0, 1)]
-        stored = ["meas tran stored0 find v(xdut.xcolumn0.xcell0.q) at=0.1n",
-                  "meas tran stored1 find v(xdut.xcolumn0.xcell1.q) at=0.1n",
-                  f"let stored_split = {'stored1 - stored0' if initial[1] & 1 else 'stored0 - stored1'}",
-                  'echo "stored_split_v = $&stored_split"']
+        lines += initial_words(initial, drawn)
     lines += ["", ".control", "save " + " ".join(probes),
-              f"tran 50p {stimulus.end_ns:g}n 0 {step:g}n"] + stored + [
+              f"tran 50p {stimulus.end_ns:g}n 0 {step:g}n",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "wrdata pattern.waves " + " ".join(probes),
-              ".endc", ".end", ""]
+              CPU_SECONDS, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -74,8 +82,9 @@ def leakage_deck(name):
     lines += ["", ".control", "save i(vmacro) v(xdut.vssa)",
               f"tran 1n {edge(len(stimulus.accesses)):g}n 0 {LEAKAGE_MAX_STEP_NS:g}n"]
     for state, end in (("0", first_end), ("1", second_end)):
-        late = end + LEAKAGE_STANDBY_NS - 1
-        early = end + LEAKAGE_STANDBY_NS / 10
+        # Read 1 ns before the inputs of the next access move, half a period ahead of its edge
+        late = end + LEAKAGE_STANDBY_NS - PERIOD_NS / 2 - 1
+        early = end + LEAKAGE_STANDBY_NS / 2
         for moment, at in (("early", early), ("late", late)):
             lines.append(f"meas tran current{state}_{moment} find i(vmacro) at={at:g}n")
         lines.append(f"meas tran vssa{state} find v(xdut.vssa) at={late:g}n")
@@ -88,7 +97,7 @@ def leakage_deck(name):
               'echo "vssa0_mv = $&vssa0_mv"', 'echo "vssa1_mv = $&vssa1_mv"',
               'echo "drift0 = $&drift0"', 'echo "drift1 = $&drift1"',
               'echo "settled = $&settled"', 'echo "leakage_na = $&leakage"',
-              ".endc", ".end", ""]
+              CPU_SECONDS, ".endc", ".end", ""]
     return stimulus, "\n".join(lines)
 
 
@@ -109,7 +118,7 @@ def energy_deck(name):
         lines.append(f"meas tran charge_{operation} integ i(vmacro) from={edge(cycle):g}n to={edge(cycle + 1):g}n")
         lines.append(f"meas tran supply_{operation} avg v(vdd) from={edge(cycle):g}n to={edge(cycle + 1):g}n")
         lines.append(f"let {operation}_energy = -charge_{operation} * supply_{operation} * 1e12")
-    lines += ['echo "read_pj = $&read_energy"', 'echo "write_pj = $&write_energy"', ".endc", ".end", ""]
+    lines += ['echo "read_pj = $&read_energy"', 'echo "write_pj = $&write_energy"', CPU_SECONDS, ".endc", ".end", ""]
     return stimulus, "\n".join(lines)
 
 
@@ -137,7 +146,8 @@ def patterns():
     found["checkerboard"] = ("checkerboard with retention", stimulus, None)
 
     # Overwrite each word of a stored checkerboard with its inverse, and read it at once
-    stimulus = Stimulus()
+    stimulus = Stimulus(stored=dict(enumerate(board)))
+    stimulus.read(0, board[0])
     for word, value in enumerate(board):
         stimulus.write(word, inverse(value))
         stimulus.read(word, inverse(value))
@@ -202,19 +212,21 @@ def column_deck(name):
     probes = ["v(vdd)", "v(xdut.vssa)", "v(q0)"] + [f"v(xdut.wl{row})" for row in range(WORDS)]
     lines = preamble("column under the three patterns", vectors_path(name), GENERATOR, bits=1)
     lines[3:3] = [""] + column_slice()
+    lines += TRAPEZOIDAL
     lines += ["", ".control", "save " + " ".join(probes),
               f"tran 50p {stimulus.end_ns:g}n 0 {MAX_STEP_NS:g}n",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "wrdata pattern.waves " + " ".join(probes),
-              ".endc", ".end", ""]
+              CPU_SECONDS, ".endc", ".end", ""]
     return stimulus, "\n".join(lines)
 
 
 def render():
     """Every file this script writes, by its name under benches/."""
     files = {}
+    drawn = column_is_drawn()
     for name, (title, stimulus, initial) in patterns().items():
-        files[f"{name}.sp"] = pattern_deck(name, title, stimulus, initial)
+        files[f"{name}.sp"] = pattern_deck(name, title, stimulus, initial, drawn)
         files[f"{name}.vec"] = stimulus.vectors(title, GENERATOR)
     for name, title, make in (("leakage", "standby leakage", leakage_deck), ("energy", "read and write energy", energy_deck),
                               ("column_patterns", "column under the three patterns", column_deck)):

@@ -10,9 +10,6 @@ BITS = 16
 RAMP_STEPS = 20
 RAMP_NS = 10.0
 WAKE_NS = 1000000.0
-BITLINE_FF = 8
-ROW_WIRE_FF = 6
-COLUMN_BUS_FF = 8
 ROW_BUS_FF = 5
 DATA_WIRE_FF = 3
 VSSA_WIRE_FF = 20
@@ -21,6 +18,38 @@ Q_LOAD_FF = 10
 BLOCK_SUPPLIES = [("control", "vvddc", "VDDC"), ("row_decoder", "vvddr", "VDDR"), ("wl_driver", "vvddl", "VDDL"),
                   ("trim_delay", "vvddt", "VDDT"), ("replica", "vvddp", "VDDP"), ("sense", "vvdds", "VDDS"),
                   ("precharge", "vvddpc", "VDDPC"), ("cells", "vvdda", "VDDA"), ("array_bias", "vvddb", "VDDB")]
+
+
+def column_wires():
+    # read the extracted wire loads of one column, so that the benches follow the drawn column
+    column = (pathlib.Path(__file__).resolve().parent.parent / "cells" / "column.sp").read_text()
+    wires = {}
+    for line in column.splitlines():
+        match = re.match(r"Cw(\w+) (\w+) (\w+) ([\d.]+)f", line)
+        if match:
+            wires[match.group(1)] = (match.group(2), match.group(3), float(match.group(4)))
+    if "BL" not in wires or "WL0" not in wires:
+        raise SystemExit("no wire loads found in cells/column.sp")
+    return wires
+
+
+def row_wire_ff(wire):
+    # sum one row line over the 16 columns
+    return BITS * column_wires()[f"{wire}0"][2]
+
+
+def column_bus_ff(wire):
+    return BITS * column_wires()[wire][2]
+
+
+def bitline_wires(bit):
+    # copy one column's bitline loads, of which a part couples to VSSA
+    names = {"BL": f"BL{bit}", "BLB": f"BLB{bit}", "VSSA": "VSSA", "VSS": "0"}
+    lines = []
+    for wire in ("BL", "BLB", "BLX", "BLS", "BLBS"):
+        first, second, farads = column_wires()[wire]
+        lines.append(f"Cw{wire}{bit} {names[first]} {names[second]} {farads:g}f")
+    return lines
 
 
 def bus(name, count):
@@ -122,10 +151,10 @@ def array_bias_deck():
     ]
     for row in range(2, WORDS):
         lines.append(f"Xrow{row} VDDL 0 0 0 WL{row} RWL{row} FB{row} VDDW{row} VDDL 0 wl_driver")
-        lines.append(f"CwVDDW{row} VDDW{row} 0 {ROW_WIRE_FF}f")
+        lines.append(f"CwVDDW{row} VDDW{row} 0 {row_wire_ff('VDDW'):g}f")
     lines += [
         "",
-        "* array of 16 by 16 cells in a checkerboard, with precharge, write drivers and 40 um of bitline wire",
+        "* array of 16 by 16 cells in a checkerboard, with precharge, write drivers and the drawn bitline loads",
     ]
     for bit in range(BITS):
         for word in range(WORDS):
@@ -137,8 +166,8 @@ def array_bias_deck():
                 ports = f"WL{word} RWL{word} FB{word} VDDW{word}"
             lines.append(f"Xcell{word}_{bit} BL{bit} BLB{bit} {ports} VDD VSSA 0 cell7t")
         data = "VDD" if bit % 2 else "0"
-        lines += [f"Cbl{bit} BL{bit} 0 {BITLINE_FF}f", f"Cblb{bit} BLB{bit} 0 {BITLINE_FF}f",
-                  f"Xpre{bit} BL{bit} BLB{bit} PCHB VDD precharge", f"Xwrite{bit} BLB{bit} WEN {data} 0 write_driver"]
+        lines += bitline_wires(bit)
+        lines += [f"Xpre{bit} BL{bit} BLB{bit} PCHB VDD precharge", f"Xwrite{bit} BLB{bit} WEN {data} 0 write_driver"]
     lines += [
         "",
         "* replica column on the same VSSA, its word line low and its precharge on",
@@ -200,6 +229,7 @@ def array_bias_deck():
         "let write_drop_mv = 1000 * write_peak",
         'echo "drop_mv = $&drop_mv"',
         'echo "write_drop_mv = $&write_drop_mv"',
+        "shell python3 $ROOT/scripts/cpu_seconds.py",
         ".endc",
         "",
         ".end",
@@ -273,8 +303,8 @@ def block_leakage_deck():
     for bit in range(BITS):
         for word in range(WORDS):
             lines.append(f"Xcell{word}_{bit} BL{bit} BLB{bit} WL{word} RWL{word} FB{word} VDDWC{word} VDDA VSSA 0 cell7t")
-        lines += [f"Cbl{bit} BL{bit} 0 {BITLINE_FF}f", f"Cblb{bit} BLB{bit} 0 {BITLINE_FF}f",
-                  f"Xprecharge{bit} BL{bit} BLB{bit} PCHB VDDPC precharge",
+        lines += bitline_wires(bit)
+        lines += [f"Xprecharge{bit} BL{bit} BLB{bit} PCHB VDDPC precharge",
                   f"Xwrite{bit} BLB{bit} WEN DR{bit} 0 write_driver",
                   f"Xwritedummy{bit} BL{bit} 0 0 0 write_driver",
                   f"Xsense{bit} BL{bit} BLB{bit} SAE SENSEQ{bit} VDDS 0 sense_amp",
@@ -282,12 +312,12 @@ def block_leakage_deck():
                   f"Cq{bit} Q{bit} 0 {Q_LOAD_FF}f"]
     lines += ["", "* copy of the Q driver of the column", ".subckt q_driver SENSEQ Q VDD VSS"]
     lines += q_driver()
-    lines += [".ends q_driver", "", "* estimated wire loads, as in the top level"]
+    lines += [".ends q_driver", "", "* wire loads, 16 columns of the drawn column's and the top level's estimates"]
     for row in range(WORDS):
         for wire in ("WL", "RWL", "FB", "VDDW"):
-            lines.append(f"Cw{wire}{row} {wire}{row} 0 {ROW_WIRE_FF}f")
+            lines.append(f"Cw{wire}{row} {wire}{row} 0 {row_wire_ff(wire):g}f")
     for wire in ("PCHB", "WEN", "SAE"):
-        lines.append(f"Cw{wire} {wire} 0 {COLUMN_BUS_FF}f")
+        lines.append(f"Cw{wire} {wire} 0 {column_bus_ff(wire):g}f")
     for wire in ("RDP", "WRP", "WRW"):
         lines.append(f"Cw{wire} {wire} 0 {ROW_BUS_FF}f")
     for bit in range(BITS):
@@ -353,6 +383,7 @@ def block_leakage_deck():
         "meas tran act_late find v(act) at=1m",
         "let act_standby_mv = 1000 * act_late",
         'echo "act_standby_mv = $&act_standby_mv"',
+        "shell python3 $ROOT/scripts/cpu_seconds.py",
         ".endc",
         "",
         ".end",

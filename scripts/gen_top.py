@@ -6,9 +6,8 @@ import pathlib
 WORDS = 16
 BITS = 16
 
-# wire estimates, fF
-ROW_WIRE_FF = 6.0        # WL, RWL or FB across 16 columns, about 30 um of Metal2
-COLUMN_BUS_FF = 8.0      # PCHB, WEN or SAE across 16 columns, about 40 um
+# wire estimates outside the columns, fF
+# The rows and the column buses carry their wire inside each column, estimated or extracted.
 ROW_BUS_FF = 5.0         # RDP, WRP or WRW along 16 row drivers, about 25 um
 DATA_WIRE_FF = 3.0       # DR and Q, register or pin to column
 VSSA_WIRE_FF = 20.0      # VSSA mesh over the array, about 100 um of Metal1 and Metal2
@@ -52,11 +51,6 @@ def render():
     for bit in range(BITS):
         lines.append(f"Xcolumn{bit} {row_ports} PCHB WEN DR{bit} SAE Q{bit} VDD VSSA VSS column")
     lines += ["", "* estimated wire loads"]
-    for row in range(WORDS):
-        for wire in (f"WL{row}", f"RWL{row}", f"FB{row}", f"VDDW{row}"):
-            lines.append(f"Cw{wire} {wire} VSS {ROW_WIRE_FF:g}f")
-    for wire in ("PCHB", "WEN", "SAE"):
-        lines.append(f"Cw{wire} {wire} VSS {COLUMN_BUS_FF:g}f")
     for wire in ("RDP", "WRP", "WRW"):
         lines.append(f"Cw{wire} {wire} VSS {ROW_BUS_FF:g}f")
     for bit in range(BITS):

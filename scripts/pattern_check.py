@@ -42,6 +42,21 @@ def read_vectors(path):
     return accesses
 
 
+def read_stored(path):
+    """Words that the bench stores by initial conditions, from the file's 'stored word' lines."""
+    require_file(path)
+    stored = {}
+    with open(path) as stream:
+        for number, line in enumerate(stream, start=1):
+            if not line.startswith("* stored"):
+                continue
+            found = re.fullmatch(r"\* stored word (\d+) ([0-9a-f]{4})", line.strip())
+            if not found or int(found[1]) >= WORDS:
+                raise InputError(f"{path}: line {number} is not a stored word and its value")
+            stored[int(found[1])] = int(found[2], 16)
+    return stored
+
+
 def period_of(accesses):
     gaps = [later[0] - earlier[0] for earlier, later in zip(accesses, accesses[1:])]
     if not gaps:
@@ -49,12 +64,12 @@ def period_of(accesses):
     return min(gaps)
 
 
-def check(accesses, waves, bits=BITS):
+def check(accesses, waves, bits=BITS, stored=None):
     """Wrong bits, Qs changed by a write, highest unselected word line and VSSA at each selected word line."""
     time = march.signal(waves, "time")
     half = march.signal(waves, "v(vdd)")[-1] / 2
     period = period_of(accesses)
-    memory = {}
+    memory = dict(stored or {})
     result = {"errors": 0, "unselected_wl_max_v": 0.0, "vssa_at_wordline_mv": None, "missing_wordlines": 0}
     for time_edge, enable, write, word, data in accesses:
         if not enable:
@@ -114,9 +129,10 @@ def main(argv):
     print(f"pattern_check: {argv[1]} against {path}", file=sys.stderr)
     try:
         accesses = read_vectors(argv[1])
+        stored = read_stored(argv[1])
         require_file(path)
         waves = march.load(path)
-        result = check(accesses, waves, bits)
+        result = check(accesses, waves, bits, stored)
         held = standby(accesses, waves)
     except (InputError, march.MarchError) as error:
         print(f"pattern_check: error: {error}", file=sys.stderr)

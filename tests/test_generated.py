@@ -50,9 +50,10 @@ def test_checkerboard_is_written_read_held_and_read_again(tmp_path):
 
 def test_inverse_reads_follow_their_own_write(tmp_path):
     accesses = accesses_of("inverse", tmp_path)
-    assert len(accesses) == 32
+    assert len(accesses) == 33
+    assert (accesses[0][2], accesses[0][3]) == (0, 0)
     for word in range(16):
-        write, read = accesses[2 * word], accesses[1 + 2 * word]
+        write, read = accesses[1 + 2 * word], accesses[2 + 2 * word]
         assert (write[2], write[3], write[4]) == (1, word, stimulus.inverse(stimulus.checkerboard(word)))
         assert (read[2], read[3]) == (0, word)
         assert read[0] - write[0] == pytest.approx(stimulus.PERIOD_NS * 1e-9)
@@ -60,13 +61,27 @@ def test_inverse_reads_follow_their_own_write(tmp_path):
 
 def test_inverse_deck_starts_with_the_checkerboard_stored():
     deck = gen_benches.render()["inverse.sp"]
-    assert "v(xdut.xcolumn0.xcell0.q)=0 " in deck
-    assert "v(xdut.xcolumn1.xcell0.q)={vdd} " in deck
-    assert "v(xdut.xcolumn0.xcell1.q)={vdd} " in deck
-    assert "v(xdut.xcolumn15.xcell15.q2)={vdd}" in deck
+    cell = "_" if gen_benches.column_is_drawn() else "."
+    assert f"v(xdut.xcolumn0.xcell0{cell}q)=0 " in deck
+    assert f"v(xdut.xcolumn1.xcell0{cell}q)={{vdd}} " in deck
+    assert f"v(xdut.xcolumn0.xcell1{cell}q)={{vdd}} " in deck
+    assert f"v(xdut.xcolumn15.xcell15{cell}q2)={{vdd}}" in deck
     assert deck.count(".ic ") == 16 * 16 * 3 // 6
-    assert "let stored_split = stored1 - stored0" in deck
     assert "Vmacro VDD 0 {vdd}" in deck
+    vectors = gen_benches.render()["inverse.vec"]
+    assert "* stored word 0 aaaa\n" in vectors and "* stored word 15 5555\n" in vectors
+
+
+def test_stored_words_follow_the_netlist_that_runs(tmp_path):
+    schematic = "\n".join(gen_benches.initial_words([stimulus.checkerboard(word) for word in range(16)], False))
+    drawn = "\n".join(gen_benches.initial_words([stimulus.checkerboard(word) for word in range(16)], True))
+    assert "v(xdut.xcolumn1.xcell0.q)={vdd} " in schematic and "xcell0_q" not in schematic
+    assert "v(xdut.xcolumn1.xcell0_q)={vdd} " in drawn and "xcell0.q" not in drawn
+    config = tmp_path / "config.toml"
+    config.write_text('[[cell]]\nname = "column"\nschematic = "build/lvs/column.sp"\n')
+    assert not gen_benches.column_is_drawn(config)
+    config.write_text('[[cell]]\nname = "column"\nlayout = "build/gds/column.gds"\n')
+    assert gen_benches.column_is_drawn(config)
 
 
 def test_walking_one_is_diagonal(tmp_path):
@@ -86,3 +101,11 @@ def test_inputs_change_half_a_period_before_the_edge():
     assert [row[1] for row in rows] == ["0s", "0s", "1s", "0s", "1s", "0s"]
     assert [row[enable] for row in rows] == ["0s", "1s", "1s", "1s", "1s", "0s"]
     assert [row[write] for row in rows] == ["0s", "1s", "1s", "0s", "0s", "0s"]
+
+
+def test_only_decks_without_a_standby_take_the_trapezoidal_rule():
+    files = gen_benches.render()
+    for name in ("inverse.sp", "walking.sp", "column_patterns.sp"):
+        assert ".option method=trap\n" in files[name]
+    for name in ("checkerboard.sp", "leakage.sp", "energy.sp"):
+        assert "method=trap" not in files[name]

@@ -122,6 +122,28 @@ def test_a_read_before_any_write_fails(tmp_path):
         pattern_check.check(pattern_check.read_vectors(path), waves(source))
 
 
+def test_a_stored_word_is_read_before_any_write(tmp_path):
+    source = stimulus.Stimulus(stored={4: 0x1234, 9: 0xFFFF})
+    source.read(4, 0x1234)
+    source.read(9, 0xFFFF)
+    path = tmp_path / "test.vec"
+    path.write_text(source.vectors("test", "test"))
+    stored = pattern_check.read_stored(path)
+    assert stored == {4: 0x1234, 9: 0xFFFF}
+    accesses = pattern_check.read_vectors(path)
+    assert pattern_check.check(accesses, waves(source), stored=stored)["errors"] == 0
+    swapped = waves(source, q_values={0: 0xFFFF, 1: 0x1234})
+    assert pattern_check.check(accesses, swapped, stored=stored)["errors"] == 2 * 11
+
+
+def test_a_garbled_stored_word_fails(tmp_path):
+    path = tmp_path / "test.vec"
+    for line in ("* stored word 4 12345", "* stored word 16 0000", "* stored word four 1234", "* stored 4 1234"):
+        path.write_text(f"* test\n{line}\n0e-9 " + " ".join(["0s"] * len(stimulus.COLUMNS)) + "\n")
+        with pytest.raises(InputError):
+            pattern_check.read_stored(path)
+
+
 def test_garbled_or_missing_vectors_fail(tmp_path):
     path, _ = vectors(tmp_path)
     lines = path.read_text().splitlines()

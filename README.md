@@ -15,10 +15,10 @@ half-selected cell, because a word is a whole row. Between accesses the sources 
 times at the fast, hot corner and stays near 0 V at cold, where retention is hardest.
 
 Every block is a hand-written SPICE subcircuit. The column (16 cells, precharge, write driver,
-sense amplifier and Q driver) is drawn by a klayout.db script from the kit's PCells, and its own
-configuration judges it extracted. The whole-macro benches still simulate the schematic column,
-because the drawn bitlines carry 18.9 fF each against the 8 fF estimate, and on them the replica
-fires sense enable before the row wires have let the bitlines move (doc/notes/layout.md).
+sense amplifier and Q driver) is drawn by a klayout.db script from the kit's PCells, and every
+whole-macro bench simulates it extracted, with the schematic periphery. The column's schematic
+carries the extracted wire loads as capacitors (18.9 fF on each bitline, a third of it to the other
+bitline), so a run with `--schematic` sees the same loads.
 
 ![column layout](doc/column.png)
 

@@ -15,7 +15,7 @@ gate-source voltage and reverse body bias, so the cells leak less.
 
 | device | size | reason |
 |---|---|---|
-| XFOOTER | 16 um by 0.13 um | a read of 16 cells with about 16 mV of drop at ff hot and 9 mV at ss cold, and no wider, because its own leakage carries most of VSSA's current at ff hot and so sets the level there. Minimum length, because longer NMOS leak more in this kit |
+| XFOOTER | 12 um by 0.13 um | wakes VSSA within about a third of a nanosecond at ff hot and carries a read of 16 cells with about 12 mV of drop, and no wider, because its own leakage carries part of VSSA's current at ff hot and so holds the level down there. Minimum length, because longer NMOS leak more in this kit |
 | XCLAMPG1, XCLAMPG2 | PMOS 0.15 um by 5 um, diodes in series from VDD | hold the clamp's gate near 0.8 V at ff hot, which cuts its gate current from 85 nA to 5 nA |
 | XCLAMP | 0.15 um by 140 um | a resistor of a few Mohm; minimum width gives the least gate area, and so the least gate current, for a given resistance |
 
@@ -38,10 +38,12 @@ so it still conducts at the cold corners, where a DC operating point of the bloc
 gate at 0.40 V at ss_1p08V_m40C and 0.54 V at sf_1p08V_m40C. The array_bias bench prints the
 block's own supply current, which is the gate current, as bias_na.
 
-At ff hot most of VSSA's current runs through the off footer, not the clamp. The footer is
-therefore as narrow as the read drop allows, and VSSA settles near 520 mV there, against 370 mV
-with the 40 um footer and the clamp's gate on VDD. At the cold corners the footer's leakage is
-negligible and the clamp alone sets the level.
+At ff hot the off footer and the clamp carry VSSA's current together. The footer is therefore as
+narrow as the wake allows, and VSSA settles near 550 mV there, against 520 mV with a 16 um footer
+and 370 mV with the 40 um footer and the clamp's gate on VDD. A footer that leaks less still
+raises the level only a little, because the clamp then carries most of the current (two 24 um
+devices in series gave 562 mV, Standby leakage by block, attempt 9). At the cold corners the
+footer's leakage is negligible and the clamp alone sets the level.
 
 The two diodes charge the clamp's gate slowly after power-up, over about 20 us at ff hot and
 over milliseconds at ss cold. Until then the clamp is weak and VSSA is higher than its settled
@@ -66,27 +68,33 @@ access. If the clock stops high after an access, ACT stays high until the clock 
 
 ## Results
 
-The array_bias bench at every corner, runs build/leakage/ab2_CORNER, nominal, schematic, with
-the cells of the work tree at the run. The load is 256 cells in a checkerboard, the replica
-column with its word line low, 16 bitline pairs with precharge and write drivers, and 20 fF of
-VSSA wire. Rows 0 and 1 are read and written from kit buffers with VDDW at VDD, and rows 2 to 15
-take their lines from unselected row drivers on a supply of their own. The load column is the
-block VDD (cells, precharge, replica) and the rows column the idle row drivers, which includes
-the cells' current through VDDW. The drift is the change of VSSA from 100 us to 1 ms of standby,
-and every sampled cell of row 8 kept its data at every corner.
+The array_bias bench at every corner, runs build/leak2/ab3/spec/array_bias/CORNER, nominal,
+schematic, with the cells of the work tree at the run. The load is 256 cells in a checkerboard,
+the replica column with its word line low, 16 bitline pairs with precharge and write drivers and
+the drawn column's bitline loads (8.8 fF of each bitline to VSSA), and 20 fF of VSSA wire. Rows 0
+and 1 are read and written from kit buffers with VDDW at VDD, and rows 2 to 15 take their lines
+from unselected row drivers on a supply of their own. The load column is the block VDD (cells,
+precharge, replica) and the rows column the idle row drivers, which includes the cells' current
+through VDDW. The drift is the change of VSSA from 100 us to 1 ms of standby, and every sampled
+cell of row 8 kept its data at every corner.
 
 | corner | VSSA (mV) | drift (mV) | load (nA) | rows (nA) | clamp (nA) | wake (ns) | read drop (mV) | write drop (mV) |
 |---|---|---|---|---|---|---|---|---|
-| ff_1p32V_85C | 522 | 0.0 | 77.9 | 117.4 | 4.79 | 0.197 | 16.2 | 3.4 |
-| fs_1p08V_85C | 339 | 0.9 | 24.3 | 37.2 | 0.47 | 0.200 | 11.8 | 2.0 |
-| tt_1p20V_25C | 95 | 1.1 | 5.8 | 13.0 | 0.49 | 0.077 | 12.2 | 2.1 |
-| sf_1p08V_m40C | 156 | 13.1, rising | 3.7 | 18.8 | 0.089 | 0.121 | 9.8 | 1.5 |
-| ss_1p08V_m40C | 26 | 106, falling | 0.49 | 1.5 | 0.022 | 0.049 | 8.9 | 1.3 |
+| ff_1p32V_85C | 553 | 0.0 | 75.0 | 105.5 | 4.73 | 0.332 | 12.0 | 9.0 |
+| fs_1p08V_85C | 364 | 1.3 | 22.9 | 33.2 | 0.46 | 0.338 | 8.8 | 5.0 |
+| tt_1p20V_25C | 95 | 1.8 | 5.8 | 12.9 | 0.49 | 0.117 | 8.8 | 6.4 |
+| sf_1p08V_m40C | 156 | 13.6, rising | 3.7 | 18.8 | 0.089 | 0.190 | 6.8 | 5.5 |
+| ss_1p08V_m40C | 26 | 296, falling | 0.49 | 1.5 | 0.022 | 0.055 | 6.4 | 4.1 |
 
-At ss_1p08V_m40C VSSA was still falling from its power-up level (245 mV at 1 us, 132 mV at 100
-us), because the clamp's gate charges over milliseconds at cold. At sf_1p08V_m40C it still rose
-by 13 mV in the last decade. The write drop is taken with VDDW held at VDD, which gives P2 its
-full strength and so the largest current through the flipping cells.
+At ss_1p08V_m40C VSSA was still falling from its power-up level (433 mV at 1 us, 322 mV at 100
+us), because the clamp's gate charges over milliseconds at cold. The power-up level is higher than
+with the old bench (245 mV at 1 us and 132 mV at 100 us, runs build/leakage/ab2_CORNER), most
+likely because the bitlines now couple to VSSA as precharge lifts them during the ramp, and the
+footer is off and does not take part then. At sf_1p08V_m40C VSSA still rose by 14 mV in the last
+decade. The write drop is taken with VDDW held at VDD, which gives P2 its full strength and so the
+largest current through the flipping cells. The wake is longer than before at every corner,
+because of the bitline coupling (0.197 ns at ff with the old loads and the 16 um footer, 0.246
+ns with the new loads, run build/leak2/ab0_ff) and the narrower footer.
 
 The word line comes later than the footer at both ends of the corners. A copy of the write_timing
 bench with the array bias on ACT (hand run, nominal, schematic, not a product bench) gave:
@@ -100,8 +108,10 @@ bench with the array bias on ACT (hand run, nominal, schematic, not a product be
 | ACT falls after precharge returns (ns) | | 0.69 |
 | DR ahead of WEN in a write (ns) | 0.35 | 0.30 |
 
-With the wake time from the table above, VSSA is within 20 mV of VSS at least 0.3 ns before the
-read word line reaches half VDD at ff_1p32V_85C and about 1 ns before at ss_1p08V_m40C. The ss
+With the wake time from the table above, VSSA is within 20 mV of VSS about 0.2 ns before the
+read word line reaches half VDD at ff_1p32V_85C and about 1 ns before at ss_1p08V_m40C. The
+clock-to-ACT figures are from the 40 um footer, and a 12 um footer loads ACT less, so ACT rises
+no later now. The ss
 timing run used data-register pull-ups of 0.3 um by 0.5 um, which are slower than the final ones,
 and the 40 um footer, whose larger gate made ACT a little slower than it is now.
 
@@ -143,6 +153,20 @@ delay of the same cut). The total is the whole macro.
 | 12 um | one PMOS diode 0.15/5 | v_f12 | 499 | 16.1 | 424.9 |
 | 16 um | two PMOS diodes 0.15/5 | v_g16 | 522 | 4.8 | 404.4 |
 | 8 um | two PMOS diodes 0.15/5 | v_g8 | 586 | 4.7 | 383.5 |
+
+The footer was narrowed once more when the benches took the drawn column's bitline loads, of
+which 8.8 fF a bitline couple to VSSA and slow the wake. The runs below are in build/leak2, with
+the cells of Standby leakage by block, attempts 6 to 9, and the trim delay before its owner's
+last change. The wake is from the array_bias bench at ff_1p32V_85C.
+
+| footer | block_leakage run | VSSA (mV) | total (nA) | array_bias run | wake (ns) | read drop (mV) |
+|---|---|---|---|---|---|---|
+| 16 um | bl1_ff | 522 | 383.5 | ab0_ff | 0.246 | 10.0 |
+| 12 um | bl2_ff | 553 | 371.8 | ab1_ff | 0.332 | 12.0 |
+| two 24 um in series | bl3_ff | 562 | 368.0 | ab2_ff | 0.354 | 11.8 |
+
+An 8 um footer would add about 0.15 ns more to the wake at ff hot, where the read word line
+reaches half VDD about 0.54 ns after ACT (table above), so 12 um keeps about 0.2 ns in hand.
 
 A DC sweep of the clamp alone (hand run, VSSA held at each level, nominal) shows what it sinks
 at the cold corners, where the footer leaks nothing:

@@ -100,3 +100,31 @@ The checkerboard deck, with its long step and the breakpoints ahead of each inpu
 ## Initial words in the inverse bench
 
 The inverse bench tests the write of each word's inverse over a stored checkerboard and the read right after it, so it no longer writes the checkerboard first. Initial conditions store it in every cell (Q, QB and Q2), and the macro's supply is up from the start, because a ramp from 0 V would lose what they store. That takes 16 of its 48 cycles away. ngspice only warns about an initial condition on a node that does not exist, and the extracted column names its inner nodes xcell0_q where the schematic has xcell0.q, so the deck reads two cells back at 0.1 ns and the run fails on a missing node.
+
+## Processor time of a run
+
+ngspice's `rusage` prints elapsed time in a build with OpenMP, and the elapsed time of a run that shares its cores counts its waiting too, so the first core-minute tables read high. Every deck now ends with `shell python3 $ROOT/scripts/cpu_seconds.py`, which prints the user and system time of the ngspice above it as `cpu_seconds`, and the access march prints the processor time of its own ngspice processes. scripts/core_minutes.py sums those figures by bench and fails on a run that has none.
+
+## Solver settings and the time of a run
+
+On the first 65 ns of the checkerboard deck at tt_1p20V_25C (ramp and five writes, hand runs with one thread and `rusage all`), ngspice took 162 s of processor time for 1356 accepted and 459 rejected time points and 7111 iterations, 97% of it loading the device equations. A whole-macro cycle costs about 32 s at tt (inverse bench, 33 cycles, 1060 s, signoff sim on commit 5c8bc63).
+
+| settings, on the 65 ns | accepted | rejected | iterations | processor time |
+|---|---|---|---|---|
+| the configuration's (Gear, reltol 1e-3, KLU) | 1356 | 459 | 7111 | 162 s |
+| trtol 20, or trtol 1 | 1356 | 459 | 7111 | 162 s, 172 s |
+| itl4 40 | 1356 | 459 | 7111 | 162 s |
+| vntol 1e-5, abstol 1e-10 | 1360 | 459 | 6936 | 163 s |
+| reltol 5e-3 | 777 | 186 | 4263 | 112 s |
+| trapezoidal rule | 998 | 298 | 5428 | 125 s |
+
+trtol moves nothing here, and neither does the iteration limit, so the step is set by reltol and the input edges. Each setting that cuts points was run against reltol 1e-4 with Gear (signoff sim on commit 5c8bc63 with only the [spice] options changed, schematic, tt_1p20V_25C):
+
+| settings | access bench, sample 2: split at SAE at codes 0 and 1, access | walking bench: Q edges, word-line edges, against reltol 1e-4 | time points, walking |
+|---|---|---|---|
+| Gear, reltol 1e-4 | 46.8 and 54.1 mV, 2.397 ns | | 18975 |
+| Gear, reltol 1e-3 | +2.8 and +2.8 mV, +18 ps | within 19.3 ps and 22.5 ps | 7862 |
+| trapezoidal, reltol 1e-3 | +2.3 and +5.0 mV, +13 ps | within 18.8 ps and 29.8 ps | 5585 |
+| trapezoidal, reltol 2e-3 | +5.5 and +5.7 mV, +35 ps | | |
+
+The pattern decks without a standby (inverse, walking, column_patterns) now integrate by the trapezoidal rule, which is as close to reltol 1e-4 as Gear at the same reltol on the walking bench. The access and energy benches keep Gear, because the trapezoidal rule read a hard sf sample 230 ps late (see above), and so do the benches with a long standby, where a 500 ns step would let the trapezoidal rule ring on stiff nodes. reltol stays at 1e-3.

@@ -63,6 +63,26 @@ DR then leads WEN by 0.30 ns at ff_1p32V_85C (see the array bias note for the ti
 saving that the gating makes sits in the precharge supply, where BLB leaks through the write
 drivers; it was not measured apart.
 
+## Data register slave and master
+
+A data register is clocked only on a write, so between writes its master follows D while its
+slave holds the last written bit. Whenever D differs from that bit, the slave's transmission gate
+has the whole supply across it. Its speed is not critical, because DR stays low until the write
+window opens, several gates after the clock. The data register (subcircuit data_register)
+therefore differs from control_register in four devices:
+
+| device | control_register | data_register | reason |
+|---|---|---|---|
+| XT2P | 0.2/0.13 | 0.3/0.4 | 0.2/0.13 leaked 0.5 nA across the slave |
+| XT2N, XT2NS | one 0.2/0.13 | two 0.2/0.13 in series | the single NMOS leaked 0.42 nA across the slave |
+| XK2N1, XK2N3 | one 0.15/0.13 | two 0.15/0.13 in series | the keeper's clock device is on in standby, so the stack had only one off device |
+| XI1P | 0.3/0.3 | 0.3/0.5 | off while D is high |
+
+The address, enable and write enable registers keep the faster slave, because the decode and the
+read qualifier follow them within the cycle. With these changes and the other attempts of the
+same cut, control draws 76.1 nA in the block_leakage bench (run build/leak2/bl4_ff,
+ff_1p32V_85C, schematic), against 87.5 nA before (build/leak2/bl0_ff).
+
 ## Footer enable
 
 ACT comes from a set-dominant latch in control, set by the edge pulse and reset once ACC is low,

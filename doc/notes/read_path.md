@@ -107,3 +107,73 @@ tt_1p20V_25C, sample 1, it passed at code 0 with 80.7 mV and 2.403 ns and at cod
 ngspice runs were ended by a signal from outside the bench (exit -15), the ss one while its test
 march ran again at reltol 1e-4 after a time-step stop. The access at ss is 0.12 ns longer than in the CI run, and the tt
 probe above puts about 95 ps of that in SAE to Q, which the replica does not drive.
+
+## Access on the drawn column's loads
+
+With the drawn column's wire in every column and the replica and trim delay retuned for it
+(replica note), a read of 0x0000 from word 15 at code 0 at ss_1p08V_m40C runs as below (read
+probe, nominal, schematic, run build/timing2/v1_ss_1p08V_m40C). The row driver's stage and the
+bitline now take twice as long as on the 8 fF estimate, and SAE to Q is longer because the
+amplifier starts from 25 mV instead of more than 100 mV.
+
+| step | from | to | at | step |
+|---|---|---|---|---|
+| dummy decode | clock edge | decode-done enable | 1.24 ns | 1.24 ns |
+| read pulse driver | decode-done enable | RDP | 1.70 ns | 0.46 ns |
+| row driver | RDP | RWL of word 15 | 2.56 ns | 0.87 ns |
+| bitline to a 25 mV split | RWL | split of 25 mV | 2.85 ns | 0.28 ns |
+| replica word line | decode-done enable | RWLR | 1.67 ns | 0.42 ns |
+| replica bitline and detector | RWLR | RDONE | 1.99 ns | 0.32 ns |
+| trim delay at code 0 | RDONE | SAET | 2.31 ns | 0.33 ns |
+| SAE gate and buffers | SAET | SAE | 2.85 ns | 0.53 ns |
+| StrongARM, set-reset latch and Q driver | SAE | Q | 4.16 ns | 1.31 ns |
+
+The access bench (signoff sim, 2 mismatch samples, schematic) gave the figures below. At
+ss_1p08V_m40C both samples passed from code 0 and picked and fused code 1, and access_time misses
+its 4.0 ns by 0.10 to 0.14 ns. The second ss sample stopped on its time step and ran again at
+reltol 1e-4. The test march of both ss samples (ss devices at 1.20 V and 25 C) read 28.2 and
+28.3 mV at code 0 and 37.2 and 37.9 mV at code 1, and that of both fs samples 31.7 mV and 41.1
+to 41.2 mV. The access bench was not run at sf_1p08V_m40C.
+
+| corner | sample | code 0 | code 1 | picked | access | run |
+|---|---|---|---|---|---|---|
+| ss_1p08V_m40C | 1 | pass, 23.7 mV, 4.099 ns | pass, 31.0 mV, 4.143 ns | 1 | 4.143 ns | build/timing2/acc_ss |
+| ss_1p08V_m40C | 2 | pass, 22.6 mV, 4.052 ns | pass, 29.9 mV, 4.099 ns | 1 | 4.099 ns | build/timing2/acc_ss |
+| tt_1p20V_25C | 1 | pass, 29.1 mV, 2.819 ns | pass, 38.0 mV, 2.856 ns | 1 | 2.856 ns | build/timing2/acc_tt |
+| tt_1p20V_25C | 2 | pass, 29.2 mV, 2.810 ns | pass, 38.5 mV, 2.849 ns | 1 | 2.849 ns | build/timing2/acc_tt |
+| fs_1p08V_85C | 1 | pass, 31.6 mV, 3.629 ns | pass, 39.6 mV, 3.678 ns | 1 | 3.678 ns | build/timing2/acc_fs |
+| fs_1p08V_85C | 2 | pass, 31.7 mV, 3.619 ns | pass, 40.0 mV, 3.670 ns | 1 | 3.670 ns | build/timing2/acc_fs |
+| ff_1p32V_85C | 1 | pass, 43.2 mV, 2.186 ns | pass, 55.3 mV, 2.223 ns | 1 | 2.223 ns | build/timing2/acc_ff |
+| ff_1p32V_85C | 2 | pass, 45.1 mV, 2.186 ns | pass, 58.1 mV, 2.223 ns | 1 | 2.223 ns | build/timing2/acc_ff |
+
+Because SAE must wait for a 25 mV split, access is set by the row path and by SAE to Q, not by
+the replica. A faster RWL pull-up in the row driver is the largest single gain. One row driver
+stage into a real RWL (41.44 fF of wire and 16 N4 gates, RDP from a kit buffer, hand runs in
+build/timing2/rwl, schematic) takes the times below from RDP to RWL at half VDD.
+
+| RWL pull-up | tt_1p20V_25C | ss_1p08V_m40C | ff_1p32V_85C | sf_1p08V_m40C | fs_1p08V_85C | standby leakage at ff, one row |
+|---|---|---|---|---|---|---|
+| 0.8/0.35 um (this cut) | 681 ps | 827 ps | 590 ps | 687 ps | 946 ps | 0.39 nA |
+| 1.2/0.35 um | 530 ps | 663 ps | 454 ps | 556 ps | 725 ps | 0.53 nA |
+| 1.6/0.35 um | 460 ps | 592 ps | 390 ps | 501 ps | 621 ps | 0.66 nA |
+| 1.2/0.25 um | 414 ps | 543 ps | 341 ps | 449 ps | 563 ps | 0.79 nA |
+
+The replica path must then fire earlier by the same amount, which this cut's replica cannot do
+with RWLR loaded and one stack copy. A trial with a 1.2/0.25 um pull-up, RWLR without the row
+wire, and a trim delay of two stack copies with units of 0.72 um (cells in build/timing2/var/r1,
+read probes r1_<corner>, nominal, schematic) gave the figures below, with every read right. The
+trim delay of that trial leaks 18.9 nA at ff_1p32V_85C (operating point), and the wider pull-ups
+add 6.4 nA over 16 rows.
+
+| corner | split at code 0 | split at code 7 | Q at code 0 | Q at code 0, this cut |
+|---|---|---|---|---|
+| tt_1p20V_25C | 31.1 mV | 142.0 mV | 2.58 ns | 2.87 ns |
+| ss_1p08V_m40C | 23.6 mV | 103.3 mV | 3.75 ns | 4.16 ns |
+| ff_1p32V_85C | 41.0 mV | 191.0 mV | 2.01 ns | 2.18 ns |
+| sf_1p08V_m40C | 22.9 mV | 106.9 mV | 3.13 ns | 3.40 ns |
+| fs_1p08V_85C | 31.6 mV | 137.4 mV | 3.33 ns | 3.62 ns |
+
+The split is that of the slower read, which with the faster word line is 0xFFFF at tt, ff and fs.
+The trial takes about 0.4 ns off the access at ss, so the access bench's code 1 should come
+near 3.8 ns there. It needs the row driver change, which has not been made, and its access
+bench, trim_steps and replica runs were not made.

@@ -1,9 +1,12 @@
 # Replica column
 
 The replica times sense enable. Its 16 cells are copies of cell7t on their own bitline RBL, and
-all 16 read at once when RWLR rises. RBL carries the write-driver drain and sense-amplifier gate
-of a column BL but not its wire, so it falls somewhat more than 16 times faster than a column
-bitline. One inverter with a high trip point (PMOS 1.5 um, NMOS 0.15 um) turns the fall into RDONE, which the trim delay turns into SAET.
+all 16 read at once when RWLR rises. RWLR carries the 16 N4 gates and no wire estimate, because
+the replica column is not drawn yet, and RBL carries the 18.9 fF of a drawn bitline and
+the write-driver drain and sense-amplifier gate of a column BL, so RBL falls about 16 times faster
+than a column bitline. In a column a third of the bitline's capacitance couples to BLB, while RBL
+has no partner, so its whole capacitor goes to VSS. One inverter with a high trip point (PMOS
+1.5 um, NMOS 0.15 um) turns the fall into RDONE, which the trim delay turns into SAET.
 Control gates SAET with the read qualifier and buffers it into SAE, and SAE also resets the
 access latch, which ends the row pulse.
 
@@ -25,33 +28,39 @@ bias.
 RBL has its own precharge: two PMOS in series, gated by PCHB and by RWLR. RWLR turns the
 precharge off by itself, so the replica word line need not wait for PCHB.
 
-RWLR rises at the decode-done enable of the dummy decode, qualified with the write-enable master
-node. The read pulse driver and the row driver that follow the decode-done enable take longer
+RWLR rises at the decode-done enable of the dummy decode, qualified with the registered read RD. The read pulse driver and the row driver that follow the decode-done enable take longer
 than the replica bitline, the detector, the trim delay at code 0 and the SAE buffers together,
 so the fixed delays of the replica path overlap the word line rise.
 
 ## Results
 
 All figures come from the schematic, nominal. The replica deck writes 0 into word 15 of a column
-and then raises RWL of that word and RWLR from one edge, with the trim delay at codes 0 and 7
-behind the replica. It prints the replica's delays and the slope of the column's fresh-0 read.
+and then raises RDP of a wl_driver for that word and RWLR, through a copy of the control's RWLR
+driver, from one edge, with the trim delay at codes 0 and 7 behind the replica. The row's word
+lines carry the wire and access gates of the other 15 columns. The deck prints the delays from
+RWLR, the slow split (BLB less BL) at RDONE and at SAET, and the split's slope from 25 to 110 mV.
+Runs are build/timing2/rep_<corner> (signoff sim). The deck has no SAE buffer, so its split at
+SAET is not the split at SAE (read probes below).
 
-| corner | RWLR to RDONE | RDONE to SAET, code 0 | RDONE to SAET, code 7 | fresh-0 slope |
-|---|---|---|---|---|
-| tt_1p20V_25C | 94 ps | 119 ps | 198 ps | 2.03 mV/ps |
-| ss_1p08V_m40C | 143 ps | 192 ps | 313 ps | 0.96 mV/ps |
-| ff_1p32V_85C | 74 ps | 91 ps | 159 ps | 2.82 mV/ps |
-| sf_1p08V_m40C | 112 ps | 148 ps | 245 ps | 1.24 mV/ps |
-| fs_1p08V_85C | 121 ps | 150 ps | 245 ps | 1.62 mV/ps |
+| corner | RWLR to RWL | RWLR to RDONE | RDONE to SAET, code 0 | code 7 | split at SAET, code 0 and 7 | split slope |
+|---|---|---|---|---|---|---|
+| tt_1p20V_25C | 529 ps | 192 ps | 251 ps | 588 ps | 7.8, 63.6 mV | 0.255 mV/ps |
+| ss_1p08V_m40C | 644 ps | 301 ps | 342 ps | 722 ps | 3.3, 37.2 mV | 0.198 mV/ps |
+| ff_1p32V_85C | 462 ps | 141 ps | 213 ps | 536 ps | 12.6, 95.1 mV | 0.302 mV/ps |
+| sf_1p08V_m40C | 540 ps | 235 ps | 281 ps | 619 ps | 3.7, 42.8 mV | 0.235 mV/ps |
+| fs_1p08V_85C | 734 ps | 235 ps | 324 ps | 762 ps | 8.8, 60.8 mV | 0.184 mV/ps |
 
-RBL is back within 0.3 mV of VDD 2 ns after the precharge returns at every corner. The split
-that the sense amplifiers see in the whole macro is in the read path note.
+RBL is back within 0.7 mV of VDD 2 ns after the precharge returns at every corner. The split
+that the sense amplifiers see in the whole macro is in the section on the drawn column's loads
+below and in the read path note.
 
 The column deck keeps its figure replica_side_mv, the split of a read of 1 less the split of a
 read of a 0 written one access earlier, 0.1 ns after the word line. With the cell of this cut it
 gives 8.1 mV at ss_1p08V_m40C and -0.8 mV at sf_1p08V_m40C (hand runs, schematic), so at sf cold
 the read of 1 is now the slower one by a hair and the replica copies the faster read there. The
-project row asks for 0 mV or more at both corners.
+project row asks for 0 mV or more at both corners. With the drawn column's wire in the column
+(signoff sim, runs build/timing2/col_ss_1p08V_m40C and col_sf_1p08V_m40C) it gives 13.1 mV at
+ss_1p08V_m40C and 12.0 mV at sf_1p08V_m40C.
 
 The block_leakage deck (signoff sim at ff_1p32V_85C, schematic) gives 8.5 nA for the replica in
 standby, with VSSA at its settled bias. The first landing's replica sat on VSS at zero bias, and
@@ -146,3 +155,66 @@ but cost far more delay than the 25 to 30 ps that was missing. A copy of the row
 stage inside the replica would track all five corners, but it takes longer than the whole
 wanted delay, because RWLR already starts only 190 ps (tt) ahead of RDP, and SAET to SAE takes
 another 280 ps. That copy needs RWLR to start earlier in control or a shorter SAE buffer chain.
+
+## Sense enable before the bitlines moved, on the drawn column's loads
+
+With the drawn column's wire in cells/column.sp (18.9 fF on each bitline, 2.59 fF a column on
+each RWL, 4.43 fF a column on SAE) and the replica unchanged, SAE fired 185 ps (tt_1p20V_25C) and
+155 ps (ss_1p08V_m40C) before RWL of the read row reached half VDD. The split at SAE was 2.3 and
+1.0 mV on the read of 0x0000 at code 0, and 6.5 and 2.2 mV at code 7, although every read still
+came out right (probe runs build/timing2/base_tt and base_ss, nominal, schematic). The real RWL
+rises through the row driver's 0.8/0.35 um pull-up into about 41 fF of wire and 16 N4 gates,
+which takes 0.69 ns (tt) to 0.87 ns (ss) from RDP, while RWLR carried no wire and RBL no
+bitline wire.
+
+The fix gives RWLR the RWL wire of a whole row (41.44 fF) and RBL the 18.9 fF of a drawn bitline,
+and retunes the trim delay to one stack copy (trim delay note). The probe is the read probe of
+the sense timing section above, run with the cells in the folder named, and gives the split of
+the slow read (0x0000, BL side) at SAE.
+
+| attempt | split at code 0 | split at code 7 | run |
+|---|---|---|---|
+| loads of the drawn column, replica and trim delay unchanged | 2.3 mV (tt), 1.0 (ss) | 6.5, 2.2 mV | base_tt, base_ss |
+| copy of the row driver's RWL stage inside the replica, on 41.44 fF, RBL 18.9 fF | 165 mV (tt), 176 (ss), 162 (ff), 160 (sf), 154 (fs) | 204, 209, 206, 194, 192 mV | a1_* |
+| RWLR loaded with 41.44 fF, RBL 18.9 fF, trim delay with one stack copy | 45.7 mV (tt), 42.1 (ss) | 166, 152 mV | t1a_* |
+| and the trim switches half as wide | 30.5 mV (tt), 25.0 (ss) | 97.2, 83.3 mV | v1_* |
+| and units of 0.36 um, the 4-unit stage 15% wider (this cut) | 46.7 mV (ff), 24.5 (sf), 33.3 (fs) | 175.8, 109.2, 124.4 mV | fin_* |
+
+Every read in these probes returned the right data. The last two rows differ only in the units,
+which code 0 does not see, so the tt and ss figures of this cut at code 0 are those of v1_*, and
+its code 7 was not probed there. The copy of the row driver's stage was
+suggested first because it tracks the row at every corner, but it fired SAE 450 ps (tt) to
+640 ps (ss) after the point where the split reaches 25 mV. RWLR starts only 130 to 180 ps ahead
+of RDP, while RBL, the detector, the trim delay at code 0 and the SAE buffers take 0.75 ns (tt)
+to 1.2 ns (ss) after the replica word line, against 0.08 to 0.28 ns for a real bitline to reach
+25 mV after its word line. That copy needs a replica word line that starts about 0.45 to 0.65 ns
+earlier in control. RWLR now keeps the control's own driver (2.5/0.25 um pull-up) and carries a
+real row's wire, which delays it by 110 ps (tt) to 145 ps (ss).
+
+The wanted delay from RWLR to SAET, the one that puts SAE where the slow split reaches 25 mV,
+came from the same probes.
+
+| corner | wanted | this cut | split at code 0 |
+|---|---|---|---|
+| tt_1p20V_25C | 390 ps | 421 ps | 30.5 mV |
+| ss_1p08V_m40C | 645 ps | 645 ps | 25.0 mV |
+| ff_1p32V_85C | 236 ps | 333 ps | 46.7 mV |
+| sf_1p08V_m40C | 511 ps | 508 ps | 24.5 mV |
+| fs_1p08V_85C | 461 ps | 529 ps | 33.3 mV |
+
+The hot corners come late, ff by 96 ps, because the trim delay's stack copy speeds up less from
+the cold corners to the hot ones than the row and the bitline do. The larger split there costs
+access time only where it is short anyway.
+
+A stronger RWL pull-up in the row driver would shorten the access, and the replica path would
+then have to fire earlier than this cut allows. The read path note gives a trial of both.
+
+## The column bench's write on the drawn column
+
+With the drawn column extracted, the column bench's write of 0 into word 0 failed at
+ss_1p08V_m40C: the read of word 0 returned a 1 with a split of -39 mV, so replica_slow_side had
+no figure (signoff sim, run build/int/blocks). The bench wrote with a 1 ns word-line pulse and
+VDDW at VDD, while the macro writes for at least 4 ns with VDDW lowered. The bench now lowers
+VDDW of word 0 by 0.5 V for its write, about the assist that write_timing gives at the cold
+corners (0.54 to 0.59 V). replica_slow_side is then 23.5 mV at ss_1p08V_m40C and 21.3 mV at
+sf_1p08V_m40C (signoff sim, run build/int/col, extracted column).

@@ -35,6 +35,11 @@ The tail and the second inverters' pull-downs are now stacks of two, which cut t
 
 The sa_offset bench with these stacks gave an offset sigma of 10.4 mV against the limit of 12 mV (tt_1p20V_25C, 100 samples, schematic, run build/leakage/sa2_tt), where the single tail gave 11.4 mV in the CI run, and a decision time of 188 to 212 ps. The tail stack also adds about 2 um2 of gate to SAE over the 16 columns. Longer PMOS in the SET buffers and the latch (0.4 um) and in the Q driver (0.25 um) saved 8.6 nA more but added 0.13 to 0.17 ns at ss cold, so they were not kept.
 
+The Q driver's pull-down as two 0.8/0.13 devices in series saved 1.7 nA over the 16 columns
+(sense supply of the block_leakage bench, ff_1p32V_85C, schematic, build/leak2/bl2_ff against
+bl1_ff). It was left out, because the drawn column has a single device there and the saving is
+small.
+
 ## Comparison operators in the bench
 
 In the control section of ngspice, `>` and `<` redirect output and input, even inside `let` and `if`. A `let decision = v(q) > ...` line wrote a file instead of comparing. The bench uses `gt`, `lt` and `eq`.

@@ -5,23 +5,76 @@ code. A step must be worth a near-constant number of millivolts of bitline at ev
 the delay is made from the same thing that moves the bitline: charge drawn through the cell's
 read stack.
 
-A single sense node is precharged while IN is low. When IN rises it discharges through four
-copies of the cell's read stack in parallel: a copy of N4 gated by IN, as RWL gates N4, over a
-copy of N2 with its gate at VDD. Three binary stages of 1, 2 and 4 unit loads hang on the node,
-each switched in by a transmission gate under its TRIM bit. A unit is an NMOS gate of `unit_w`
-by `unit_l` (0.18 um by 0.2 um). An inverter with a high trip point detects the fall and drives
-OUT. The copies take their sizes from cells/cell7t.sp, so they must be changed together with
-the cell.
+A single sense node is precharged while IN is low. When IN rises it discharges through one copy
+of the cell's read stack: a copy of N4 gated by IN, as RWL gates N4, over a copy of N2 with its
+gate at VDD. Three binary stages of 1, 2 and 4 unit loads hang on the node, each switched in by a
+transmission gate under its TRIM bit, 0.2 um wide for each unit it switches. A unit is an NMOS
+gate of `unit_w` by `unit_l` (0.36 um by 0.2 um). An inverter with a high trip point detects the
+fall and drives OUT. The copies take their sizes from cells/cell7t.sp, so they must be changed
+together with the cell.
 
-Code 0 is the discharge of the bare node. Each unit adds a fixed charge drawn at four times the
-cell's read current, which is the charge that a fixed bitline swing draws from the bitline at one
-cell's read current. The switches of the larger stages take a little of their units' charge late,
-so their units are drawn 10% and 45% wider than the single unit.
+Code 0 is the discharge of the bare node. Each unit adds a fixed charge drawn at the cell's read
+current, which is the charge that a fixed split draws from a drawn bitline at one cell's read
+current. The switches of the larger stages take a little of their units' charge late, so their
+units are drawn 10% and 15% wider than the single unit.
 
 ## Results
 
 All figures come from the schematic, nominal (no mismatch). The trim_steps deck times each code
-on its own delay line and converts each step into millivolts with the read slope of a fresh 0
+on its own delay line. A copy of the column in the same deck writes a 0 and reads it through a
+wl_driver whose word lines carry the wire and access gates of the other 15 columns, and each
+step is converted into millivolts with the slope of the split (BLB less BL) from 25 to 110 mV,
+the span of the codes. Runs are build/timing2/ts3_<corner> (signoff sim). Every code was
+monotonic at every corner.
+
+| corner | code 0 | code 7 | split slope | one step | code 7 over code 0 |
+|---|---|---|---|---|---|
+| tt_1p20V_25C | 246 ps | 581 ps | 0.256 mV/ps | 11.7 to 13.2 mV | 85.6 mV |
+| ss_1p08V_m40C | 334 ps | 712 ps | 0.198 mV/ps | 10.0 to 12.2 mV | 74.6 mV |
+| ff_1p32V_85C | 211 ps | 532 ps | 0.302 mV/ps | 13.1 to 15.1 mV | 96.9 mV |
+| sf_1p08V_m40C | 276 ps | 612 ps | 0.235 mV/ps | 10.7 to 12.5 mV | 78.9 mV |
+| fs_1p08V_85C | 317 ps | 752 ps | 0.184 mV/ps | 11.0 to 12.1 mV | 79.8 mV |
+
+In the whole macro the steps come out somewhat smaller at the cold corners and larger at the hot
+ones, because the split there is taken on the real row's rise (read probes in the replica note).
+From code 0 to code 7 the slow split grew by 67 mV at tt_1p20V_25C and 58 mV at ss_1p08V_m40C
+with units of 0.18 um (runs build/timing2/v1_*), and by 129 mV at ff_1p32V_85C, 85 mV at
+sf_1p08V_m40C and 91 mV at fs_1p08V_85C with this cut's units (runs build/timing2/fin_*). In
+the access bench at ss_1p08V_m40C code 1 sensed 7.3 mV more than code 0 on both samples.
+
+With IN low the trim delay alone leaks 11.7 nA at code 0 and 12.2 nA at code 7 at ff_1p32V_85C,
+against 30.3 and 30.6 nA for the four-copy cut before it (operating point, hand run,
+build/timing2/leak, schematic).
+
+## Retune for the drawn bitlines
+
+On the drawn column's loads the slow split grows at only 0.15 to 0.3 mV/ps near 25 mV, so the
+four-copy trim delay, whose code 7 came 83 ps after code 0 at tt_1p20V_25C, was worth about
+2 mV of split a step in the macro. The replica path also had to come later (replica note).
+Each row below changed the one above it. "xbench" is a hand-built deck (build/timing2/xbench.py)
+of the control's RWLR driver, the replica and the trim delay, timed from RWLR. "probe" is the
+read probe of the whole macro, from which the split at SAE comes.
+
+| trim delay | RDONE to SAET, code 0 (tt, ss) | code 7 over code 0 (tt, ss) | result | run |
+|---|---|---|---|---|
+| four copies, units 0.18 um, RWLR and RBL loaded | 155, 210 ps | 72, 110 ps | SAE still early | xbench, x_b1 |
+| two copies, units 0.36 um | 206, 277 ps | 224, 280 ps | code 0 about 150 ps early | xbench, x_t2a |
+| one copy, units 0.18 um | 307, 433 ps | 335, 405 ps | split 45.7 and 42.1 mV at code 0, about 17 and 16 mV a step | probe, t1a_* |
+| switches 0.2 um for each unit instead of 0.4 | 235, 327 ps | 233, 271 ps | 30.5 and 25.0 mV at code 0, 9.5 and 8.3 mV a step | probe, v1_* |
+| units 0.3 um | 246, 334 ps | | trim_steps 10.7 to 11.4 mV (tt) and 9.2 to 10.1 mV (ss) a step, step 4 18 and 16 mV | ts_tt, ts_ss |
+| units 0.34 um, 4-unit stage 24% wider | | | 11.4 to 14.8 mV (tt), 9.7 to 13.5 mV (ss), step 4 still the largest | ts2_* |
+| units 0.36 um, 4-unit stage 15% wider (this cut) | | | table above | ts3_* |
+
+With half-width switches the larger stages hand over their charge faster than before, so the
+4-unit stage needs 15% more than four units instead of 45%. A step still shrinks by about a
+fifth from tt to ss, because the stack copy with its N2 copy at VDD is limited by N4, while a
+fresh 0 in the cell is limited by N2 at its written level (written-0 level section below).
+
+## Results on the 8 fF bitline estimate
+
+These figures were taken before the drawn column's loads, with four stack copies. All come from
+the schematic, nominal (no mismatch). The trim_steps deck then timed each code
+on its own delay line and converted each step into millivolts with the read slope of a fresh 0
 (20 to 80 mV of fall) in a copy of the column in the same deck. Every code was monotonic at every corner.
 
 | corner | code 0 | code 7 | fresh-0 slope | one step | code 7 over code 0 |
@@ -89,7 +142,7 @@ stacks, gated by IN, cut that to 8.8 to 10.8 nA, but the N2 copies' channels the
 when IN rose, and their gate charge pulled the high-impedance written-0 level down: code 0 took
 406 to 506 ps at ss_1p08V_m40C and a step was worth 49 to 98 mV (trim_steps, hand run). The
 footer was dropped, and the node now has four stack copies, which leak 25.1 nA in the same run.
-That is still 14.5 nA above the first landing and is an open item.
+That is still 14.5 nA above the first landing and is an open item. With one copy the operating point gave 11.7 nA, against 30.3 nA for four copies (results above), and with the two copies of this cut, which came with the faster RWL pull-up of the row driver (read path note), it gives 18.9 nA.
 
 ## The written-0 level is a settled level
 
@@ -122,7 +175,7 @@ N2 copies now take VDD on their gates, which settles at once. The replica cells'
 same way (their RWLR to RDONE delay was 233 ps after the ramp and 209 ps from the operating
 point at ss), and is not changed.
 
-## Unit loads of this cut
+## Unit loads with the N2 copies at VDD
 
 With the N2 copies at VDD the stacks draw more current at cold, so a step fell to about 10 mV
 at ss, and the units were kept at 0.18 um wide but shortened from 0.3 to 0.2 um to bring the

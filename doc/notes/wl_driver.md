@@ -31,7 +31,7 @@ The assist has four devices and the gate that drives them:
 |---|---|---|
 | XVWH | PMOS 1.0/0.13 | header from VDD, off while SEL and WRP |
 | XVWD | NMOS 0.3/0.13, diode | pulls VDDW down toward its threshold |
-| XVWS | NMOS 0.3/0.13 | switch below the diode, on while SEL and WRP |
+| XVWS, XVWSS | two NMOS 0.5/0.13 in series | switch below the diode, on while SEL and WRP |
 | XVWC | PMOS 0.15/0.13, diode from VDD | holds VDDW near VDD less its threshold |
 | XWAN1 to XWAN3 | three NMOS 0.15/0.13 in series | slow fall of the assist enable, so VDDW returns after WL |
 
@@ -93,14 +93,22 @@ the bench finds no event at fs_1p08V_85C.
 
 One row driver in standby at ff_1p32V_85C draws 3.6 nA, of which 0.96 nA is the write assist
 (hand-run deck of one driver with and without the assist devices, nominal devices, current taken
-from a 20 us transient, not part of the project).
+from a 20 us transient, not part of the project). That figure predates the stacked switch below.
 
-In the block_leakage bench (run build/leakage/bl4_ff, ff_1p32V_85C, schematic) the 16 drivers draw
-59.2 nA of their own, about 3.3 nA for an unselected row and 10 nA for the row whose select is
-still high from the last access. The largest parts of an unselected row are XWLP, the assist's
-diode and switch (0.48 nA with VDDW at VDD) and XRWLP (0.38 nA). The row's VDDW also carries 77 nA
-into the cells through P2. VDDW stays at VDD in standby, because a lower VDDW turns on P1 of
-every stored 1 (Standby leakage by block, "Lowering VDDW in standby raised the leakage").
+In the block_leakage bench (run build/leak2/bl4_ff, ff_1p32V_85C, schematic) the 16 drivers draw
+54.5 nA of their own, about 3.0 nA for an unselected row and 10 nA for the row whose select is
+still high from the last access. The output stages that the read path fixes (XWLP, XRWLP and the
+gate current of XWLN and XRWLN) take 1.3 nA of every row. The row's VDDW also carries 68 nA into
+the cells through P2. VDDW stays at VDD in standby, because a lower VDDW turns on P1 of every
+stored 1 (Standby leakage by block, "Lowering VDDW in standby raised the leakage").
+
+In standby the NMOS diode XVWD has its gate and drain on VDDW, so it holds the node below it near
+VDD, and the switch under it sees the whole supply. A single 0.3/0.13 switch leaked 0.48 nA a
+row there. The switch is now two 0.5/0.13 devices in series, which leak 0.19 nA a row (device dump of a
+hand run of the block_leakage bench, build/leak2/p1). The stack pulls as hard as the single
+device did: the write_timing bench gives a VDDW drop of 0.594 V at ss_1p08V_m40C and 0.540 V at
+sf_1p08V_m40C, and a write pulse of 4.95 and 4.17 ns, as in the table above (runs
+build/leak2/wt3/spec/write_timing/CORNER, schematic).
 
 ## Design failures and fixes
 
