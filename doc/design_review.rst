@@ -72,7 +72,8 @@ R17 from the review of the assisted, source-biased cell that replaced the first 
      - The corner set has no slow-hot or fast-cold corner, so some races are never run.
      - A one-chain probe shows that temperature moves speed by under 2 % at ss, 1.08 V. Crossing runs at
        ss 1.08 V 85 C, ff 1.32 V -40 C and ff 1.08 V 85 C come before the corners are closed.
-     - crossing runs, pending until run
+     - crossing runs (make crossing), recorded in doc/notes/crossing.md; the checkerboard at ss, 1.08 V,
+       85 C dropped two writes and is the pending project row checkerboard_ss_hot
    * - R9
      - medium
      - A butterfly square and a bisection capped at VDD cannot go below 0, so one broken cell among 99
@@ -104,8 +105,10 @@ R17 from the review of the assisted, source-biased cell that replaced the first 
        5 fF to BLB alone costs a whole trim step unseen.
      - The analog configuration of the drawn column gets rows for the three patterns, the access march
        and the model split, with the extracted column and the schematic periphery at every corner.
-     - row column_patterns of signoff/column.toml (three patterns on the extracted column with the
-       macro's own periphery, every corner); the access march and model split rows are pending
+     - every whole-macro bench of signoff/sram16x16.toml simulates the extracted column; row
+       column_patterns of signoff/column.toml (three patterns on the extracted column with the
+       macro's own periphery, every corner); the column's own access march and model split rows
+       are pending
    * - S2
      - high
      - The march read one stored word at every code, so half the offsets were never tried, and a Q that
@@ -166,12 +169,15 @@ R17 from the review of the assisted, source-biased cell that replaced the first 
        because the read current falls about three times while an inverter slows only 1.7 times.
      - Each trim unit discharges a small load through a copy of the cell's read stack, so a step is a
        near-constant number of millivolts at every corner.
-     - trim_steps prints the millivolts of each step at every corner; row access_time_fused
+     - trim_steps prints the millivolts of each step at every corner (on the drawn loads 9.5 to
+       12.5 mV at ss, 12.7 to 15.2 at tt, 16.0 to 19.1 at ff); row access_time_fused
    * - R17
      - high
      - CI on a 2-core machine: 412 to 437 core-minutes, and more with retention runs and the extracted
        column, against 200 for 120 minutes on 2 cores.
      - Retention is folded into the checkerboard bench, the access march stops after the code past the
-       first pass, the write-margin bisection takes only the steps its resolution needs, and the pattern
-       decks read short vector files.
-     - core-minute table in the README, from the CI run
+       first pass, the write-margin bisection takes only the steps its resolution needs, the pattern
+       decks read short vector files, the inverse bench starts from stored words, and the pattern
+       decks without a standby integrate by the trapezoidal rule.
+     - core-minute table in the README, from the processor time that each run of the CI run reports;
+       pending row ci_core_minutes while it is above 200

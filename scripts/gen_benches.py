@@ -17,10 +17,6 @@ LEAKAGE_MAX_STEP_NS = 200.0
 RETENTION_STANDBY_NS = 50000.0
 LEAKAGE_STANDBY_NS = 50000.0
 CPU_SECONDS = "shell python3 $ROOT/scripts/cpu_seconds.py"
-# Decks without a standby integrate by the trapezoidal rule, which needs 29% fewer time points than
-# Gear and moved no Q or word-line edge by more than 30 ps against reltol 1e-4 (doc/notes/benches.md).
-# A long standby step would let it ring, so those decks keep Gear.
-TRAPEZOIDAL = ["", "* trapezoidal rule, for the run time", ".option method=trap"]
 
 
 def vectors_path(name):
@@ -57,8 +53,6 @@ def pattern_deck(name, title, stimulus, initial=None, drawn=False):
     probes = (["v(vdd)", "v(xdut.vssa)"] + [f"v(q{bit})" for bit in range(BITS)]
               + [f"v(xdut.wl{row})" for row in range(WORDS)])
     lines = preamble(title, vectors_path(name), GENERATOR, paces=paces, ramp=initial is None)
-    if not standby:
-        lines += TRAPEZOIDAL
     if initial is not None:
         lines += initial_words(initial, drawn)
     lines += ["", ".control", "save " + " ".join(probes),
@@ -212,7 +206,6 @@ def column_deck(name):
     probes = ["v(vdd)", "v(xdut.vssa)", "v(q0)"] + [f"v(xdut.wl{row})" for row in range(WORDS)]
     lines = preamble("column under the three patterns", vectors_path(name), GENERATOR, bits=1)
     lines[3:3] = [""] + column_slice()
-    lines += TRAPEZOIDAL
     lines += ["", ".control", "save " + " ".join(probes),
               f"tran 50p {stimulus.end_ns:g}n 0 {MAX_STEP_NS:g}n",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",

@@ -348,6 +348,13 @@ def block_leakage_deck():
         'echo "cells_vddw_na = $&cells_vddw_na"',
         'echo "wl_driver_own_na = $&wl_driver_own_na"',
     ]
+    lines += ["", "* energy of each block in the write cycle and the read cycle, pJ",
+              "meas tran supply_level find v(vddc) at=25n"]
+    for name, source, _ in BLOCK_SUPPLIES:
+        for operation, start in (("write", 20), ("read", 30)):
+            lines += [f"meas tran {name}_{operation}_charge integ i({source}) from={start}n to={start + 10}n",
+                      f"let {name}_{operation}_pj = -1e12 * {name}_{operation}_charge * supply_level",
+                      f'echo "{name}_{operation}_pj = $&{name}_{operation}_pj"']
     lines += [
         "",
         "* current through VSSA, which carries the whole array's leakage",

@@ -102,10 +102,3 @@ def test_inputs_change_half_a_period_before_the_edge():
     assert [row[enable] for row in rows] == ["0s", "1s", "1s", "1s", "1s", "0s"]
     assert [row[write] for row in rows] == ["0s", "1s", "1s", "0s", "0s", "0s"]
 
-
-def test_only_decks_without_a_standby_take_the_trapezoidal_rule():
-    files = gen_benches.render()
-    for name in ("inverse.sp", "walking.sp", "column_patterns.sp"):
-        assert ".option method=trap\n" in files[name]
-    for name in ("checkerboard.sp", "leakage.sp", "energy.sp"):
-        assert "method=trap" not in files[name]

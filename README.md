@@ -69,42 +69,37 @@ array's leakage then charges VSSA until the clamp of array_bias carries it.
 
 ## Results
 
-Each figure names the run that made it. "CI run" is `.ci/run` on a clean clone of commit 913f83a
-with an empty HOME. It ended SIGNOFF OPEN on the macro's configuration, with standby_leakage and the
-rows of the unbuilt model and trim engine in signoff/pending, and SIGNOFF PASS on the drawn
-column's configuration. Both planted faults were caught. The macro's rows come from the schematic,
-and column_patterns from the extracted column.
+Each figure names the run that made it. "CI run" is `.ci/run` on a clean clone of commit e7ccf4c
+with an empty HOME, in which every whole-macro bench simulated the extracted column with the
+schematic periphery. That run failed: the walking bench at sf_1p08V_m40C stopped on 'timestep too
+small' inside the clock's input buffer, because e7ccf4c ran the three pattern decks without a
+standby by the trapezoidal rule. Every deck is back on Gear in the cut that follows it, whose own
+CI run has not been made. The drawn column's configuration ended SIGNOFF PASS, and both planted
+faults were caught.
 
 | row | limit | result | corners | run |
 |---|---|---|---|---|
-| function_tt | 0 bits | 0 wrong bits | tt_1p20V_25C | CI run |
-| checkerboard (with retention) | 0 bits | 0 wrong bits | all five | CI run |
+| function_tt, checkerboard (with retention) | 0 bits | 0 wrong bits | all five | CI run |
 | inverse_checkerboard | 0 bits | 0 wrong bits | all five | CI run |
-| walking_one | 0 bits | 0 wrong bits | all five | CI run |
-| column_patterns (drawn column, extracted) | 0 bits | 0 wrong bits | all five | CI run |
-| vssa_at_wordline (project row) | within 20 mV | 1.02 to 5.93 mV | all five | CI run |
-| VSSA at the end of the 50 us standby | | 61 mV (ss), 130 (sf), 99 (tt), 348 (fs), 522 (ff) | all five | CI run, checkerboard |
-| access_time, access_time_fused | 4.0 ns | 2.41 to 2.43 ns (tt), 3.48 to 3.51 (ss), 1.88 (ff), 2.92 to 2.94 (sf), 3.11 to 3.13 (fs), every sample fused and picked at code 1 | all five, 3 samples each | CI run |
-| split at SAE, code 0 | | 43 to 50 mV (tt), 42 to 46 (ss), 58 to 66 (ff), 36 to 41 (sf), 43 to 50 (fs) | all five, 3 samples each | CI run, access |
-| write_margin | 150 mV, mean - 3 sigma | 186.6 mV at ss, up to 847.5 | all five, 100 samples each | CI run |
-| write_margin_every_sample (project row) | 0 mV | lowest sample 200.5 mV | all five | CI run |
-| read_snm | 60 mV, mean - 3 sigma | 117.4 mV at ss, up to 257.8 | all five, 100 samples each | CI run |
-| read_snm_every_sample (project row) | 0 mV | lowest sample 121.6 mV | all five | CI run |
+| walking_one | 0 bits | 0 wrong bits at tt, ss, ff and fs; **no figure at sf** (time step, see above) | all five | CI run |
+| column_patterns (column configuration) | 0 bits | 0 wrong bits | all five | CI run |
+| vssa_at_wordline (project row) | within 20 mV | 2.21 to 9.30 mV | all five | CI run |
+| access_time, access_time_fused | 4.0 ns | 2.82 to 2.84 ns (tt), **4.11 to 4.14 (ss), unmet**, 2.18 to 2.19 (ff), 3.42 to 3.44 (sf), 3.64 to 3.66 (fs); every sample picked and fused code 1 | all five, 3 samples each | CI run |
+| write_margin | 150 mV, mean - 3 sigma | 186.8 mV at ss, lowest sample 195.6 mV | all five, 100 samples each | CI run |
+| read_snm | 60 mV, mean - 3 sigma | 111.9 mV at ss, lowest sample 117.0 mV | all five, 100 samples each | CI run |
 | sa_offset_sigma | 12 mV | 10.4 mV | tt_1p20V_25C, 100 samples | CI run |
-| replica_slow_side (project row) | 0 mV | 23.9 mV (sf), 26.3 (ss) | ss_1p08V_m40C, sf_1p08V_m40C | CI run |
-| write_pulse, write_assist_drop (project rows) | 4 ns, 0.4 V | 4.95 ns and 0.59 V (ss), 4.17 ns and 0.54 V (sf) | ss_1p08V_m40C, sf_1p08V_m40C | CI run |
-| read_energy | 2.5 pJ | 2.36 pJ | tt_1p20V_25C | CI run |
-| write_energy | 2.5 pJ | 1.53 pJ | tt_1p20V_25C | CI run |
-| standby_leakage | 1.5 nA a bit | **1.68 nA a bit** (all 0s, VSSA at 500 mV, current still 13.8% up from 5 to 50 us), 1.52 (all 1s), unmet | ff_1p32V_85C | CI run |
+| replica_slow_side (project row) | 0 mV | 23.5 mV (ss), 21.3 (sf) | ss, sf cold | CI run |
+| write_pulse, write_assist_drop (project rows) | 4 ns, 0.4 V | 4.95 ns and 0.59 V (ss), 4.17 ns and 0.54 V (sf) | ss, sf cold | CI run |
+| standby_leakage | 1.5 nA a bit | 1.42 nA a bit (every bit 1), 1.40 (every bit 0), settled | ff_1p32V_85C | CI run; signoff sim, build/int/leak |
+| read_energy | 2.5 pJ | **2.84 pJ, unmet** | tt_1p20V_25C | CI run |
+| write_energy | 2.5 pJ | 1.78 pJ | tt_1p20V_25C | CI run |
+| checkerboard_ss_hot (project row, crossing) | 0 bits | **32 wrong bits, two writes raised no word line** | ss, 1.08 V, 85 C | signoff sim, build/crossing |
 | model_split, trim rows | | not built | | |
 
-The first read after a run of writes no longer fails. The sense amplifier's inner nodes floated
-between reads and were pumped apart by the writes on the bitlines, so the first read after a run of
-writes latched a 1 on a correct split; they are now reset while SAE is low (doc/notes/benches.md).
-The periphery still draws more standby current than its share (doc/notes/leakage.md has the table
-by block and five attempts). The split at SAE at code 0 is now 36 to 66 mV at every corner, against
-35 to 130 mV before, but not yet the 25 mV that the plan asks for, and the drawn bitlines, at 18.9 fF
-each, will lower it once the whole-macro benches take the extracted column (doc/notes/layout.md).
+On the extracted column the split at SAE at code 0 is 18 to 33 mV at tt and ss, and a trim step is
+9.5 to 12.5 mV at ss, 12.7 to 15.2 at tt and 16.0 to 19.1 at ff (trim_steps, signoff sim, run
+build/int/blocks). The read at ss is slower than on the 8 fF estimate, and the read energy higher
+(doc/notes/read_path.md, doc/notes/energy.md). The crossing runs are in doc/notes/crossing.md.
 
 ## Getting started
 
@@ -135,24 +130,26 @@ miss stands in signoff/pending, and this cut ends there.
 
 ## CPU time
 
-`make test` runs both configurations at once and prints the core-minutes of every bench at the end.
-The CI run took 102 minutes of wall time on 8 cores, near CI's limit of 120 minutes, and 871
-core-minutes, far above the aim of 200. Core-minutes are read from each run's wall time, so runs
-that shared the cores count high. The inverse bench now starts from stored words, which took 16 of
-its 48 cycles away (doc/notes/benches.md).
+`make test` runs both configurations at once and prints the core-minutes of every bench at the
+end. Each run reports the processor time of its own ngspice (scripts/cpu_seconds.py), so runs that
+share the cores no longer count high. The CI run took 673 core-minutes against the aim of 200:
 
 | bench | ngspice runs | core-minutes, CI run |
 |---|---|---|
-| checkerboard | 5 | 203.8 |
-| column_patterns (drawn column) | 5 | 179.4 |
-| access | 15 | 177.2 |
-| inverse | 5 | 132.3 |
-| walking | 5 | 94.3 |
-| write_margin | 500 | 28.3 |
-| leakage | 1 | 16.4 |
-| write_timing | 5 | 14.5 |
-| sa_offset | 100 | 11.0 |
-| rsnm | 500 | 9.6 |
-| energy | 1 | 3.5 |
+| access | 15 | 180.5 |
+| checkerboard | 5 | 153.2 |
+| column_patterns (column configuration) | 5 | 97.3 |
+| inverse | 5 | 83.1 |
+| walking | 5 | 71.2 |
+| write_margin | 500 | 30.1 |
+| leakage | 1 | 18.2 |
+| write_timing | 5 | 15.0 |
+| sa_offset | 100 | 12.0 |
+| rsnm | 500 | 8.3 |
+| energy | 1 | 3.8 |
 | column | 2 | 0.7 |
-| total | 1144 | 871.0 |
+| total | 1144 | 673.4 |
+
+inverse, walking and column_patterns ran by the trapezoidal rule in that run and are back on Gear,
+which needs about a quarter more time points. A whole-macro cycle costs about 32 s of processor
+time, nearly all of it in the kit's PSP device equations (doc/notes/benches.md).

@@ -127,4 +127,9 @@ trtol moves nothing here, and neither does the iteration limit, so the step is s
 | trapezoidal, reltol 1e-3 | +2.3 and +5.0 mV, +13 ps | within 18.8 ps and 29.8 ps | 5585 |
 | trapezoidal, reltol 2e-3 | +5.5 and +5.7 mV, +35 ps | | |
 
-The pattern decks without a standby (inverse, walking, column_patterns) now integrate by the trapezoidal rule, which is as close to reltol 1e-4 as Gear at the same reltol on the walking bench. The access and energy benches keep Gear, because the trapezoidal rule read a hard sf sample 230 ps late (see above), and so do the benches with a long standby, where a 500 ns step would let the trapezoidal rule ring on stiff nodes. reltol stays at 1e-3.
+The pattern decks without a standby (inverse, walking, column_patterns) then integrated by the
+trapezoidal rule in one clean-clone CI run (commit e7ccf4c). It cut their processor time, but the
+walking bench at sf_1p08V_m40C stopped at 200 ns on 'timestep too small' at a node inside the
+clock's input buffer, and the run failed. Every deck is back on Gear at reltol 1e-3, which ran the
+same bench at sf in the CI runs before. The access and energy benches never left Gear, because
+the trapezoidal rule read a hard sf sample 230 ps late (see above).

@@ -70,4 +70,18 @@ The write stack's vias on BL and BLB first sat at the same height, 0.22 um apart
 
 ## Sense timing on the extracted column
 
-The whole-macro benches still simulate the schematic column with its 8 fF estimate on each bitline. A trial with the layout key in the configuration, so that every whole-macro bench took the extracted column, showed why it is not there yet. In the access bench at tt_1p20V_25C (2 samples), no code from 0 to 6 read right on one sample, and the split at SAE was -2 to +2 mV at every code. SAE rose before either bitline had moved, because the extracted row wires add 2.6 fF a column to each RWL, about 41 fF over the array, and the row driver's long pull-up (0.8/0.35 um) brings RWL up later, while the replica's word line carries no such wire. With the replica bitline given the same 18.9 fF as a drawn bitline and the 6 fF row-wire estimate taken out of the top level, code 0 read right on both samples, but with only 2.6 to 3.8 mV of split at SAE and an access time of 2.90 ns, against 2.40 ns on the schematic. The replica's word line has to see a real row's wire and driver before the layout key goes in, and the trim steps have to be measured again on the extracted bitlines.
+A first trial with the layout key in the configuration showed that the replica fired too early on
+the drawn loads. In the access bench at tt_1p20V_25C (2 samples), no code from 0 to 6 read right on
+one sample, and the split at SAE was -2 to +2 mV at every code. SAE rose before either bitline had
+moved, because the extracted row wires add 2.6 fF a column to each RWL, about 41 fF over the
+array, and the row driver's long pull-up (0.8/0.35 um) brought RWL up late, while the replica's
+word line carried no such wire.
+
+The column schematic now carries the extracted wire loads as Cw capacitors (18.9 fF on each
+bitline, split as the extraction splits it, and each row line and column bus at its per-column
+value), and the top level adds no row-wire estimate of its own. The replica and trim delay were
+retuned on those loads and the row driver's RWL pull-up widened (replica and read path notes),
+and the configuration now names the drawn column, so every whole-macro bench simulates it
+extracted. The inverse bench names the cell nodes of its initial conditions as the extracted
+netlist has them (xcell0_q), because signoff maps schematic names onto the extracted nets only
+one level below the deck, and ngspice stops on an initial condition of an unknown node.

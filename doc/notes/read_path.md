@@ -174,6 +174,21 @@ add 6.4 nA over 16 rows.
 | fs_1p08V_85C | 31.6 mV | 137.4 mV | 3.33 ns | 3.62 ns |
 
 The split is that of the slower read, which with the faster word line is 0xFFFF at tt, ff and fs.
-The trial takes about 0.4 ns off the access at ss, so the access bench's code 1 should come
-near 3.8 ns there. It needs the row driver change, which has not been made, and its access
-bench, trim_steps and replica runs were not made.
+The trial took about 0.4 ns off the read probe's Q at ss. Its three changes are now in the
+cells, and the configuration simulates the drawn column extracted. The access bench then gave the
+figures below (signoff sim, 2 mismatch samples, extracted column, runs build/int/acc_<corner>).
+
+| corner | sample | code 0 | code 1 | picked and fused | access |
+|---|---|---|---|---|---|
+| ss_1p08V_m40C | 1 | pass, 24.9 mV | pass, 32.5 mV | 1 | 4.112 ns |
+| ss_1p08V_m40C | 2 | pass, 18.0 mV | pass, 23.5 mV | 1 | 4.110 ns |
+| tt_1p20V_25C | 1 | pass, 33.1 mV | pass, 44.0 mV | 1 | 2.815 ns |
+| tt_1p20V_25C | 2 | pass, 26.5 mV | pass, 36.0 mV | 1 | 2.818 ns |
+
+The read probe's gain did not reach the access bench, whose read at ss is 4.11 ns on the
+extracted column, 0.11 ns over the row. The probe runs on the schematic column with its Cw
+loads, and the access bench on the extracted one, so the two do not compare directly. The
+access at ss stays in signoff/pending. The attempts on the drawn loads so far are the replica
+and trim retune (4.10 to 4.14 ns, schematic column with the drawn loads) and the faster RWL
+pull-up with its retune (4.11 ns, extracted). The next candidates are SAE to Q (1.31 ns at ss)
+and the dummy decode (1.24 ns).
