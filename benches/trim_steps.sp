@@ -58,9 +58,9 @@ CwWLROW wl15 0 31.05f $ extracted WL wire of one column, 2.07 fF, times 15
 CwRWLROW rwl15 0 38.85f $ extracted RWL wire of one column, 2.59 fF, times 15
 CwFBROW fb15 0 37.35f $ extracted FB wire of one column, 2.49 fF, times 15
 CwVDDWROW vddw15 0 22.8f $ extracted VDDW wire of one column, 1.52 fF, times 15
-XN3ROW 0 wl15 0 0 sg13_lv_nmos w=0.15u l=0.7u m=15 $ N3 gates
-XN4ROW 0 rwl15 0 0 sg13_lv_nmos w=0.15u l=0.7u m=15 $ N4 gates
-XN5ROW 0 fb15 0 0 sg13_lv_nmos w=0.4u l=0.13u m=15 $ N5 gates
+CgWLROW wl15 0 23.6f $ N3 gates, 0.15 x 0.7 um at 15 fF/um2, times 15
+CgRWLROW rwl15 0 23.6f $ N4 gates, 0.15 x 0.7 um at 15 fF/um2, times 15
+CgFBROW fb15 0 11.7f $ N5 gates, 0.4 x 0.13 um at 15 fF/um2, times 15
 .ic v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0 v(xcolumn.xcell15.q2)=0
 
 .control

@@ -169,8 +169,8 @@ R17 from the review of the assisted, source-biased cell that replaced the first 
        because the read current falls about three times while an inverter slows only 1.7 times.
      - Each trim unit discharges a small load through a copy of the cell's read stack, so a step is a
        near-constant number of millivolts at every corner.
-     - trim_steps prints the millivolts of each step at every corner (on the drawn loads 9.5 to
-       12.5 mV at ss, 12.7 to 15.2 at tt, 16.0 to 19.1 at ff); row access_time_fused
+     - trim_steps prints the millivolts of each step at every corner (on the drawn loads 9.3 to
+       12.2 mV at ss, 12.5 to 14.9 at tt, 15.8 to 18.8 at ff); row access_time_fused
    * - R17
      - high
      - CI on a 2-core machine: 412 to 437 core-minutes, and more with retention runs and the extracted

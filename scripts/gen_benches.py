@@ -4,6 +4,7 @@
 import pathlib
 import tomllib
 
+import gen_block_benches
 import gen_top
 from stimulus import BITS, PERIOD_NS, WORDS, Stimulus, checkerboard, edge, inverse, preamble
 
@@ -30,12 +31,12 @@ def column_is_drawn(config=CONFIG):
     return any(cell.get("name") == "column" and "layout" in cell for cell in cells)
 
 
-def initial_words(values, drawn):
+def initial_words(stored, drawn):
     """Initial conditions that store a value in every word, in place of writes that a bench does not test."""
     # Name each node as the netlist that runs has it. signoff maps a schematic name onto the extracted
     # net only one level below the deck (xcolumn0.xcell0.q), and ngspice stops on an .ic of an unknown node.
     lines = ["", "* start with the words stored, in place of writes that this bench does not test"]
-    for word, value in enumerate(values):
+    for word, value in sorted(stored.items()):
         nodes = []
         for bit in range(BITS):
             cell = f"xdut.xcolumn{bit}.xcell{word}" + ("_" if drawn else ".")
@@ -45,16 +46,16 @@ def initial_words(values, drawn):
     return lines
 
 
-def pattern_deck(name, title, stimulus, initial=None, drawn=False):
+def pattern_deck(name, title, stimulus, drawn=False):
     """The macro under the vectors; scripts/pattern_check.py judges the waveforms."""
     standby = bool(stimulus.restarts())
     paces = stimulus.paces() if standby else ()
     step = STANDBY_MAX_STEP_NS if standby else MAX_STEP_NS
     probes = (["v(vdd)", "v(xdut.vssa)"] + [f"v(q{bit})" for bit in range(BITS)]
               + [f"v(xdut.wl{row})" for row in range(WORDS)])
-    lines = preamble(title, vectors_path(name), GENERATOR, paces=paces, ramp=initial is None)
-    if initial is not None:
-        lines += initial_words(initial, drawn)
+    lines = preamble(title, vectors_path(name), GENERATOR, paces=paces, ramp=not stimulus.stored)
+    if stimulus.stored:
+        lines += initial_words(stimulus.stored, drawn)
     lines += ["", ".control", "save " + " ".join(probes),
               f"tran 50p {stimulus.end_ns:g}n 0 {step:g}n",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
@@ -137,7 +138,7 @@ def patterns():
     read_all(stimulus, board)
     stimulus.stop(RETENTION_STANDBY_NS)
     read_all(stimulus, board)
-    found["checkerboard"] = ("checkerboard with retention", stimulus, None)
+    found["checkerboard"] = ("checkerboard with retention", stimulus)
 
     # Overwrite each word of a stored checkerboard with its inverse, and read it at once
     stimulus = Stimulus(stored=dict(enumerate(board)))
@@ -145,27 +146,27 @@ def patterns():
     for word, value in enumerate(board):
         stimulus.write(word, inverse(value))
         stimulus.read(word, inverse(value))
-    found["inverse"] = ("inverse checkerboard", stimulus, board)
+    found["inverse"] = ("inverse checkerboard", stimulus)
 
     diagonal = [1 << word for word in range(WORDS)]
     stimulus = Stimulus()
     write_all(stimulus, diagonal)
     read_all(stimulus, diagonal)
-    found["walking"] = ("diagonal walking one", stimulus, None)
+    found["walking"] = ("diagonal walking one", stimulus)
     return found
 
 
 # Load that each of the other 15 columns hangs on a shared line: its gate area, um2, at 15 fF/um2
-# with overlaps, and its own wire, fF, as the extracted column gives it
+# with overlaps, and its own wire as cells/column.sp carries it from the extraction
 COLUMN_GATE_UM2 = {"WL": 0.15 * 0.7, "RWL": 0.15 * 0.7, "FB": 0.4 * 0.13, "VDDW": 0.0,
                    "PCHB": (0.8 + 0.8 + 0.5) * 0.18, "WEN": 1.2 * 0.13,
                    "SAE": (0.8 + 0.8 + 0.4 + 0.4 + 0.3 + 0.3) * 0.13}
-COLUMN_WIRE_FF = {"WL": 2.07, "RWL": 2.59, "FB": 2.49, "VDDW": 1.52, "PCHB": 1.99, "WEN": 1.62, "SAE": 4.43}
 GATE_FF_PER_UM2 = 15.0
 
 
 def column_load_ff(wire):
-    return (WORDS - 1) * (COLUMN_GATE_UM2[wire] * GATE_FF_PER_UM2 + COLUMN_WIRE_FF[wire])
+    own = gen_block_benches.column_wires()[wire + "0" if wire in ("WL", "RWL", "FB", "VDDW") else wire][2]
+    return (WORDS - 1) * (COLUMN_GATE_UM2[wire] * GATE_FF_PER_UM2 + own)
 
 
 def column_slice():
@@ -218,8 +219,8 @@ def render():
     """Every file this script writes, by its name under benches/."""
     files = {}
     drawn = column_is_drawn()
-    for name, (title, stimulus, initial) in patterns().items():
-        files[f"{name}.sp"] = pattern_deck(name, title, stimulus, initial, drawn)
+    for name, (title, stimulus) in patterns().items():
+        files[f"{name}.sp"] = pattern_deck(name, title, stimulus, drawn)
         files[f"{name}.vec"] = stimulus.vectors(title, GENERATOR)
     for name, title, make in (("leakage", "standby leakage", leakage_deck), ("energy", "read and write energy", energy_deck),
                               ("column_patterns", "column under the three patterns", column_deck)):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Array bias and block leakage benches"""
 
+import functools
 import pathlib
 import re
 
@@ -20,6 +21,7 @@ BLOCK_SUPPLIES = [("control", "vvddc", "VDDC"), ("row_decoder", "vvddr", "VDDR")
                   ("precharge", "vvddpc", "VDDPC"), ("cells", "vvdda", "VDDA"), ("array_bias", "vvddb", "VDDB")]
 
 
+@functools.cache
 def column_wires():
     # read the extracted wire loads of one column, so that the benches follow the drawn column
     column = (pathlib.Path(__file__).resolve().parent.parent / "cells" / "column.sp").read_text()

@@ -73,8 +73,8 @@ def test_inverse_deck_starts_with_the_checkerboard_stored():
 
 
 def test_stored_words_follow_the_netlist_that_runs(tmp_path):
-    schematic = "\n".join(gen_benches.initial_words([stimulus.checkerboard(word) for word in range(16)], False))
-    drawn = "\n".join(gen_benches.initial_words([stimulus.checkerboard(word) for word in range(16)], True))
+    schematic = "\n".join(gen_benches.initial_words({word: stimulus.checkerboard(word) for word in range(16)}, False))
+    drawn = "\n".join(gen_benches.initial_words({word: stimulus.checkerboard(word) for word in range(16)}, True))
     assert "v(xdut.xcolumn1.xcell0.q)={vdd} " in schematic and "xcell0_q" not in schematic
     assert "v(xdut.xcolumn1.xcell0_q)={vdd} " in drawn and "xcell0.q" not in drawn
     config = tmp_path / "config.toml"

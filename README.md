@@ -97,8 +97,8 @@ faults were caught.
 | model_split, trim rows | | not built | | |
 
 On the extracted column the split at SAE at code 0 is 18 to 33 mV at tt and ss, and a trim step is
-9.5 to 12.5 mV at ss, 12.7 to 15.2 at tt and 16.0 to 19.1 at ff (trim_steps, signoff sim, run
-build/int/blocks). The read at ss is slower than on the 8 fF estimate, and the read energy higher
+9.3 to 12.2 mV at ss, 12.5 to 14.9 at tt and 15.8 to 18.8 at ff (trim_steps, signoff sim, run
+build/int/blocks2). The read at ss is slower than on the 8 fF estimate, and the read energy higher
 (doc/notes/read_path.md, doc/notes/energy.md). The crossing runs are in doc/notes/crossing.md.
 
 ## Getting started

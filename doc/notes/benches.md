@@ -133,3 +133,12 @@ walking bench at sf_1p08V_m40C stopped at 200 ns on 'timestep too small' at a no
 clock's input buffer, and the run failed. Every deck is back on Gear at reltol 1e-3, which ran the
 same bench at sf in the CI runs before. The access and energy benches never left Gear, because
 the trapezoidal rule read a hard sf sample 230 ps late (see above).
+
+## Gate loads typed with a multiplier
+
+The replica and trim_steps decks first loaded their row with the gates of the other 15 columns as
+one transistor each with m=15. ngspice can drop the multiplier of a kit subcircuit device, and
+the 15 copies would share one mismatch draw, so the figures rested on a load that may not have
+been there. Those gates are now capacitors at 15 fF/um2 of gate area, as the column pattern
+bench already loads its shared lines. The trim steps moved by under 3% (trim_steps at all five
+corners, signoff sim, runs build/int/blocks and build/int/blocks2).

@@ -80,17 +80,11 @@ no longer follows it.
 
 ## Settling the bench
 
-The bench generator is not part of this block's files, so the bench is unchanged. The following
-would make its figure a settled one:
-
-- Take the late sample of each standby before the next input change, for example 1 ns before it
-  (50174 ns for the first standby), so that the figure is the standby it names.
-- Take the early sample of the first standby at 25 us instead of 5 us, or hold the first standby
-  for 100 us. After the power-up, VSSA climbs for about 30 us at ff hot while the clamp's gate
-  charges through its two diodes, and Q2 of every stored 0 falls by about 17 mV over the same
-  time, which raises the P2 current. Both are slow nodes of the design, not of the bench.
-- If the row is meant to cover a standby with the inputs moved, as at 50179 ns, judge that as a
-  third state of its own, with its own settled samples.
+The leakage bench now takes the late sample of each standby 1 ns before the next access's inputs
+move (50174 ns for the first standby), and the early sample half way through the standby (25 us),
+so that its drift compares the two halves of one settled state. On the cells of this cut it gives
+1.40 nA a bit with every bit 0 and 1.42 with every bit 1, both with a drift below 0.2 %
+(signoff sim, run build/int/leak, and the CI run of e7ccf4c).
 
 ## Where the current goes
 
