@@ -8,8 +8,9 @@ export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all generate test unit signoff bench crossing clean
 
-# Main job: the whole macro writes and reads a checkerboard at typical
-all: generate
+# Main job: the whole macro writes and reads a checkerboard at typical, on the drawn column
+all: generate layout
+	@echo "== checkerboard on the whole macro at $(CORNER), about 30 minutes on one core"
 	$(SIGNOFF) sim signoff/sram16x16.toml checkerboard --corner $(CORNER)
 
 generate:
@@ -18,14 +19,14 @@ generate:
 	$(PYTHON) scripts/gen_block_benches.py
 
 # One bench at one corner while designing: make bench BENCH=rsnm CORNER=fs_1p08V_85C
-bench:
+bench: layout
 	$(SIGNOFF) sim signoff/sram16x16.toml $(BENCH) --corner $(CORNER)
 
 # Crossings of the corners: slow and hot, fast and cold, fast at low supply (doc/notes/crossing.md)
 CROSSINGS := ss_1p08V_m40C:temp=85 ff_1p32V_85C:temp=-40 ff_1p32V_85C:vdd=1.08
 CROSSING_BENCHES := write_timing column replica trim_steps array_bias checkerboard
 CROSSING_SAMPLED := rsnm write_margin sa_offset
-crossing:
+crossing: layout
 	@for crossing in $(CROSSINGS); do \
 		corner=$${crossing%%:*}; at=$${crossing#*:}; \
 		for bench in $(CROSSING_BENCHES) $(CROSSING_SAMPLED); do \

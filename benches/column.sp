@@ -57,6 +57,10 @@ let read_one = q_one gt half
 let read_zero = q_zero gt half
 print read_one read_zero
 
+* count the wrong reads
+let errors = (1 - read_one) + read_zero
+print errors
+
 * time SAE to Q in both reads
 meas tran sae_one when v(sae)=$&half rise=1
 meas tran sae_zero when v(sae)=$&half rise=2

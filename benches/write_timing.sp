@@ -9,36 +9,56 @@
 Vmacro VDD 0 pwl(0 0 5n {vdd})
 Vbuffers VDDIO 0 pwl(0 0 5n {vdd})
 
-* clock at 100 MHz; a read of row 5, a write of row 4, then an idle cycle
-Vclk CLK_SRC 0 pwl(0 0 9.95n 0 10.05n {vdd} 14.95n {vdd} 15.05n 0 19.95n 0 20.05n {vdd} 24.95n {vdd} 25.05n 0 29.95n 0 30.05n {vdd} 34.95n {vdd} 35.05n 0)
-Ven EN_SRC 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
-Vwe WE_SRC 0 pwl(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0)
-Va0 A0_SRC 0 pwl(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0)
-Va2 A2_SRC 0 pwl(0 0 5n 0 5.1n {vdd})
-Vd1 ONE_SRC 0 pwl(0 0 5n 0 5.1n {vdd})
+* clock at 100 MHz: a read of row 5, writes of rows 4 and 6, a read of row 4, then an idle edge
+* Every input takes its value 1.0 ns before an edge, holds it until 0.2 ns after, and is the
+* complement in between, so each figure is taken at the setup and hold limits.
+Vclk CLK_SRC 0 pwl(0 0 9.95n 0 10.05n {vdd} 14.95n {vdd} 15.05n 0 19.95n 0 20.05n {vdd} 24.95n {vdd} 25.05n 0 29.95n 0 30.05n {vdd} 34.95n {vdd} 35.05n 0 39.95n 0 40.05n {vdd} 44.95n {vdd} 45.05n 0 49.95n 0 50.05n {vdd})
+Ven EN_SRC 0 pwl(0 0 5n 0 5.1n 0 8.95n 0 9.05n {vdd} 10.15n {vdd} 10.25n 0 18.95n 0 19.05n {vdd} 20.15n {vdd} 20.25n 0 28.95n 0 29.05n {vdd} 30.15n {vdd} 30.25n 0 38.95n 0 39.05n {vdd} 40.15n {vdd} 40.25n 0 50.15n 0 50.25n {vdd})
+Vwe WE_SRC 0 pwl(0 0 5n 0 5.1n {vdd} 8.95n {vdd} 9.05n 0 10.15n 0 10.25n {vdd} 20.15n {vdd} 20.25n 0 28.95n 0 29.05n {vdd} 30.15n {vdd} 30.25n 0 40.15n 0 40.25n {vdd} 48.95n {vdd} 49.05n 0 50.15n 0 50.25n {vdd})
+Va0 A0_SRC 0 pwl(0 0 5n 0 5.1n 0 8.95n 0 9.05n {vdd} 10.15n {vdd} 10.25n 0 20.15n 0 20.25n {vdd} 28.95n {vdd} 29.05n 0 30.15n 0 30.25n {vdd} 38.95n {vdd} 39.05n 0 40.15n 0 40.25n {vdd} 50.15n {vdd} 50.25n 0)
+Va1 A1_SRC 0 pwl(0 0 5n 0 5.1n {vdd} 8.95n {vdd} 9.05n 0 10.15n 0 10.25n {vdd} 18.95n {vdd} 19.05n 0 20.15n 0 20.25n {vdd} 30.15n {vdd} 30.25n 0 40.15n 0 40.25n {vdd} 48.95n {vdd} 49.05n 0 50.15n 0 50.25n {vdd})
+Va2 A2_SRC 0 pwl(0 0 5n 0 5.1n 0 8.95n 0 9.05n {vdd} 10.15n {vdd} 10.25n 0 18.95n 0 19.05n {vdd} 20.15n {vdd} 20.25n 0 28.95n 0 29.05n {vdd} 30.15n {vdd} 30.25n 0 38.95n 0 39.05n {vdd} 40.15n {vdd} 40.25n 0 50.15n 0 50.25n {vdd})
+Va3 A3_SRC 0 pwl(0 0 5n 0 5.1n {vdd} 8.95n {vdd} 9.05n 0 10.15n 0 10.25n {vdd} 18.95n {vdd} 19.05n 0 20.15n 0 20.25n {vdd} 28.95n {vdd} 29.05n 0 30.15n 0 30.25n {vdd} 38.95n {vdd} 39.05n 0 40.15n 0 40.25n {vdd} 50.15n {vdd} 50.25n 0)
+Vd0 D0_SRC 0 pwl(0 0 5n 0 5.1n 0 8.95n 0 9.05n {vdd} 10.15n {vdd} 10.25n 0 20.15n 0 20.25n {vdd} 30.15n {vdd} 30.25n 0 38.95n 0 39.05n {vdd} 40.15n {vdd} 40.25n 0 50.15n 0 50.25n {vdd})
+Vd1 D1_SRC 0 pwl(0 0 5n 0 5.1n 0 8.95n 0 9.05n {vdd} 10.15n {vdd} 10.25n 0 18.95n 0 19.05n {vdd} 20.15n {vdd} 20.25n 0 28.95n 0 29.05n {vdd} 30.15n {vdd} 30.25n 0 38.95n 0 39.05n {vdd} 40.15n {vdd} 40.25n 0 50.15n 0 50.25n {vdd})
+Vd2 D2_SRC 0 pwl(0 0 5n 0 5.1n 0 8.95n 0 9.05n {vdd} 10.15n {vdd} 10.25n 0 20.15n 0 20.25n {vdd} 28.95n {vdd} 29.05n 0 30.15n 0 30.25n {vdd} 40.15n {vdd} 40.25n 0 50.15n 0 50.25n {vdd})
+Vd3 D3_SRC 0 pwl(0 0 5n 0 5.1n 0 8.95n 0 9.05n {vdd} 10.15n {vdd} 10.25n 0 18.95n 0 19.05n {vdd} 20.15n {vdd} 20.25n 0 30.15n 0 30.25n {vdd} 40.15n {vdd} 40.25n 0 50.15n 0 50.25n {vdd})
+Vd4 D4_SRC 0 pwl(0 0 5n 0 5.1n {vdd} 8.95n {vdd} 9.05n 0 10.15n 0 10.25n {vdd} 18.95n {vdd} 19.05n 0 20.15n 0 20.25n {vdd} 30.15n {vdd} 30.25n 0 38.95n 0 39.05n {vdd} 40.15n {vdd} 40.25n 0 50.15n 0 50.25n {vdd})
+Vd5 D5_SRC 0 pwl(0 0 5n 0 5.1n {vdd} 8.95n {vdd} 9.05n 0 10.15n 0 10.25n {vdd} 20.15n {vdd} 20.25n 0 28.95n 0 29.05n {vdd} 30.15n {vdd} 30.25n 0 38.95n 0 39.05n {vdd} 40.15n {vdd} 40.25n 0 50.15n 0 50.25n {vdd})
+Vd6 D6_SRC 0 pwl(0 0 5n 0 5.1n {vdd} 8.95n {vdd} 9.05n 0 10.15n 0 10.25n {vdd} 18.95n {vdd} 19.05n 0 20.15n 0 20.25n {vdd} 28.95n {vdd} 29.05n 0 30.15n 0 30.25n {vdd} 40.15n {vdd} 40.25n 0 50.15n 0 50.25n {vdd})
+Vd7 D7_SRC 0 pwl(0 0 5n 0 5.1n {vdd} 8.95n {vdd} 9.05n 0 10.15n 0 10.25n {vdd} 20.15n {vdd} 20.25n 0 30.15n 0 30.25n {vdd} 40.15n {vdd} 40.25n 0 50.15n 0 50.25n {vdd})
+Vd8 D8_SRC 0 pwl(0 0 5n 0 5.1n 0 8.95n 0 9.05n {vdd} 10.15n {vdd} 10.25n 0 20.15n 0 20.25n {vdd} 30.15n {vdd} 30.25n 0 38.95n 0 39.05n {vdd} 40.15n {vdd} 40.25n 0 50.15n 0 50.25n {vdd})
+Vd9 D9_SRC 0 pwl(0 0 5n 0 5.1n 0 8.95n 0 9.05n {vdd} 10.15n {vdd} 10.25n 0 18.95n 0 19.05n {vdd} 20.15n {vdd} 20.25n 0 28.95n 0 29.05n {vdd} 30.15n {vdd} 30.25n 0 38.95n 0 39.05n {vdd} 40.15n {vdd} 40.25n 0 50.15n 0 50.25n {vdd})
+Vd10 D10_SRC 0 pwl(0 0 5n 0 5.1n 0 8.95n 0 9.05n {vdd} 10.15n {vdd} 10.25n 0 20.15n 0 20.25n {vdd} 28.95n {vdd} 29.05n 0 30.15n 0 30.25n {vdd} 40.15n {vdd} 40.25n 0 50.15n 0 50.25n {vdd})
+Vd11 D11_SRC 0 pwl(0 0 5n 0 5.1n 0 8.95n 0 9.05n {vdd} 10.15n {vdd} 10.25n 0 18.95n 0 19.05n {vdd} 20.15n {vdd} 20.25n 0 30.15n 0 30.25n {vdd} 40.15n {vdd} 40.25n 0 50.15n 0 50.25n {vdd})
+Vd12 D12_SRC 0 pwl(0 0 5n 0 5.1n {vdd} 8.95n {vdd} 9.05n 0 10.15n 0 10.25n {vdd} 18.95n {vdd} 19.05n 0 20.15n 0 20.25n {vdd} 30.15n {vdd} 30.25n 0 38.95n 0 39.05n {vdd} 40.15n {vdd} 40.25n 0 50.15n 0 50.25n {vdd})
+Vd13 D13_SRC 0 pwl(0 0 5n 0 5.1n {vdd} 8.95n {vdd} 9.05n 0 10.15n 0 10.25n {vdd} 20.15n {vdd} 20.25n 0 28.95n 0 29.05n {vdd} 30.15n {vdd} 30.25n 0 38.95n 0 39.05n {vdd} 40.15n {vdd} 40.25n 0 50.15n 0 50.25n {vdd})
+Vd14 D14_SRC 0 pwl(0 0 5n 0 5.1n {vdd} 8.95n {vdd} 9.05n 0 10.15n 0 10.25n {vdd} 18.95n {vdd} 19.05n 0 20.15n 0 20.25n {vdd} 28.95n {vdd} 29.05n 0 30.15n 0 30.25n {vdd} 40.15n {vdd} 40.25n 0 50.15n 0 50.25n {vdd})
+Vd15 D15_SRC 0 pwl(0 0 5n 0 5.1n {vdd} 8.95n {vdd} 9.05n 0 10.15n 0 10.25n {vdd} 20.15n {vdd} 20.25n 0 30.15n 0 30.25n {vdd} 40.15n {vdd} 40.25n 0 50.15n 0 50.25n {vdd})
+Vone ONE_SRC 0 pwl(0 0 5n 0 5.1n {vdd})
 Xbufclk CLK CLK_SRC VDDIO 0 sg13g2_buf_4
 Xbufen EN EN_SRC VDDIO 0 sg13g2_buf_4
 Xbufwe WE WE_SRC VDDIO 0 sg13g2_buf_4
 Xbufa0 A0 A0_SRC VDDIO 0 sg13g2_buf_4
-Xbufa1 A1 0 VDDIO 0 sg13g2_buf_4
+Xbufa1 A1 A1_SRC VDDIO 0 sg13g2_buf_4
 Xbufa2 A2 A2_SRC VDDIO 0 sg13g2_buf_4
-Xbufa3 A3 0 VDDIO 0 sg13g2_buf_4
-Xbufd0 D0 0 VDDIO 0 sg13g2_buf_4
-Xbufd1 D1 ONE_SRC VDDIO 0 sg13g2_buf_4
-Xbufd2 D2 0 VDDIO 0 sg13g2_buf_4
-Xbufd3 D3 ONE_SRC VDDIO 0 sg13g2_buf_4
-Xbufd4 D4 0 VDDIO 0 sg13g2_buf_4
-Xbufd5 D5 ONE_SRC VDDIO 0 sg13g2_buf_4
-Xbufd6 D6 0 VDDIO 0 sg13g2_buf_4
-Xbufd7 D7 ONE_SRC VDDIO 0 sg13g2_buf_4
-Xbufd8 D8 0 VDDIO 0 sg13g2_buf_4
-Xbufd9 D9 ONE_SRC VDDIO 0 sg13g2_buf_4
-Xbufd10 D10 0 VDDIO 0 sg13g2_buf_4
-Xbufd11 D11 ONE_SRC VDDIO 0 sg13g2_buf_4
-Xbufd12 D12 0 VDDIO 0 sg13g2_buf_4
-Xbufd13 D13 ONE_SRC VDDIO 0 sg13g2_buf_4
-Xbufd14 D14 0 VDDIO 0 sg13g2_buf_4
-Xbufd15 D15 ONE_SRC VDDIO 0 sg13g2_buf_4
+Xbufa3 A3 A3_SRC VDDIO 0 sg13g2_buf_4
+Xbufd0 D0 D0_SRC VDDIO 0 sg13g2_buf_4
+Xbufd1 D1 D1_SRC VDDIO 0 sg13g2_buf_4
+Xbufd2 D2 D2_SRC VDDIO 0 sg13g2_buf_4
+Xbufd3 D3 D3_SRC VDDIO 0 sg13g2_buf_4
+Xbufd4 D4 D4_SRC VDDIO 0 sg13g2_buf_4
+Xbufd5 D5 D5_SRC VDDIO 0 sg13g2_buf_4
+Xbufd6 D6 D6_SRC VDDIO 0 sg13g2_buf_4
+Xbufd7 D7 D7_SRC VDDIO 0 sg13g2_buf_4
+Xbufd8 D8 D8_SRC VDDIO 0 sg13g2_buf_4
+Xbufd9 D9 D9_SRC VDDIO 0 sg13g2_buf_4
+Xbufd10 D10 D10_SRC VDDIO 0 sg13g2_buf_4
+Xbufd11 D11 D11_SRC VDDIO 0 sg13g2_buf_4
+Xbufd12 D12 D12_SRC VDDIO 0 sg13g2_buf_4
+Xbufd13 D13 D13_SRC VDDIO 0 sg13g2_buf_4
+Xbufd14 D14 D14_SRC VDDIO 0 sg13g2_buf_4
+Xbufd15 D15 D15_SRC VDDIO 0 sg13g2_buf_4
 Xbuftrim0 TRIM0 ONE_SRC VDDIO 0 sg13g2_buf_4
 Xbuftrim1 TRIM1 0 VDDIO 0 sg13g2_buf_4
 Xbuftrim2 TRIM2 0 VDDIO 0 sg13g2_buf_4
@@ -302,7 +322,9 @@ Xtrim RDONE TRIM0 TRIM1 TRIM2 SAET VDD 0 trim_delay
 .control
 save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(fb4) v(vdd) v(rdp) v(wrw) v(xrow4.sel) v(xrow5.sel) v(vddw4) v(vddw5) v(pchb) v(xcontrol.xwrite_timer.tendb)
 save v(vddw0) v(vddw1) v(vddw2) v(vddw3) v(vddw6) v(vddw7) v(vddw8) v(vddw9) v(vddw10) v(vddw11) v(vddw12) v(vddw13) v(vddw14) v(vddw15)
-tran 5p 36n
+save v(clk) v(d1) v(wrp) v(xcontrol.rstb) v(xcontrol.enr) v(xcontrol.wer) v(ar0) v(ar1) v(ar2) v(ar3)
+save v(dr0) v(dr1) v(dr2) v(dr3) v(dr4) v(dr5) v(dr6) v(dr7) v(dr8) v(dr9) v(dr10) v(dr11) v(dr12) v(dr13) v(dr14) v(dr15)
+tran 5p 50.5n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
 * write pulse and feedback cut of the written row
@@ -431,6 +453,226 @@ if read_margin_s gt 0
 end
 echo "write_decode_margin_ns = $&write_decode_margin_ns"
 echo "deselect_margin_ns = $&deselect_margin_ns"
+
+* deck inputs at the pins: setup and hold of D1 around the write edge at 20 ns
+let setup_s = -1
+let hold_s = -1
+meas tran setup_s trig v(d1) val=$&half rise=1 td=18n targ v(clk) val=$&half rise=2
+meas tran hold_s trig v(clk) val=$&half rise=2 targ v(d1) val=$&half fall=1 td=20n
+let input_setup_ns = setup_s * 1e9
+let input_hold_ns = hold_s * 1e9
+echo "input_setup_ns = $&input_setup_ns"
+echo "input_hold_ns = $&input_hold_ns"
+
+* clock edges at the pin
+meas tran edge1 when v(clk)=$&half rise=1
+meas tran edge2 when v(clk)=$&half rise=2
+meas tran edge3 when v(clk)=$&half rise=3
+meas tran edge4 when v(clk)=$&half rise=4
+meas tran edge5 when v(clk)=$&half rise=5
+
+* latch reset back high before the next edge, each access; an access without its reset scores -1
+let write_cycle_slack_ns = 10
+let fall_s = -1
+let rise_s = -1
+meas tran fall_s when v(xcontrol.rstb)=$&half fall=1 td=$&edge1
+let rise_s = 1
+meas tran rise_s when v(xcontrol.rstb)=$&half rise=1 td=$&fall_s
+let slack = -1
+if fall_s gt edge1
+  let slack = (edge2 - rise_s) * 1e9
+end
+echo "read_slack_ns = $&slack"
+let write_cycle_slack_ns = 0.5 * (write_cycle_slack_ns + slack - abs(write_cycle_slack_ns - slack))
+let fall_s = -1
+meas tran fall_s when v(xcontrol.rstb)=$&half fall=1 td=$&edge2
+let rise_s = 1
+meas tran rise_s when v(xcontrol.rstb)=$&half rise=1 td=$&fall_s
+let slack = -1
+if fall_s gt edge2
+  let slack = (edge3 - rise_s) * 1e9
+end
+echo "write_slack_ns = $&slack"
+let write_cycle_slack_ns = 0.5 * (write_cycle_slack_ns + slack - abs(write_cycle_slack_ns - slack))
+let fall_s = -1
+meas tran fall_s when v(xcontrol.rstb)=$&half fall=1 td=$&edge3
+let rise_s = 1
+meas tran rise_s when v(xcontrol.rstb)=$&half rise=1 td=$&fall_s
+let slack = -1
+if fall_s gt edge3
+  let slack = (edge4 - rise_s) * 1e9
+end
+echo "second_write_slack_ns = $&slack"
+let write_cycle_slack_ns = 0.5 * (write_cycle_slack_ns + slack - abs(write_cycle_slack_ns - slack))
+let fall_s = -1
+meas tran fall_s when v(xcontrol.rstb)=$&half fall=1 td=$&edge4
+let rise_s = 1
+meas tran rise_s when v(xcontrol.rstb)=$&half rise=1 td=$&fall_s
+let slack = -1
+if fall_s gt edge4
+  let slack = (edge5 - rise_s) * 1e9
+end
+echo "read_after_write_slack_ns = $&slack"
+let write_cycle_slack_ns = 0.5 * (write_cycle_slack_ns + slack - abs(write_cycle_slack_ns - slack))
+echo "write_cycle_slack_ns = $&write_cycle_slack_ns"
+
+* write timer back at rest before the next edge, both writes
+let timer_slack_ns = 10
+let fall_s = -1
+meas tran fall_s when v(xcontrol.xwrite_timer.tendb)=$&half fall=1 td=$&edge2
+let rise_s = 1
+meas tran rise_s when v(xcontrol.xwrite_timer.tendb)=$&half rise=1 td=$&fall_s
+let slack = -1
+if fall_s gt edge2
+  let slack = (edge3 - rise_s) * 1e9
+end
+let timer_slack_ns = 0.5 * (timer_slack_ns + slack - abs(timer_slack_ns - slack))
+let fall_s = -1
+meas tran fall_s when v(xcontrol.xwrite_timer.tendb)=$&half fall=1 td=$&edge3
+let rise_s = 1
+meas tran rise_s when v(xcontrol.xwrite_timer.tendb)=$&half rise=1 td=$&fall_s
+let slack = -1
+if fall_s gt edge3
+  let slack = (edge4 - rise_s) * 1e9
+end
+let timer_slack_ns = 0.5 * (timer_slack_ns + slack - abs(timer_slack_ns - slack))
+echo "timer_slack_ns = $&timer_slack_ns"
+
+* write pulse of the second of two back-to-back writes
+let second_s = -1
+meas tran second_s trig v(wl6) val=$&half rise=1 td=29n targ v(wl6) val=$&half fall=1 td=29n
+let second_wrp_ns = second_s * 1e9
+echo "second_wrp_ns = $&second_wrp_ns"
+
+* registers of every access, 2 ns after its edge
+let register_errors = 0
+meas tran sample find v(xcontrol.enr) at=12n
+let register_errors = register_errors + abs((sample gt half) - 1)
+meas tran sample find v(xcontrol.wer) at=12n
+let register_errors = register_errors + abs((sample gt half) - 0)
+meas tran sample find v(ar0) at=12n
+let register_errors = register_errors + abs((sample gt half) - 1)
+meas tran sample find v(ar1) at=12n
+let register_errors = register_errors + abs((sample gt half) - 0)
+meas tran sample find v(ar2) at=12n
+let register_errors = register_errors + abs((sample gt half) - 1)
+meas tran sample find v(ar3) at=12n
+let register_errors = register_errors + abs((sample gt half) - 0)
+meas tran sample find v(xcontrol.enr) at=22n
+let register_errors = register_errors + abs((sample gt half) - 1)
+meas tran sample find v(xcontrol.wer) at=22n
+let register_errors = register_errors + abs((sample gt half) - 1)
+meas tran sample find v(ar0) at=22n
+let register_errors = register_errors + abs((sample gt half) - 0)
+meas tran sample find v(ar1) at=22n
+let register_errors = register_errors + abs((sample gt half) - 0)
+meas tran sample find v(ar2) at=22n
+let register_errors = register_errors + abs((sample gt half) - 1)
+meas tran sample find v(ar3) at=22n
+let register_errors = register_errors + abs((sample gt half) - 0)
+meas tran sample find v(xcontrol.enr) at=32n
+let register_errors = register_errors + abs((sample gt half) - 1)
+meas tran sample find v(xcontrol.wer) at=32n
+let register_errors = register_errors + abs((sample gt half) - 1)
+meas tran sample find v(ar0) at=32n
+let register_errors = register_errors + abs((sample gt half) - 0)
+meas tran sample find v(ar1) at=32n
+let register_errors = register_errors + abs((sample gt half) - 1)
+meas tran sample find v(ar2) at=32n
+let register_errors = register_errors + abs((sample gt half) - 1)
+meas tran sample find v(ar3) at=32n
+let register_errors = register_errors + abs((sample gt half) - 0)
+meas tran sample find v(xcontrol.enr) at=42n
+let register_errors = register_errors + abs((sample gt half) - 1)
+meas tran sample find v(xcontrol.wer) at=42n
+let register_errors = register_errors + abs((sample gt half) - 0)
+meas tran sample find v(ar0) at=42n
+let register_errors = register_errors + abs((sample gt half) - 0)
+meas tran sample find v(ar1) at=42n
+let register_errors = register_errors + abs((sample gt half) - 0)
+meas tran sample find v(ar2) at=42n
+let register_errors = register_errors + abs((sample gt half) - 1)
+meas tran sample find v(ar3) at=42n
+let register_errors = register_errors + abs((sample gt half) - 0)
+* data registers as the write pulse of edge 20 starts
+let opened = -1
+meas tran opened when v(wrp)=$&half rise=1 td=20n
+if opened lt 20e-9
+  let register_errors = register_errors + 16
+else
+  meas tran sample find v(dr0) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 0)
+  meas tran sample find v(dr1) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 1)
+  meas tran sample find v(dr2) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 0)
+  meas tran sample find v(dr3) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 1)
+  meas tran sample find v(dr4) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 0)
+  meas tran sample find v(dr5) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 1)
+  meas tran sample find v(dr6) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 0)
+  meas tran sample find v(dr7) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 1)
+  meas tran sample find v(dr8) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 0)
+  meas tran sample find v(dr9) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 1)
+  meas tran sample find v(dr10) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 0)
+  meas tran sample find v(dr11) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 1)
+  meas tran sample find v(dr12) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 0)
+  meas tran sample find v(dr13) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 1)
+  meas tran sample find v(dr14) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 0)
+  meas tran sample find v(dr15) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 1)
+end
+* data registers as the write pulse of edge 30 starts
+let opened = -1
+meas tran opened when v(wrp)=$&half rise=1 td=30n
+if opened lt 30e-9
+  let register_errors = register_errors + 16
+else
+  meas tran sample find v(dr0) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 1)
+  meas tran sample find v(dr1) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 1)
+  meas tran sample find v(dr2) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 0)
+  meas tran sample find v(dr3) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 0)
+  meas tran sample find v(dr4) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 1)
+  meas tran sample find v(dr5) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 1)
+  meas tran sample find v(dr6) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 0)
+  meas tran sample find v(dr7) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 0)
+  meas tran sample find v(dr8) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 1)
+  meas tran sample find v(dr9) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 1)
+  meas tran sample find v(dr10) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 0)
+  meas tran sample find v(dr11) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 0)
+  meas tran sample find v(dr12) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 1)
+  meas tran sample find v(dr13) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 1)
+  meas tran sample find v(dr14) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 0)
+  meas tran sample find v(dr15) at=$&opened
+  let register_errors = register_errors + abs((sample gt half) - 0)
+end
+echo "register_errors = $&register_errors"
 
 * report the run's processor time
 shell python3 $ROOT/scripts/cpu_seconds.py

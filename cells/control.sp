@@ -1,10 +1,21 @@
 * control
 
 * rising-edge register, static, transmission-gate master and slave; M is the master node
+* D reaches the master through two slow inverters, so a D that changes 0.2 ns after the edge
+* stays out of a master that the clock buffer closes late.
 .subckt control_register D CK CKB Q M VDD VSS
+
+* input delay
+XDL1N1 dl_1 D dl1_s VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, off for D low
+XDL1N2 dl1_s D VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ series, sized with the stack
+XDL1P dl_1 D VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, hold delay, off for D high
+XDL2N1 d_late dl_1 dl2_s VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, off for D high
+XDL2N2 dl2_s dl_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ series, sized with the stack
+XDL2P d_late dl_1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, hold delay, off for D low
+
 * master, open while CK is low
-XT1N M CKB D VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, light load on the input pin
-XT1P M CK D VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, light load on the input pin
+XT1N M CKB d_late VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
+XT1P M CK d_late VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 XI1N1 MB M i1n VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ stacked pull-down, leaks a fifth of one device
 XI1N2 i1n M VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ stacked pull-down
 XI1P MB M VDD VDD sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives the slave node, off for D high
@@ -26,19 +37,70 @@ XI3N Q S VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.0
 XI3P Q S VDD VDD sg13_lv_pmos w=0.4u l=0.3u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ output, off for Q low
 .ends control_register
 
-* data register, control_register with a slower, stacked slave, and its output forced low outside
-* the write window
-* Q is low unless WRWB is low, so both write-driver devices are off between accesses.
-.subckt data_register D CK CKB WRWB Q M VDD VSS
-XT1N M CKB D VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, light load on the input pin
-XT1P M CK D VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, light load on the input pin
+* enable and write enable register, control_register with a stronger input delay
+* The master node drives the set pulse, the data clock and the footer latch, so it must settle
+* well ahead of the edge through the transmission gate.
+.subckt enable_register D CK CKB Q M VDD VSS
+
+* input delay
+XDL1N1 dl_1 D dl1_s VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, off for D low
+XDL1N2 dl1_s D VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ series, sized with the stack
+XDL1P dl_1 D VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, hold delay, off for D high
+XDL2N1 d_late dl_1 dl2_s VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ stacked, off for D high, drives the logic on the master node
+XDL2N2 dl2_s dl_1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ series, sized with the stack
+XDL2P d_late dl_1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ long, off for D low, drives the logic on the master node
+
+* master, open while CK is low
+XT1N M CKB d_late VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
+XT1P M CK d_late VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
 XI1N1 MB M i1n VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ stacked pull-down, leaks a fifth of one device
 XI1N2 i1n M VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ stacked pull-down
-XI1P MB M VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives the slave node, off for D high, long because the write window opens late
+XI1P MB M VDD VDD sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives the slave node, off for D high
 XK1N1 M MB k1n VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum keeper
 XK1N2 k1n CK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ keeper clock
 XK1P1 M MB k1p VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, off while M is low
 XK1P2 k1p CKB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ keeper clock
+* slave, open while CK is high
+XT2N S CK MB VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ clock to output path
+XT2P S CKB MB VDD sg13_lv_pmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ clock to output path
+XI2N1 SB S i2n VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, keeper drive only
+XI2N2 i2n S VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, keeper drive only
+XI2P SB S VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, keeper drive only
+XK2N1 S SB k2n VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum keeper
+XK2N2 k2n CKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ keeper clock
+XK2P1 S SB k2p VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, off while S is low
+XK2P2 k2p CK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ keeper clock
+XI3N Q S VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ output, off for Q high
+XI3P Q S VDD VDD sg13_lv_pmos w=0.4u l=0.3u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ output, off for Q low
+.ends enable_register
+
+* data register, control_register with a slower, stacked slave, and its output forced low outside
+* the write window
+* Q is low unless WRWB is low, so both write-driver devices are off between accesses. The master
+* closes on MCKB and MCK, which come from the clock pin and carry a light load, so the late data
+* clock no longer sets the hold time.
+.subckt data_register D MCK MCKB CK CKB WRWB Q M VDD VSS
+
+* input delay
+XDL1N1 dl_1 D dl1_s VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, off for D low
+XDL1N2 dl1_s D VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ series, sized with the stack
+XDL1P dl_1 D VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, hold delay, off for D high
+XDL2N1 d_late dl_1 dl2_s VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, off for D high
+XDL2N2 dl2_s dl_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ series, sized with the stack
+XDL2P d_late dl_1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, hold delay, off for D low
+
+* master, open while MCK is low
+XT1N M MCKB d_late VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
+XT1P M MCK d_late VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum
+XI1N1 MB M i1n VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ stacked pull-down, leaks a fifth of one device
+XI1N2 i1n M VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ stacked pull-down
+XI1P MB M VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives the slave node, off for D high, long because the write window opens late
+XK1N1 M MB k1n VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum keeper
+XK1N2 k1n MCK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ keeper clock
+XK1P1 M MB k1p VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, off while M is low
+XK1P2 k1p MCKB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ keeper clock
+
+* slave, open while the data clock is high
 XT2N S CK t2n VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.034p pd=1.08u ps=0.54u $ stacked, the slave holds the last word while D moves in standby
 XT2NS t2n CK MB VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.034p as=0.068p pd=0.54u ps=1.08u $ series, sized with the stack
 XT2P S CKB MB VDD sg13_lv_pmos w=0.3u l=0.4u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, because S has until the write window opens
@@ -59,15 +121,18 @@ XO2P o1p WRWB VDD VDD sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps
 
 * write lead, pulse timer and FB trail, with WRPB low for the write pulse
 * The pulse ends on falling edges through stacks of minimum NMOS, so it tracks the
-* NMOS-limited write of 0 and does not shrink at sf. Each slow node resets through a wide
-* PMOS, so the timer is ready again within the cycle.
-.subckt write_timer WRW WRPB WEND VDD VSS
+* NMOS-limited write of 0 and does not shrink at sf. TEND rises at the end of the pulse and
+* resets the access latch. The latch (ACCB) then resets every slow node at once, while the
+* trail holds the write window open for the FB order.
+.subckt write_timer WRW ACCB WD WRPB TEND TRL VDD VSS
 
-* lead of the write pulse after the window
+* lead of the write pulse after the window, cut short by the latch reset
 XLEAD1N lead_1 WRW VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the FB lead
 XLEAD1P lead_1 WRW VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the FB lead
 XLEAD2N WD lead_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, sets the FB lead
-XLEAD2P WD lead_1 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sets the FB lead
+XLEAD3N WD ACCB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ ends the pulse and resets the timer with the latch
+XLEAD2P WD lead_1 lead_2 VDD sg13_lv_pmos w=0.6u l=0.25u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ sets the FB lead, off in standby
+XLEAD3P lead_2 ACCB VDD VDD sg13_lv_pmos w=0.6u l=0.25u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ series, sized with the stack
 
 * timer, three slow falls
 XTM1N1 timer_1 WD tm1_1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ slow fall, four in series set the pulse width
@@ -83,6 +148,7 @@ XTM3N2 tm3_1 timer_2 tm3_2 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p 
 XTM3N3 tm3_2 timer_2 tm3_3 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ series, sized with the stack
 XTM3N4 tm3_3 timer_2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ series, sized with the stack
 XTM3P timer_3 timer_2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ fast reset of the timer load
+XTM3R timer_3 WD VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ resets the timer load with the latch, not after timer_2
 XTM3C VDD timer_3 VDD VDD sg13_lv_pmos w=2.4u l=1.5u ad=0.816p as=0.816p pd=5.48u ps=5.48u $ timer load, off while the node idles high
 XTM4N timer_4 timer_3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ fast reset
 XTM4P timer_4 timer_3 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ fast rise into one stack, off in standby
@@ -91,11 +157,12 @@ XTM5N2 tm5_1 timer_4 tm5_2 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p 
 XTM5N3 tm5_2 timer_4 tm5_3 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ series, sized with the stack
 XTM5N4 tm5_3 timer_4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ series, sized with the stack
 XTM5P timer_5 timer_4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ fast reset of the timer load
+XTM5R timer_5 WD VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ resets the timer load with the latch, not after timer_4
 XTM5C VDD timer_5 VDD VDD sg13_lv_pmos w=2.4u l=1.5u ad=0.816p as=0.816p pd=5.48u ps=5.48u $ timer load, off while the node idles high
-XTM6N timer_6 timer_5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ fast reset
-XTM6P timer_6 timer_5 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ squares the slow edge, off in standby
-XTM7N TENDB timer_6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sharp end of the pulse for the pulse gate and the trail
-XTM7P TENDB timer_6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ sized with its pair, on in standby
+XTM6N TEND timer_5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ fast reset
+XTM6P TEND timer_5 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ squares the slow edge, off in standby
+XTM7N TENDB TEND VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ sharp end of the pulse for the pulse gate
+XTM7P TENDB TEND VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ sized with its pair, on in standby
 
 * pulse gate
 XWRPGN1 WRPB WD wrpg_1 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ stacked, off in standby
@@ -103,19 +170,20 @@ XWRPGN2 wrpg_1 TENDB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=
 XWRPGP1 WRPB WD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ on in standby
 XWRPGP2 WRPB TENDB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ parallel, sized with its pair
 
-* end of a write, after the FB trail
+* FB trail from the latch reset, which closes the write window
 * The trail rises through long PMOS, so it grows where P2 is slow to finish a write of 1
 * after VDDW returns.
-XTRL1N trl_1 TENDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ fast reset
-XTRL1P trl_1 TENDB VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, slow rise sets the FB trail
-XTRL2N trl_2 trl_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, squares the slow edge
-XTRL2P trl_2 trl_1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ fast reset
-XTRL3N trl_3 trl_2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ fast reset
-XTRL3P trl_3 trl_2 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, slow rise sets the FB trail
-XTRL4N trl_4 trl_3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, squares the slow edge
-XTRL4P trl_4 trl_3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ fast reset
-XTRL5N WEND trl_4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds WEND low
-XTRL5P WEND trl_4 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ ends the write, off in standby
+XTRL1N trl_1 ACCB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ starts the trail with the latch reset
+XTRL1P trl_1 ACCB VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, off in standby
+XTRL2N1 trl_2 trl_1 trl2_s VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, off in standby
+XTRL2N2 trl2_s trl_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ series, sized with the stack
+XTRL2P1 trl_2 trl_1 trl2_p VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, slow rise sets the FB trail
+XTRL2P2 trl2_p trl_1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ series, doubles the length
+XTRL3N trl_3 trl_2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ squares the slow edge
+XTRL3P trl_3 trl_2 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, off in standby
+XTRL4N1 TRL trl_3 trl4_s VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, off in standby
+XTRL4N2 trl4_s trl_3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ series, sized with the stack
+XTRL4P TRL trl_3 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, slow rise sets the FB trail
 .ends write_timer
 
 .subckt control CLK EN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SAET AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 RDP WRP WRW WEN PCHB RWLR SAE ACT VDD VSS
@@ -127,8 +195,8 @@ XCKTN CK CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1
 XCKTP CK CKB VDD VDD sg13_lv_pmos w=0.8u l=0.18u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ off while CLK is high
 
 * enable, write enable and address registers
-Xenable EN CK CKB ENR ENM VDD VSS control_register
-Xwrite WE CK CKB WER WEM VDD VSS control_register
+Xenable EN CK CKB ENR ENM VDD VSS enable_register
+Xwrite WE CK CKB WER WEM VDD VSS enable_register
 Xaddress0 A0 CK CKB AR0 address_master0 VDD VSS control_register
 Xaddress1 A1 CK CKB AR1 address_master1 VDD VSS control_register
 Xaddress2 A2 CK CKB AR2 address_master2 VDD VSS control_register
@@ -148,23 +216,36 @@ XDCTP DCK DCKX VDD VDD sg13_lv_pmos w=0.8u l=0.35u ad=0.272p as=0.272p pd=2.28u 
 XDCIN DCKB DCK VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ 16 data registers, off in standby
 XDCIP DCKB DCK VDD VDD sg13_lv_pmos w=0.8u l=0.35u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ 16 data registers
 
+* master clock of the data registers, from the pin so that CK keeps its load
+* MCK is high with CLK and falls only once DCK is low too, so a master never opens while its
+* slave is open.
+XMCKN1 MCKB CLK mck_1 VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ stacked, closes 16 masters at the edge, off in standby
+XMCKN2 mck_1 CLK VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ series, sized with the stack
+XMCKN3 MCKB DCK mck_2 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ stacked, holds the masters closed until DCK falls, off in standby
+XMCKN4 mck_2 DCK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ series, sized with the stack
+XMCKP1 MCKB CLK mck_3 VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ opens the masters, on in standby
+XMCKP2 mck_3 DCK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ series, sized with the stack
+XMCKIN MCK MCKB VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ reopens 16 masters, not timed, on in standby
+XMCKIP1 MCK MCKB mck_4 VDD sg13_lv_pmos w=1u l=0.18u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ stacked, 16 master gates, off in standby
+XMCKIP2 mck_4 MCKB VDD VDD sg13_lv_pmos w=1u l=0.18u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ series, sized with the stack
+
 * data registers
-Xdata0 D0 DCK DCKB WRWB DR0 data_master0 VDD VSS data_register
-Xdata1 D1 DCK DCKB WRWB DR1 data_master1 VDD VSS data_register
-Xdata2 D2 DCK DCKB WRWB DR2 data_master2 VDD VSS data_register
-Xdata3 D3 DCK DCKB WRWB DR3 data_master3 VDD VSS data_register
-Xdata4 D4 DCK DCKB WRWB DR4 data_master4 VDD VSS data_register
-Xdata5 D5 DCK DCKB WRWB DR5 data_master5 VDD VSS data_register
-Xdata6 D6 DCK DCKB WRWB DR6 data_master6 VDD VSS data_register
-Xdata7 D7 DCK DCKB WRWB DR7 data_master7 VDD VSS data_register
-Xdata8 D8 DCK DCKB WRWB DR8 data_master8 VDD VSS data_register
-Xdata9 D9 DCK DCKB WRWB DR9 data_master9 VDD VSS data_register
-Xdata10 D10 DCK DCKB WRWB DR10 data_master10 VDD VSS data_register
-Xdata11 D11 DCK DCKB WRWB DR11 data_master11 VDD VSS data_register
-Xdata12 D12 DCK DCKB WRWB DR12 data_master12 VDD VSS data_register
-Xdata13 D13 DCK DCKB WRWB DR13 data_master13 VDD VSS data_register
-Xdata14 D14 DCK DCKB WRWB DR14 data_master14 VDD VSS data_register
-Xdata15 D15 DCK DCKB WRWB DR15 data_master15 VDD VSS data_register
+Xdata0 D0 MCK MCKB DCK DCKB WRWB DR0 data_master0 VDD VSS data_register
+Xdata1 D1 MCK MCKB DCK DCKB WRWB DR1 data_master1 VDD VSS data_register
+Xdata2 D2 MCK MCKB DCK DCKB WRWB DR2 data_master2 VDD VSS data_register
+Xdata3 D3 MCK MCKB DCK DCKB WRWB DR3 data_master3 VDD VSS data_register
+Xdata4 D4 MCK MCKB DCK DCKB WRWB DR4 data_master4 VDD VSS data_register
+Xdata5 D5 MCK MCKB DCK DCKB WRWB DR5 data_master5 VDD VSS data_register
+Xdata6 D6 MCK MCKB DCK DCKB WRWB DR6 data_master6 VDD VSS data_register
+Xdata7 D7 MCK MCKB DCK DCKB WRWB DR7 data_master7 VDD VSS data_register
+Xdata8 D8 MCK MCKB DCK DCKB WRWB DR8 data_master8 VDD VSS data_register
+Xdata9 D9 MCK MCKB DCK DCKB WRWB DR9 data_master9 VDD VSS data_register
+Xdata10 D10 MCK MCKB DCK DCKB WRWB DR10 data_master10 VDD VSS data_register
+Xdata11 D11 MCK MCKB DCK DCKB WRWB DR11 data_master11 VDD VSS data_register
+Xdata12 D12 MCK MCKB DCK DCKB WRWB DR12 data_master12 VDD VSS data_register
+Xdata13 D13 MCK MCKB DCK DCKB WRWB DR13 data_master13 VDD VSS data_register
+Xdata14 D14 MCK MCKB DCK DCKB WRWB DR14 data_master14 VDD VSS data_register
+Xdata15 D15 MCK MCKB DCK DCKB WRWB DR15 data_master15 VDD VSS data_register
 
 * read and write qualifiers
 XWEIN WERB WER VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, one gate load
@@ -202,16 +283,18 @@ XACCGN1 ACC SETB accg_1 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.6
 XACCGN2 accg_1 ACCB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ series, sized with the stack
 XACCGP1 ACC SETB VDD VDD sg13_lv_pmos w=1.2u l=0.18u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ sets ACC and six gates within the edge pulse, L 0.18 for standby leakage
 XACCGP2 ACC ACCB VDD VDD sg13_lv_pmos w=0.5u l=0.18u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ parallel, sized with its pair
-XACCRN1 ACCB RSTB accr_1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ stacked
-XACCRN2 accr_1 ACC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ series, sized with the stack
-XACCRP1 ACCB RSTB VDD VDD sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ on in standby
+XACCRN1 ACCB RSTB accr_1 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ stacked, with the write timer on ACCB
+XACCRN2 accr_1 ACC VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ series, sized with the stack
+XACCRP1 ACCB RSTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ resets the latch and the write timer, on in standby
 XACCRP2 ACCB ACC VDD VDD sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ parallel, sized with its pair
 * Load ACC a little more than ACCB so that the latch powers up reset.
 XACCC VSS ACC VSS VSS sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ power-up bias toward reset
 XRSTGN1 RSTB SAE VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ minimum, off in standby
-XRSTGN2 RSTB WEND VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ parallel, sized with its pair
+XRSTGN2 RSTB TEND rstg_2 VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ stacked, off in standby
+XRSTGN3 rstg_2 WD VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ series, lets RSTB go as soon as the latch reset has ended the write
 XRSTGP1 RSTB SAE rstg_1 VDD sg13_lv_pmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ resets ACC
-XRSTGP2 rstg_1 WEND VDD VDD sg13_lv_pmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ series, sized with the stack
+XRSTGP2 rstg_1 TEND VDD VDD sg13_lv_pmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ series, sized with the stack
+XRSTGP3 rstg_1 WD VDD VDD sg13_lv_pmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ parallel, releases the reset once WD has fallen
 
 * dummy decode: address inverter, predecode and row gate, started by ACC
 * ACC comes a gate after the address registers, and the RDP and WRW drivers add two more
@@ -261,11 +344,13 @@ XWRWGN3 wrwg_2 WER VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u 
 XWRWGP1 WRWB ACC VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ on in standby
 XWRWGP2 WRWB DEC_DONE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ parallel, sized with its pair
 XWRWGP3 WRWB WER VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ parallel, sized with its pair
-XWRWDN WRW WRWB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ holds WRW low
+XWRWDN1 WRW WRWB wrwd_1 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ stacked, holds WRW low
+XWRWDN2 wrwd_1 TRL VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ series, closes the window once the trail has run
 XWRWDP WRW WRWB VDD VDD sg13_lv_pmos w=2.5u l=0.35u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ 16 row drivers plus wire, off in standby
+XWRWDH WRW TRL VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, holds WRW through the trail, off in standby
 
 * lead, write timer and FB trail
-Xwrite_timer WRW WRPB WEND VDD VSS write_timer
+Xwrite_timer WRW ACCB WD WRPB TEND TRL VDD VSS write_timer
 
 * write pulse to 16 row drivers and 16 write drivers
 XWRPDN WRP WRPB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ holds WRP low

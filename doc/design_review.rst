@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by readers who had no part in it. Each finding below was
 worked through a concrete case, and the plan was changed before any block was designed. The last
 column names the test or run that now covers the case, or the pending row where its part is not built
-yet. Findings R1 to R12 come from the first review, S1 to S5 from a second reading of the plan, and R13 to
-R17 from the review of the assisted, source-biased cell that replaced the first landing's cell.
+yet. Findings R1 to R12 come from the first review, S1 to S5 from a second reading of the plan, R13 to
+R17 from the review of the assisted, source-biased cell that replaced the first landing's cell, and R18
+to R24 from the review of the drawn column. R19 to R22 are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -105,10 +106,9 @@ R17 from the review of the assisted, source-biased cell that replaced the first 
        5 fF to BLB alone costs a whole trim step unseen.
      - The analog configuration of the drawn column gets rows for the three patterns, the access march
        and the model split, with the extracted column and the schematic periphery at every corner.
-     - every whole-macro bench of signoff/sram16x16.toml simulates the extracted column; row
-       column_patterns of signoff/column.toml (three patterns on the extracted column with the
-       macro's own periphery, every corner); the column's own access march and model split rows
-       are pending
+     - every whole-macro bench of signoff/sram16x16.toml, the three patterns and the access march
+       included, simulates the extracted column in all 16 places; row column_read_write of
+       signoff/column.toml (the drawn column alone, every corner); the model split is pending
    * - S2
      - high
      - The march read one stored word at every code, so half the offsets were never tried, and a Q that
@@ -181,3 +181,65 @@ R17 from the review of the assisted, source-biased cell that replaced the first 
        decks without a standby integrate by the trapezoidal rule.
      - core-minute table in the README, from the processor time that each run of the CI run reports;
        pending row ci_core_minutes while it is above 200
+   * - R18
+     - high
+     - Back-to-back writes at ss, 1.08 V, 85 C. The access latch's reset returned 11.43 ns after its own
+       edge, after the write pulse, the FB trail, the fall of ACC and WRW, the timer's reset and the fall
+       of WEND, so the next edge's set pulse ended first and two writes raised no word line.
+     - The end of the write pulse (TEND) resets the latch, and the request ends once WD has fallen, one
+       gate after the latch flips. The latch resets every slow node of the timer at once, and the FB
+       trail runs from the latch reset in parallel with it.
+     - row write_cycle_slack (write_timing, every corner and ss, 1.08 V, 85 C, at least 1 ns);
+       row checkerboard_ss_hot
+   * - R19
+     - high
+     - A clock stopped with EN left high holds ACT through the enable register's transparent master, so
+       the footer stays on and the cells leak about 9 nA a bit at ff, 1.32 V, 85 C.
+     - ACT falls after every access whatever EN does, and its hold for a following access comes from a
+       clocked signal. Not built yet.
+     - leakage bench with EN low and with EN high at a stopped clock (not built yet)
+   * - R20
+     - high
+     - The replica cells' written-0 level settles by leakage alone, so at ss cold RWLR to RDONE is 233 ps
+       just after the supply ramp and 209 ps in service, about 5 mV less split than every bench sees.
+     - No node of the sense timing settles by leakage alone. Not built yet.
+     - row replica_settle_ps (not built yet)
+   * - R21
+     - high
+     - A part fused at the test condition keeps no guard band at ss cold from a first pass at code 2,
+       because codes 0 and 1 give 28.2 and 37.2 mV at 1.20 V, 25 C and 22.6 to 31.0 mV at ss cold.
+     - The split of each code at any corner is at least the split of the code below it at the test
+       condition, by tracking replica and trim units or a test condition at the low supply. Not built
+       yet.
+     - row fused_guard_mv and the model's fraction of failing parts (not built yet)
+   * - R22
+     - high
+     - The clamp of the array bias charges its gate over milliseconds at ss cold, so retention is
+       checked at a VSSA that a part does not keep, and no bench checks hold under mismatch at a raised
+       VSSA.
+     - The bias settles within about 10 us of the supply ramp at every corner, and the hold margin is
+       taken with mismatch at the settled VSSA. Not built yet.
+     - rows array_bias_startup and hold_snm (not built yet)
+   * - R23
+     - high
+     - CI on a clean clone took 6754 s of its 7200 s and 802 core-minutes, so the model, the trim engine
+       and its flow cannot land on top of it.
+     - The column's configuration keeps one short row on the drawn column alone, the checkerboard
+       writes, holds and reads back in 32 active cycles instead of 48, and the access march drops its
+       priming write and stops the test-condition march at its first pass. Plain input sources cut a
+       third of the time points but stopped ngspice at two corners and are not used.
+     - core-minute table in the README from the clean-clone CI run; pending row ci_core_minutes while
+       the whole run is above the 30-minute aim
+   * - R24
+     - high
+     - Inputs that change 1 ns after the clock edge. At ss, 1.08 V, 85 C a D input that fell then still
+       reached the data register, and under reltol 1e-3 ngspice stopped on its time step at the input
+       pins. The decks changed their inputs only at the falling clock edge, so they showed neither.
+     - Every register takes D through two slow inverters, and the data registers' masters close on a
+       clock taken from the clock pin instead of the late, gated data clock. The pattern decks drive
+       their inputs at the setup and hold limits and invert them between. With XSPICE inputs the
+       time-step stop at the pins was not reproduced; with plain sources it came back at node CLK, and
+       its cause is not found.
+     - rows setup_hold and setup_hold_ss_hot (checkerboard with its inputs at the setup and hold
+       limits); rows register_capture and register_capture_ss_hot (write_timing under the same input
+       timing)

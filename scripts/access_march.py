@@ -27,10 +27,16 @@ def progress(text):
     print(f"access: {text}", file=sys.stderr, flush=True)
 
 
-def stimulus():
-    """Prime Q with the complement, then per code: write and read the word, write and read its complement."""
+class PowerUpState(march.MarchError):
+    """The priming read left some Q other than the complement of the pattern."""
+
+
+def stimulus(write_first=False):
+    """Prime Q with a read of the complement, then per code: write and read the word, write and read its complement."""
+    # Prime with a read alone, because every cell powers up holding 0 (doc/notes/benches.md)
     accesses = Stimulus(trim=march.CODES - 1)
-    accesses.write(WORD, inverse(PATTERN))
+    if write_first:
+        accesses.write(WORD, inverse(PATTERN))
     accesses.read(WORD, inverse(PATTERN))
     for code in range(march.CODES):
         accesses.trim = code
@@ -40,8 +46,14 @@ def stimulus():
     return accesses
 
 
-def last_cycle(accesses, code):
-    return max(cycle for cycle, access in enumerate(accesses.accesses) if access[3] == code)
+def first_marched(accesses):
+    """The first cycle of code 0; the cycles before it only prime Q."""
+    return next(cycle for cycle, access in enumerate(accesses.accesses) if access[3] == 0)
+
+
+def last_read(accesses, code):
+    return max(cycle for cycle, access in enumerate(accesses.accesses)
+               if access[0] == "read" and access[3] == code and cycle >= first_marched(accesses))
 
 
 def upper_levels():
@@ -126,19 +138,30 @@ class Simulator:
         self.log.close()
 
 
+def edges(accesses):
+    return [edge(cycle) * 1e-9 for cycle in range(len(accesses.accesses) + 1)]
+
+
+def check_primed(waves, accesses, vdd):
+    """Fail where the priming read left some Q other than the complement that the first read of code 0 must toggle."""
+    cycle = first_marched(accesses) - 1
+    read = march.judge_read(waves, accesses.accesses, cycle, edges(accesses), BITS, vdd / 2)
+    if not read.correct:
+        raise PowerUpState(f"the priming read of word {WORD} did not return {read.expected:04x}")
+
+
 def judge(waves, accesses, vdd, top):
     """The result of every code up to top."""
-    edges = [edge(cycle) * 1e-9 for cycle in range(len(accesses.accesses) + 1)]
     table = accesses.accesses
-    reads = [march.judge_read(waves, table, cycle, edges, BITS, vdd / 2, "v(xdut.sae)",
+    first = first_marched(accesses)
+    reads = [march.judge_read(waves, table, cycle, edges(accesses), BITS, vdd / 2, "v(xdut.sae)",
                               ("v(xdut.xcolumn0.bl)", "v(xdut.xcolumn0.blb)"))
-             for cycle, access in enumerate(table) if access[0] == "read" and cycle > 1 and access[3] <= top]
+             for cycle, access in enumerate(table) if access[0] == "read" and cycle >= first and access[3] <= top]
     return march.codes(reads)
 
 
-def march_once(folder, name, header_text, netlist, vdd, least):
-    """March codes from 0 until the code after the first pass and code least have been read."""
-    accesses = stimulus()
+def march_once(folder, name, header_text, netlist, vdd, done, accesses):
+    """March codes from 0 until done(table) holds or the last code has been read."""
     header = folder / f"{name}.header.spice"
     header.write_text(header_text)
     vectors = folder / f"{name}.vec"
@@ -148,26 +171,38 @@ def march_once(folder, name, header_text, netlist, vdd, least):
     simulator = Simulator(folder, name, deck_path, accesses.end_ns)
     try:
         for code in range(march.CODES):
-            waves = simulator.run_to(edge(last_cycle(accesses, code) + 1))
+            # Stop once Q of the code's last read has been judged
+            waves = simulator.run_to(edge(last_read(accesses, code) + 1) - march.JUDGED_BEFORE_EDGE_NS)
+            if code == 0:
+                check_primed(waves, accesses, vdd)
             table = judge(waves, accesses, vdd, code)
             split = table[code]["split_mv"]
             progress(f"{name} march, code {code}: " + ("pass" if table[code]["pass"] else "fail")
                      + ("" if split is None else f", split {split:.1f} mV at SAE"))
-            if march.enough(table, least):
+            if done(table):
                 return table
         return table
     finally:
         simulator.close()
 
 
-def simulate(folder, name, header_text, netlist, vdd, least=None):
+def primed_march(folder, name, header_text, netlist, vdd, done):
+    """A march primed from the word as it powers up, or, where it powers up otherwise, from a write of it."""
+    try:
+        return march_once(folder, name, header_text, netlist, vdd, done, stimulus())
+    except PowerUpState as error:
+        progress(f"{name} march: {error}; marching again with a write ahead of the priming read")
+    return march_once(folder, f"{name}_written", header_text, netlist, vdd, done, stimulus(write_first=True))
+
+
+def simulate(folder, name, header_text, netlist, vdd, done):
     """A march; where ngspice stops on its time step, the march runs once more with a tighter reltol."""
     try:
-        return march_once(folder, name, header_text, netlist, vdd, least)
+        return primed_march(folder, name, header_text, netlist, vdd, done)
     except TimeStepStop:
         progress(f"{name} march: ngspice stopped on its time step; running it again with reltol {RETRY_RELTOL:g}")
     try:
-        return march_once(folder, f"{name}_tight", tightened(header_text), netlist, vdd, least)
+        return primed_march(folder, f"{name}_tight", tightened(header_text), netlist, vdd, done)
     except TimeStepStop:
         raise march.MarchError(f"ngspice stopped on its time step in {name}, also with reltol {RETRY_RELTOL:g}; "
                                f"see {folder}") from None
@@ -180,16 +215,16 @@ def main():
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     at_test = abs(vdd - TEST_VDD) < 1e-6 and abs(temp - TEST_TEMP) < 1e-6
 
-    # March at the test condition first, same process and sample, to name the code that is fused
+    # March at the test condition first, same process and sample, to its first pass, which names the fused code
     fused = None
     if not at_test:
         test_header = re.sub(r"(?m)^\.temp .*$", f".temp {TEST_TEMP:g}", header_text)
         test_header = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={TEST_VDD:g}", test_header)
-        test_table = simulate(folder, "test", test_header, netlist, TEST_VDD)
+        test_table = simulate(folder, "test", test_header, netlist, TEST_VDD, march.found)
         _, fused = march.pick(test_table, max(test_table) + 1)
 
     # March at the corner until it has read the code after its own first pass and the fused code
-    table = simulate(folder, "corner", header_text, netlist, vdd, least=fused)
+    table = simulate(folder, "corner", header_text, netlist, vdd, lambda marched: march.enough(marched, fused))
     for code, result in table.items():
         print(f"pass_code{code} = {int(result['pass'])}")
         if result["access_ns"] is not None:

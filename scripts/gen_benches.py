@@ -4,8 +4,6 @@
 import pathlib
 import tomllib
 
-import gen_block_benches
-import gen_top
 from stimulus import BITS, PERIOD_NS, WORDS, Stimulus, checkerboard, edge, inverse, preamble
 
 GENERATOR = "scripts/gen_benches.py"
@@ -49,10 +47,15 @@ def initial_words(stored, drawn):
 def pattern_deck(name, title, stimulus, drawn=False):
     """The macro under the vectors; scripts/pattern_check.py judges the waveforms."""
     standby = bool(stimulus.restarts())
+    # A deck with a standby takes a long maximum step, so breakpoints ahead of every input change keep
+    # the step short through the active cycles. With the restart ladder alone, the checkerboard
+    # stopped on 'timestep too small' at node CLK at ss_1p08V_m40C, inside a write's self-timed loop.
     paces = stimulus.paces() if standby else ()
     step = STANDBY_MAX_STEP_NS if standby else MAX_STEP_NS
     probes = (["v(vdd)", "v(xdut.vssa)"] + [f"v(q{bit})" for bit in range(BITS)]
               + [f"v(xdut.wl{row})" for row in range(WORDS)])
+    # Inputs through XSPICE: with plain sources the walking deck at sf_1p08V_m40C and the checkerboard
+    # at ss_1p08V_m40C stopped on 'timestep too small' at node CLK (doc/notes/benches.md)
     lines = preamble(title, vectors_path(name), GENERATOR, paces=paces, ramp=not stimulus.stored)
     if stimulus.stored:
         lines += initial_words(stimulus.stored, drawn)
@@ -132,10 +135,14 @@ def patterns():
     board = [checkerboard(word) for word in range(WORDS)]
     found = {}
 
-    # Read the checkerboard back, stop the clock until VSSA settles, and read it back again
-    stimulus = Stimulus()
+    # Write the checkerboard, stop the clock until VSSA settles, and read it back
+    # Its inputs change at the setup and hold limits and are inverted between, so it carries the
+    # setup and hold rows. The inverse and walking decks change theirs at the falling clock edge,
+    # because the inverted inputs cost about a quarter more processor time a cycle.
+    # The walking one already reads every word right after a run of writes, so one read-back,
+    # after the standby, covers the write, the retention and the read at 100 MHz.
+    stimulus = Stimulus(setup_hold=True)
     write_all(stimulus, board)
-    read_all(stimulus, board)
     stimulus.stop(RETENTION_STANDBY_NS)
     read_all(stimulus, board)
     found["checkerboard"] = ("checkerboard with retention", stimulus)
@@ -156,65 +163,6 @@ def patterns():
     return found
 
 
-# Load that each of the other 15 columns hangs on a shared line: its gate area, um2, at 15 fF/um2
-# with overlaps, and its own wire as cells/column.sp carries it from the extraction
-COLUMN_GATE_UM2 = {"WL": 0.15 * 0.7, "RWL": 0.15 * 0.7, "FB": 0.4 * 0.13, "VDDW": 0.0,
-                   "PCHB": (0.8 + 0.8 + 0.5) * 0.18, "WEN": 1.2 * 0.13,
-                   "SAE": (0.8 + 0.8 + 0.4 + 0.4 + 0.3 + 0.3) * 0.13}
-GATE_FF_PER_UM2 = 15.0
-
-
-def column_load_ff(wire):
-    own = gen_block_benches.column_wires()[wire + "0" if wire in ("WL", "RWL", "FB", "VDDW") else wire][2]
-    return (WORDS - 1) * (COLUMN_GATE_UM2[wire] * GATE_FF_PER_UM2 + own)
-
-
-def column_slice():
-    """The macro with column 0 alone, the other 15 columns' loads as capacitors on the lines they share."""
-    lines = gen_top.render().splitlines()
-    start = lines.index(next(line for line in lines if line.startswith(".subckt sram16x16")))
-    body = [line for line in lines[start + 1:] if not line.startswith(".ends")]
-    body = [line for line in body if not (line.startswith("Xcolumn") and not line.startswith("Xcolumn0 "))]
-    loads = ["", "* the other 15 columns, as the loads they hang on shared lines (estimates)"]
-    for row in range(WORDS):
-        for wire in ("WL", "RWL", "FB", "VDDW"):
-            loads.append(f"Cc{wire}{row} {wire}{row} VSS {column_load_ff(wire):.3g}f")
-    for wire in ("PCHB", "WEN", "SAE"):
-        loads.append(f"Cc{wire} {wire} VSS {column_load_ff(wire):.3g}f")
-    pins = f"CLK EN WE {gen_top.bus('A', 4)} {gen_top.bus('D', BITS)} TRIM0 TRIM1 TRIM2 Q0 VDD VSS"
-    return [f".subckt column_slice {pins}"] + body + loads + [".ends column_slice"]
-
-
-def column_patterns():
-    """Column 0's share of the three patterns, one after the other, with the inverse written over the checkerboard."""
-    board = [checkerboard(word) for word in range(WORDS)]
-    stimulus = Stimulus()
-    write_all(stimulus, board)
-    read_all(stimulus, board)
-    for word, value in enumerate(board):
-        stimulus.write(word, inverse(value))
-        stimulus.read(word, inverse(value))
-    # Column 15's walking one, moved to bit 0: its 1 is the last word written before the reads
-    walking = [int(word == WORDS - 1) for word in range(WORDS)]
-    write_all(stimulus, walking)
-    read_all(stimulus, walking)
-    return stimulus
-
-
-def column_deck(name):
-    """The drawn column with the macro's own periphery under the three patterns; scripts/pattern_check.py judges it."""
-    stimulus = column_patterns()
-    probes = ["v(vdd)", "v(xdut.vssa)", "v(q0)"] + [f"v(xdut.wl{row})" for row in range(WORDS)]
-    lines = preamble("column under the three patterns", vectors_path(name), GENERATOR, bits=1)
-    lines[3:3] = [""] + column_slice()
-    lines += ["", ".control", "save " + " ".join(probes),
-              f"tran 50p {stimulus.end_ns:g}n 0 {MAX_STEP_NS:g}n",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              "wrdata pattern.waves " + " ".join(probes),
-              CPU_SECONDS, ".endc", ".end", ""]
-    return stimulus, "\n".join(lines)
-
-
 def render():
     """Every file this script writes, by its name under benches/."""
     files = {}
@@ -222,8 +170,7 @@ def render():
     for name, (title, stimulus) in patterns().items():
         files[f"{name}.sp"] = pattern_deck(name, title, stimulus, drawn)
         files[f"{name}.vec"] = stimulus.vectors(title, GENERATOR)
-    for name, title, make in (("leakage", "standby leakage", leakage_deck), ("energy", "read and write energy", energy_deck),
-                              ("column_patterns", "column under the three patterns", column_deck)):
+    for name, title, make in (("leakage", "standby leakage", leakage_deck), ("energy", "read and write energy", energy_deck)):
         stimulus, files[f"{name}.sp"] = make(name)
         files[f"{name}.vec"] = stimulus.vectors(title, GENERATOR)
     return files

@@ -5,6 +5,8 @@ import dataclasses
 import numpy
 
 CODES = 8
+# Q is judged this long before the edge that ends its read
+JUDGED_BEFORE_EDGE_NS = 0.3
 
 
 class MarchError(Exception):
@@ -68,7 +70,7 @@ def judge_read(waves, accesses, cycle, edges, bits, half, sense=None, bitlines=N
     """One read: every Q right at the end of the cycle, every Q toggled, and the slowest Q's time."""
     time = signal(waves, "time")
     operation, word, expected, code = accesses[cycle]
-    start, end = edges[cycle], edges[cycle + 1] - 0.3e-9
+    start, end = edges[cycle], edges[cycle + 1] - JUDGED_BEFORE_EDGE_NS * 1e-9
     clock = crossing(time, signal(waves, "v(clk)"), half, True, start - 1e-9, start + 1e-9)
     if clock is None:
         raise MarchError(f"no rising clock edge near {start * 1e9:.3g} ns")
@@ -116,6 +118,12 @@ def pick(table, marched=CODES):
         if table[code]["pass"]:
             return (code, code + 1) if code + 1 < CODES else (code, None)
     return None, None
+
+
+def found(table):
+    """Whether a march has found the code to fuse: its first pass, or no pass up to the last code."""
+    first, _ = pick(table, max(table) + 1)
+    return first is not None or max(table) == CODES - 1
 
 
 def enough(table, least=None):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Pattern check of the whole macro
 
+import math
 import os
 import re
 import sys
@@ -14,10 +15,10 @@ SAMPLE_BEFORE_EDGE_S = 0.3e-9
 STANDBY_CYCLES = 3
 
 
-def read_vectors(path):
-    """Return the accesses of a d_source vector file as (time, enable, write, word, data) at each rising clock."""
+def read_rows(path):
+    """Return the rows of a vector file as (time, levels by name), in order of time."""
     require_file(path)
-    accesses, clock = [], 0
+    rows = []
     with open(path) as stream:
         for number, line in enumerate(stream, start=1):
             fields = line.split()
@@ -30,16 +31,38 @@ def read_vectors(path):
                 levels = dict(zip(COLUMNS, (int(re.fullmatch(r"([01])s", state)[1]) for state in fields[1:])))
             except (TypeError, ValueError):
                 raise InputError(f"{path}: line {number} is not a time and {len(COLUMNS)} states") from None
-            if accesses and time <= accesses[-1][0] or levels["CLK"] and clock:
+            if rows and time <= rows[-1][0]:
                 raise InputError(f"{path}: line {number} is out of order")
-            if levels["CLK"] and not clock:
-                word = sum(levels[f"A{bit}"] << bit for bit in range(4))
-                data = sum(levels[f"D{bit}"] << bit for bit in range(BITS))
-                accesses.append((time, levels["EN"], levels["WE"], word, data))
-            clock = levels["CLK"]
+            rows.append((time, levels))
+    return rows
+
+
+def read_vectors(path):
+    """Return the accesses of a vector file as (time, enable, write, word, data) at each rising clock."""
+    accesses, clock = [], 0
+    for time, levels in read_rows(path):
+        if levels["CLK"] and not clock:
+            word = sum(levels[f"A{bit}"] << bit for bit in range(4))
+            data = sum(levels[f"D{bit}"] << bit for bit in range(BITS))
+            accesses.append((time, levels["EN"], levels["WE"], word, data))
+        clock = levels["CLK"]
     if not accesses:
         raise InputError(f"{path}: no rising clock edge")
     return accesses
+
+
+def input_window(path):
+    """Shortest time from a change of EN, WE, A or D to the next rising clock edge, and from an edge to the next change."""
+    rows = read_rows(path)
+    sampled = [name for name in COLUMNS if name != "CLK" and not name.startswith("TRIM")]
+    changes = [time for (_, earlier), (time, later) in zip(rows, rows[1:])
+               if any(earlier[name] != later[name] for name in sampled)]
+    edges = [time for (_, earlier), (time, later) in zip(rows, rows[1:]) if later["CLK"] and not earlier["CLK"]]
+    if not edges:
+        raise InputError(f"{path}: no rising clock edge")
+    setup = min(edge - max((change for change in changes if change <= edge), default=-math.inf) for edge in edges)
+    hold = min(min((change for change in changes if change >= edge), default=math.inf) - edge for edge in edges)
+    return setup, hold
 
 
 def read_stored(path):
@@ -130,6 +153,7 @@ def main(argv):
     try:
         accesses = read_vectors(argv[1])
         stored = read_stored(argv[1])
+        setup, hold = input_window(argv[1])
         require_file(path)
         waves = march.load(path)
         result = check(accesses, waves, bits, stored)
@@ -138,6 +162,8 @@ def main(argv):
         print(f"pattern_check: error: {error}", file=sys.stderr)
         return 1
     print(f"errors = {result['errors']}")
+    print(f"input_setup_ns = {setup * 1e9:.3f}")
+    print(f"input_hold_ns = {hold * 1e9:.3f}")
     print(f"unselected_wl_max_v = {result['unselected_wl_max_v']:.4f}")
     if held is not None:
         print(f"vssa_standby_mv = {held[0]:.2f}")

@@ -39,12 +39,12 @@ def test_checkerboard_alternates_by_word_and_bit():
     assert stimulus.inverse(0xAAAA) == 0x5555
 
 
-def test_checkerboard_is_written_read_held_and_read_again(tmp_path):
+def test_checkerboard_is_written_held_and_read_back(tmp_path):
     accesses = accesses_of("checkerboard", tmp_path)
     assert [(write, word) for _, _, write, word, _ in accesses] == (
-        [(1, word) for word in range(16)] + [(0, word) for word in range(16)] * 2)
+        [(1, word) for word in range(16)] + [(0, word) for word in range(16)])
     assert all(data == stimulus.checkerboard(word) for _, _, write, word, data in accesses[:16])
-    gap = accesses[32][0] - accesses[31][0]
+    gap = accesses[16][0] - accesses[15][0]
     assert gap >= gen_benches.RETENTION_STANDBY_NS * 1e-9
 
 
@@ -102,3 +102,66 @@ def test_inputs_change_half_a_period_before_the_edge():
     assert [row[enable] for row in rows] == ["0s", "1s", "1s", "1s", "1s", "0s"]
     assert [row[write] for row in rows] == ["0s", "1s", "1s", "0s", "0s", "0s"]
 
+
+
+def test_inputs_at_the_setup_and_hold_limits_toggle_between():
+    source = stimulus.Stimulus(setup_hold=True)
+    source.write(3, 0x0001)
+    source.read(3, 0x0001)
+    rows = [line.split() for line in source.vectors("test", "test").splitlines() if not line.startswith("*")]
+    column = {name: stimulus.COLUMNS.index(name) + 1 for name in ("EN", "WE", "A0", "A1", "D0", "D1", "TRIM0")}
+    assert [row[0] for row in rows] == ["0e-9", "19e-9", "20e-9", "20.2e-9", "25e-9", "29e-9", "30e-9", "30.2e-9", "35e-9"]
+    assert [row[1] for row in rows] == ["0s", "0s", "1s", "1s", "0s", "0s", "1s", "1s", "0s"]
+    assert [row[column["WE"]] for row in rows] == ["0s", "1s", "1s", "0s", "0s", "0s", "0s", "0s", "0s"]
+    assert [row[column["EN"]] for row in rows] == ["0s", "1s", "1s", "0s", "0s", "1s", "1s", "0s", "0s"]
+    assert [row[column["A1"]] for row in rows] == ["0s", "1s", "1s", "0s", "0s", "1s", "1s", "0s", "0s"]
+    assert [row[column["D0"]] for row in rows] == ["0s", "1s", "1s", "0s", "0s", "1s", "1s", "0s", "0s"]
+    assert [row[column["D1"]] for row in rows] == ["0s", "0s", "0s", "1s", "1s", "0s", "0s", "1s", "1s"]
+    assert {row[column["TRIM0"]] for row in rows[1:]} == {"1s"}
+
+
+def test_a_stopped_clock_holds_enable_and_write_low(tmp_path):
+    for name in ("checkerboard", "leakage"):
+        path = tmp_path / f"{name}.vec"
+        path.write_text(gen_benches.render()[f"{name}.vec"])
+        rows = pattern_check.read_rows(path)
+        gaps = [(earlier, later) for earlier, later in zip(rows, rows[1:]) if later[0] - earlier[0] > 1e-6]
+        print(f"{name}: {len(gaps)} stops of the clock")
+        assert gaps
+        for (_, levels), _ in gaps:
+            assert (levels["CLK"], levels["EN"], levels["WE"]) == (0, 0, 0)
+
+
+def test_checkerboard_samples_inputs_at_the_limits_and_the_others_at_mid_cycle(tmp_path):
+    for name, expected in (("checkerboard", (stimulus.SETUP_NS, stimulus.HOLD_NS)),
+                           ("inverse", (stimulus.PERIOD_NS / 2,) * 2), ("walking", (stimulus.PERIOD_NS / 2,) * 2)):
+        path = tmp_path / f"{name}.vec"
+        path.write_text(gen_benches.render()[f"{name}.vec"])
+        setup, hold = pattern_check.input_window(path)
+        print(f"{name}: setup {setup * 1e9:.3f} ns, hold {hold * 1e9:.3f} ns")
+        assert setup == pytest.approx(expected[0] * 1e-9)
+        assert hold == pytest.approx(expected[1] * 1e-9)
+
+
+def test_pattern_decks_read_their_vector_file_through_kit_buffers():
+    for name in ("checkerboard", "inverse", "walking", "energy"):
+        text = gen_benches.render()[f"{name}.sp"]
+        print(f"benches/{name}.sp")
+        assert f'd_source(input_file="$ROOT/benches/{name}.vec")' in text
+        assert text.count("sg13g2_buf_4") == len(stimulus.INPUTS)
+
+
+def test_the_restart_and_every_input_change_are_paced():
+    deck = gen_benches.render()["checkerboard.sp"]
+    pace = next(line for line in deck.splitlines() if line.startswith("Vpace"))
+    points = {float(point.rstrip("n")) for point in pace.split("pwl(")[1].rstrip(")").split()[2::2]}
+    print(f"checkerboard breakpoints: {len(points)}")
+    restart = stimulus.edge(16 + round(gen_benches.RETENTION_STANDBY_NS / stimulus.PERIOD_NS)) - stimulus.SETUP_NS
+    assert {restart - lead for lead in stimulus.PACE_RESTART_NS} <= points
+    first_setup = stimulus.edge(0) - stimulus.SETUP_NS
+    assert {first_setup - lead for lead in stimulus.PACE_EDGE_NS} <= points
+    assert not any(stimulus.edge(15) + stimulus.PERIOD_NS < point < restart - max(stimulus.PACE_RESTART_NS)
+                   for point in points)
+    assert f" 0 {gen_benches.STANDBY_MAX_STEP_NS:g}n\n" in deck
+    for name in ("inverse.sp", "walking.sp"):
+        assert "Vpace" not in gen_benches.render()[name]

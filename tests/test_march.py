@@ -179,3 +179,11 @@ def test_a_march_with_no_pass_runs_to_the_last_code():
     assert not march.enough(marched(None, 5))
     assert march.enough(marched(None, 7))
     assert march.enough(marched(7, 7))
+
+
+def test_a_test_march_stops_at_its_first_pass():
+    assert march.found(marched(0, 0))
+    assert march.found(marched(2, 2))
+    assert not march.found(marched(3, 2))
+    assert not march.found(marched(None, 6))
+    assert march.found(marched(None, 7))

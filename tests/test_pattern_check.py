@@ -188,3 +188,75 @@ def test_one_bit_check_needs_q0(tmp_path):
 def test_unknown_bit_count_is_refused(tmp_path):
     path, _ = vectors(tmp_path)
     assert pattern_check.main(["pattern_check.py", str(path), "--bits=4"]) == 2
+
+
+def test_inputs_toggled_while_the_clock_is_high_are_not_sampled(tmp_path):
+    source = stimulus.Stimulus(setup_hold=True)
+    source.write(2, 0x00F0)
+    source.read(2, 0x00F0)
+    path = tmp_path / "test.vec"
+    path.write_text(source.vectors("test", "test"))
+    accesses = pattern_check.read_vectors(path)
+    assert [(time, enable, write, word, data) for time, enable, write, word, data in accesses] == [
+        (pytest.approx(20e-9), 1, 1, 2, 0x00F0), (pytest.approx(30e-9), 1, 0, 2, 0x00F0)]
+    assert pattern_check.check(accesses, waves(source))["errors"] == 0
+
+
+def test_input_window_of_both_timings(tmp_path):
+    for setup_hold, expected in ((False, (5e-9, 5e-9)), (True, (1e-9, 0.2e-9))):
+        path, _ = vectors(tmp_path)
+        source = stimulus.Stimulus(setup_hold=setup_hold)
+        source.write(2, 0x00F0)
+        source.read(5, 0x0000)
+        path.write_text(source.vectors("test", "test"))
+        assert pattern_check.input_window(path) == (pytest.approx(expected[0]), pytest.approx(expected[1]))
+
+
+def window_file(tmp_path, setups, holds):
+    """Two accesses whose D0 changes the given times before and after each edge, in ns."""
+    path = tmp_path / "window.vec"
+    lines = []
+    for edge, setup, hold in zip((20, 30), setups, holds):
+        lines += [(edge - setup, 0, 1), (edge, 1, 1), (edge + hold, 1, 0), (edge + 5, 0, 0)]
+    rows = [f"0e-9 {' '.join(['0s'] * len(stimulus.COLUMNS))}"]
+    for time, clock, data in lines:
+        levels = {name: 0 for name in stimulus.COLUMNS}
+        levels.update(CLK=clock, EN=1, D0=data)
+        rows.append(f"{time:g}e-9 " + " ".join(f"{levels[name]}s" for name in stimulus.COLUMNS))
+    path.write_text("* window\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_input_window_takes_the_shortest_in_either_order(tmp_path):
+    for setups, holds in (((1.0, 0.6), (0.3, 0.2)), ((0.6, 1.0), (0.2, 0.3))):
+        setup, hold = pattern_check.input_window(window_file(tmp_path, setups, holds))
+        assert setup == pytest.approx(0.6e-9)
+        assert hold == pytest.approx(0.2e-9)
+
+
+def test_input_window_needs_a_clock_edge(tmp_path):
+    path = tmp_path / "flat.vec"
+    path.write_text("* flat\n0e-9 " + " ".join(["0s"] * len(stimulus.COLUMNS)) + "\n")
+    with pytest.raises(InputError):
+        pattern_check.input_window(path)
+    with pytest.raises(InputError):
+        pattern_check.input_window(tmp_path / "absent.vec")
+
+
+def test_main_prints_the_input_window(tmp_path, monkeypatch, capsys):
+    source = stimulus.Stimulus(setup_hold=True)
+    source.write(2, 0x00F0)
+    source.read(2, 0x00F0)
+    path = tmp_path / "test.vec"
+    path.write_text(source.vectors("test", "test"))
+    found = waves(source)
+    names = list(found)
+    with open(tmp_path / "pattern.waves", "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        for row in zip(*(found[name] for name in names)):
+            stream.write(" ".join(f"{value:.7e}" for value in row) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pattern_check.main(["pattern_check.py", str(path)]) == 0
+    printed = capsys.readouterr().out
+    assert "errors = 0\n" in printed
+    assert "input_setup_ns = 1.000\n" in printed and "input_hold_ns = 0.200\n" in printed

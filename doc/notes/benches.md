@@ -70,9 +70,9 @@ Device bypass does nothing for the kit's OSDI devices. A looser truncation error
 
 The same deck on the assisted, source-biased design (energy bench at tt_1p20V_25C, schematic, the sense amplifier with its inner nodes reset, run by hand with `rusage all`) took 262 s of analysis: 1676 accepted and 569 rejected time points, 8552 iterations, 237 s of device loading. Against the first landing that is 1.4 times the accepted points, 1.65 times the iterations and about 1.25 times the load time of an iteration, for the extra devices of the row drivers, the array bias and the access latch. A quarter of the time points are rejected, so the next cut of the run time should find which nodes make ngspice reject them.
 
-## Vector files
+## Vector files and input sources
 
-The pattern, leakage and energy benches read their inputs from a vector file beside the deck (benches/NAME.vec), one row for each change, through XSPICE `d_source` and a `dac_bridge` with 0.1 ns edges into the kit buffers. The file states each access in a comment above its rows, so a reader can check the pattern, and scripts/pattern_check.py replays the file's writes to know what each read must return. The deck names the file by `$ROOT`, which signoff replaces with the project's folder, so a deck run by hand needs that path typed in.
+The pattern, leakage and energy benches state their inputs in a vector file beside the deck (benches/NAME.vec), one row for each change, with each access in a comment above its rows, so a reader can check the pattern. scripts/pattern_check.py replays the file's writes to know what each read must return. Every deck reads its vector file through XSPICE `d_source` and a `dac_bridge` with 0.1 ns edges into a kit buffer (sg13g2_buf_4) on a supply of its own, and names the file by `$ROOT`, which signoff replaces with the project's folder. Piecewise-linear sources took fewer time points but stopped ngspice at two corners (see Plain sources in place of XSPICE).
 
 ## A march read code by code
 
@@ -86,6 +86,15 @@ The checkerboard bench stops the clock for 50 us after its read-back, so that VS
 - A walking run at ff_1p32V_85C with a 500 ns step stopped at the clock edge of 190 ns, in the middle of the pattern, where the step had grown during the quiet end of a cycle.
 
 A piecewise-linear source of 0 V (Vpace) now puts breakpoints 2 ns and 0.5 ns ahead of every input change, and a ladder from 1 us down to 1 ns ahead of each restart of the clock, in the decks with a standby. A short deck of five accesses around a 200 us standby then ran through at tt_1p20V_25C with no error, VSSA at 43.6 mV at the end of the standby, within 2.2 mV of its level a decade earlier, and 0.9 mV as the next word line rose. The walking and inverse decks, which have no standby, keep the 0.5 ns step. The leakage deck judges no read and takes a 200 ns step with breakpoints only ahead of each restart, as the first landing's leakage deck did.
+
+Both failures were met with the inputs from XSPICE. With the inputs from piecewise-linear sources, every corner of an input edge is a breakpoint that ngspice steps onto, and the breakpoints ahead of every input change only added 15% more time points (962 against 814 accepted on the first 65 ns of the checkerboard), so they were dropped for a while. The ladder ahead of the restart costs about 30 time points and is kept. The breakpoints ahead of every change are back in the checkerboard deck, whose inputs come through XSPICE again. On a short deck at tt_1p20V_25C (trtol 7, ramp, three writes, three reads, 50 us standby, three reads, inputs at the setup and hold limits, hand-run probe decks ret_pwl_500 and ret_pwl_500n in build/int/patterns/probe, extracted column), the whole standby cost about 80 time points, against about 150 for each active cycle, with or without the ladder:
+
+| deck | accepted | rejected | processor time |
+|---|---|---|---|
+| 500 ns step, ladder ahead of the restart | 1584 | 360 | 242 s |
+| 500 ns step, no breakpoint | 1555 | 371 | 244 s |
+
+On the first 65 ns of the checkerboard the 500 ns step takes as many time points as the 0.5 ns step (814 and 827 accepted at trtol 7, 1080 and 1092 at trtol 3, with the word-line edges within 40.3 and 38.4 ps of reltol 1e-4; t_tr3_500 and t_tr3), because inside a cycle the input edges and the self-timed chains set the step. The checkerboard therefore costs what its active cycles cost, and the inverse and walking decks keep the 0.5 ns step. It now writes the 16 words, stops the clock for the standby and reads them back once, in 32 active cycles instead of 48. The walking one already reads every word right after a run of sixteen writes, so the read-back before the standby tested nothing that the other decks do not. The same short deck with the standby at trtol 3 (t_ret_tr3, 317 s) against reltol 1e-4 (t_ret_ref, 474 s) moved no read, held the 72 Q edges within 24.6 ps and the 18 word-line edges within 41.7 ps, the read-back after the standby included, and read VSSA at 131.56 mV against 131.76 mV at the end of the standby and at 3.58 mV against 3.63 mV as a word line rose.
 
 ## A first read after a run of writes
 
@@ -118,7 +127,7 @@ On the first 65 ns of the checkerboard deck at tt_1p20V_25C (ramp and five write
 | reltol 5e-3 | 777 | 186 | 4263 | 112 s |
 | trapezoidal rule | 998 | 298 | 5428 | 125 s |
 
-trtol moves nothing here, and neither does the iteration limit, so the step is set by reltol and the input edges. Each setting that cuts points was run against reltol 1e-4 with Gear (signoff sim on commit 5c8bc63 with only the [spice] options changed, schematic, tt_1p20V_25C):
+trtol moves nothing here, and neither does the iteration limit, so the step is set by reltol and the input edges. That held only while the inputs came through XSPICE: with plain sources trtol sets the step again (see Plain sources in place of XSPICE). Each setting that cuts points was run against reltol 1e-4 with Gear (signoff sim on commit 5c8bc63 with only the [spice] options changed, schematic, tt_1p20V_25C):
 
 | settings | access bench, sample 2: split at SAE at codes 0 and 1, access | walking bench: Q edges, word-line edges, against reltol 1e-4 | time points, walking |
 |---|---|---|---|
@@ -142,3 +151,131 @@ the 15 copies would share one mismatch draw, so the figures rested on a load tha
 been there. Those gates are now capacitors at 15 fF/um2 of gate area, as the column pattern
 bench already loads its shared lines. The trim steps moved by under 3% (trim_steps at all five
 corners, signoff sim, runs build/int/blocks and build/int/blocks2).
+
+## Inputs at the setup and hold limits
+
+The checkerboard deck shows the macro's setup time of 1.0 ns and hold time of 0.2 ns, and carries the rows setup_hold and setup_hold_ss_hot. The inverse and walking decks change their inputs at the falling clock edge, because the inverted inputs cost them about a quarter more processor time a cycle (inverse at sf_1p08V_m40C, 1618 s, and walking at sf_1p08V_m40C, 1559 s, with the inputs at the limits; signoff sim, build/int/lead/inverse_sf and walking_sf, both with no wrong bit). Each of EN, WE, A and D takes the value that an edge samples 1.0 ns before that rising edge, holds it until 0.2 ns after the edge, and is then inverted until 1.0 ns before the next edge, which is the worst case for D. The clock stays a plain 50% clock.
+
+| input | edge - 1.0 ns to edge + 0.2 ns | edge + 0.2 ns to next edge - 1.0 ns | clock stopped |
+|---|---|---|---|
+| EN, WE | sampled value | inverted | low |
+| A, D | sampled value | inverted | inverted value held |
+| CLK | rises at the edge | falls 5 ns after the edge | low |
+| TRIM | static from time 0 | static | static |
+
+EN and WE go low 0.2 ns after the last edge before a stopped clock, so the checkerboard's retention standby and the end of each deck are entered with the access disabled. scripts/pattern_check.py prints the shortest time from a change of EN, WE, A or D to the next rising edge (input_setup_ns) and from an edge to the next change (input_hold_ns), so that a row judged on these decks can check that the deck kept the limits. The leakage and energy decks still change their inputs half a period before each edge, because toggled inputs would add the input registers' own switching to the read and write energy, and would change the register states that the standby leakage is measured in.
+
+## Hold time of the data registers
+
+The first deck with these inputs (ramp, three writes of the checkerboard, three reads, 50 us standby, three reads, tt_1p20V_25C, hand-run probe deck ret_pwl_500, extracted column) read every bit of all six reads inverted: words written with AAAA, 5555 and AAAA read 5555, AAAA and 5555, before and after the standby. Every access raised the word line of its own word, so EN, WE and A were sampled right, and D was sampled after it had been inverted 0.2 ns after the edge. The first 75 ns of the inverse deck did the same (t_inv_pwl): the read right after a write of the inverse returned the old word. The data registers are clocked by DCK, which the data clock gate makes from CK and the enable and write-enable masters through a three-input gate and two inverters, so the data masters close two gate delays after the address and control masters, and the macro's hold time on D is above 0.2 ns at tt. The data masters must close with the other masters: for example, clock the data masters from CK and CKB and gate only the transfer into their slaves, with the gate's enable latched while CK is low. Until then the three pattern decks count these bits as errors.
+
+## Plain sources in place of XSPICE
+
+The XSPICE path (`d_source` and `dac_bridge`) about doubles the time points of a whole-macro deck and adds most of its rejected ones, so piecewise-linear sources typed out by the generator were tried in its place. Each attempt below was run by hand on the first 65 ns of the checkerboard deck (ramp, idle and the writes of words 0 to 4) at tt_1p20V_25C, with the extracted column and the configuration's reltol 1e-3, Gear and KLU (probe decks in build/int/patterns/probe, named in the first column). The last column is the largest shift of a word-line edge (nine edges) against the same inputs at reltol 1e-4.
+
+| deck | inputs | accepted | rejected | iterations | processor time | word-line edges |
+|---|---|---|---|---|---|---|
+| t_base | XSPICE, changed at the falling clock edge (the former decks) | 1287 | 465 | 6961 | 181.7 s | |
+| t_pwl | plain sources, changed at the falling clock edge | 675 | 139 | 4342 | 117.1 s | |
+| t_ds_sh | XSPICE, at the setup and hold limits | 1519 | 550 | 8175 | 230.1 s | 15.1 ps |
+| t_pwl_sh | plain sources, at the setup and hold limits | 827 | 169 | 4912 | 127.6 s | 78.7 ps |
+| t_pwl_sh_02 | the same, step at most 0.2 ns | 883 | 156 | 4775 | 128.3 s | 58.1 ps |
+| t_pwl_sh_01 | the same, step at most 0.1 ns | 1051 | 116 | 4837 | 135.2 s | 62.4 ps |
+| t_rel5 | the same, reltol 5e-4 | 1045 | 280 | 6085 | 160.0 s | 48.1 ps |
+| t_ord1 | the same, Gear of order 1 only | 1933 | 995 | 11850 | 308.3 s | 164.7 ps |
+| t_tr5b | the same, trtol 5 | 923 | 218 | 5408 | 150.5 s | 43.5 ps |
+| t_tr3 | the same, trtol 3 | 1092 | 309 | 6218 | 162.8 s | 38.4 ps |
+| t_ref | plain sources, reltol 1e-4 | 1747 | 630 | 9571 | 289.1 s | reference |
+
+The XSPICE deck came within 15 ps of the reference only because it took nearly as many time points as the reference. With plain sources at the default trtol of 7, a write's word line rose 40 to 55 ps late and fell up to 80 ps late, whatever the maximum step, so the error builds up in the decode and the write timer, not in the quiet part of the cycle. The decks therefore set trtol to 3, which holds the word-line edges within 38 ps (trtol 5 saves another 8% and lets them drift to 44 ps) at 71% of the XSPICE deck's processor time on the same inputs. The inverse deck gains less, 84% of the XSPICE deck's time. On the first 75 ns of the inverse deck (six accesses, three of them reads), against reltol 1e-4:
+
+| deck | accepted | rejected | processor time | Q edges (24) | word-line edges (11) |
+|---|---|---|---|---|---|
+| t_inv_ds, XSPICE | 1646 | 695 | 255.1 s | 6.4 ps | 9.0 ps |
+| t_inv_pwl, plain sources, trtol 7 | 824 | 222 | 170.2 s | 26.6 ps | 71.9 ps |
+| t_inv_tr5b, plain sources, trtol 5 | 930 | 271 | 183.2 s | 24.1 ps | 46.4 ps |
+| t_inv_tr3, plain sources, trtol 3 | 1132 | 398 | 213.1 s | 22.9 ps | 28.7 ps |
+| t_inv_ref, plain sources, reltol 1e-4 | 1919 | 746 | 302.6 s | reference | reference |
+
+Each read returned the same word in all five runs. trtol 5 would save another 10 to 14% here, at up to 46 ps on a word line, and is left for when the write loop has more slack than the deck's error (see Crossing runs). The pattern decks then took plain sources and trtol 3 for a while. With the control block of this cut, two whole decks stopped on 'timestep too small' at node CLK: the walking deck at sf_1p08V_m40C at 16.00 ns, 1 ns after the first falling clock edge, with its 0.5 ns maximum step, and the checkerboard at ss_1p08V_m40C at 27.45 ns, near the end of the first write pulse, with its 500 ns step and no breakpoints ahead of the input changes (signoff sim, build/int/lead/walking_sf and checkerboard_ss, extracted column). The cause was not found. The decks went back to XSPICE, which had run every short deck through at both crossings and every whole deck through at all five corners in earlier CI runs, and the checkerboard got its breakpoints ahead of every input change back. The plain sources are not used, so the pattern decks keep the cost of the XSPICE path, now with the inputs at the setup and hold limits.
+
+## Rejected time points
+
+The ngspice on this machine gives no reason for a step that it cuts (its step report is a build option), so the rejected points were placed in time instead: a copy of the checkerboard deck with plain sources stopped every 0.1 ns from 19 ns to 41 ns (`stop when time > t`, `rusage accept rejected`, `resume`; probe deck t_trace, tt_1p20V_25C). The stops themselves add time points, so this run gives where the rejected points fall, not how many there are. Of its 35 rejected points, 5 or 6 fell within 0.5 ns after each rising clock edge, where the clock buffer of the control block (XCKIN, XCKIP, XCKTN, XCKTP), its six registers, the edge pulse and the inputs inverted 0.2 ns after the edge all switch; 3 or 4 fell at each falling clock edge; 1 or 2 at each input change 1 ns ahead of an edge; and 2 each at 0.6 to 0.8 ns and at 6.3 to 6.5 ns after the edge of a write, in the write loop.
+
+With XSPICE, 550 of the 2069 points that the first 65 ns of the deck tried were rejected (27%), against 169 of 996 (17%) with plain sources. At the trtol of 3 that the decks now take, 309 of 1401 are rejected (22%), so the tighter tolerance adds back 140 of them. A weaker kit buffer (sg13g2_buf_1) on every pin, for slower pin edges, saved only 5% (1004 accepted and 268 rejected points, 154.8 s, t_tr3_buf1), and is not used.
+
+## Time step at the input pins
+
+The third review reports that a random sequence whose inputs were valid from 1 ns before to 1 ns after each edge stopped on 'timestep too small' at the WE and CLK pins at ss, 1.08 V, 85 C and at ff, 1.32 V, -40 C, under reltol 1e-3. A pin carries the output of its kit buffer (sg13g2_buf_4, four fingers) and, inside the control block, the clock inverter's gates (CLK) or one register's transmission gate (WE). Short decks on the current cells (the control block as it stood at the start of these runs, extracted column, hand-run probe decks) were run at both corners to find the stop. None of them stopped:
+
+| deck | inputs | ss, 1.08 V, 85 C | ff, 1.32 V, -40 C |
+|---|---|---|---|
+| first 75 ns of the inverse deck, inverted 0.2 ns after each edge | XSPICE | ran through, 248 s | ran through, 278 s |
+| six accesses of random words, inverted 1 ns after each edge | XSPICE | ran through, 285 s | |
+| six accesses, valid from 1 ns before to 1 ns after each edge and changed at random twice between | XSPICE | ran through, 345 s | ran through, 385 s |
+| the same, with a 500 ns step and breakpoints ahead of every change, as the checkerboard had | XSPICE | ran through, 329 s | ran through, 358 s |
+| the same random decks | plain sources | ran through, 224 s | ran through, 228 s |
+
+The stop was therefore not reproduced by these decks. It came back on the leakage deck with plain sources at ff_1p32V_85C (signoff sim, build/int/patterns/leakage_ff, with the control block of that moment): 'timestep too small' at 94.36 ns, trouble with node TRIM1, a static pin that carries only its kit buffer's output and the gates of the trim delay's first inverter (XTB1N, XTB1P). The first 100 ns of that deck were then run by hand on the same cells:
+
+| deck | maximum step | trtol | result |
+|---|---|---|---|
+| lk_old, XSPICE inputs (the former deck) | 200 ns | 7 | ran through, 1808 accepted, 686 rejected, 280 s |
+| lk_new, plain sources | 200 ns | 3 | stopped at 94.36 ns, node TRIM1 |
+| lk_new7, plain sources | 200 ns | 7 | stopped at 84.51 ns, node xbufclk.net1, inside the clock's kit buffer |
+| lk_new05, plain sources | 0.5 ns | 3 | ran through, 1288 accepted, 370 rejected, 224 s |
+| cbff_new, the checkerboard's first 100 ns, plain sources, inputs at the setup and hold limits | 500 ns | 3 | ran through, 1651 accepted, 438 rejected, 278 s |
+
+Both stops fell 0.5 to 0.65 ns before the falling clock edge at which the leakage deck changes its inputs, after the quiet end of a write, and both named a node of the kit buffers on the pins. The stops therefore sit in the input buffers (sg13g2_buf_4) once the step has grown long ahead of an input edge, but why Newton fails there even at a step of 2.5e-19 s was not found. The leakage deck is back on the XSPICE inputs, which ran through, until the cause is known. The short decks of each pattern with the new inputs ran to the end at both corners (see the next section).
+
+## Short decks at the corners
+
+Each pattern deck, cut short and with the inputs at the setup and hold limits, plain sources and trtol 3, ran to its end at both crossings that stopped the random sequence (hand-run probe decks, the control block as it stood at the start of these runs, extracted column). The checkerboard's short deck keeps the 50 us standby: three writes, three reads, the standby and three reads again.
+
+| deck | ss, 1.08 V, 85 C | ff, 1.32 V, -40 C | ff, 1.32 V, 85 C |
+|---|---|---|---|
+| checkerboard, short, with the standby | ran through, 249 s (sshot_cb_ret) | ran through, 307 s (ffcold_cb_ret) | ran through, 273 s (ffhot_cb_ret) |
+| inverse, first 75 ns (six accesses) | ran through, 226 s (sshot_inv) | ran through, 225 s (ffcold_inv) | |
+| walking, first 65 ns (ramp and five writes) | ran through, 128 s (sshot_walk) | ran through, 175 s (ffcold_walk) | |
+
+These control cells still had the hold failure above, so every read of the checkerboard deck was wrong. At ss, 1.08 V, 85 C the second of the back-to-back writes raised no word line, as in the crossing run of the checkerboard.
+
+The whole checkerboard deck then ran at tt_1p20V_25C with the control block of that moment, whose data registers had been changed since (signoff sim, build/int/patterns/checkerboard_tt, extracted column): no wrong bit, VSSA 3.63 mV as the word line rose, 99.78 mV at the end of the standby and 3.43 mV above its level 5 us into it, unselected word lines at most 16.9 mV, inputs kept 1.000 ns ahead of and 0.200 ns after each edge, in 1465.8 s of processor time (30.5 s for each of the 48 active cycles, the ramp and the standby included). In the CI run of e7ccf4c the former deck took 1838 s a run on average over the five corners. At ff_1p32V_85C the whole checkerboard deck also ran through (build/int/patterns/checkerboard_ff): no wrong bit, VSSA 9.26 mV as a word line rose, in 1517.6 s. Its VSSA read 548.67 mV at the end of the standby and had still risen 94.24 mV since 5 us into it, so the standby does not yet let VSSA settle at that corner. The whole inverse deck ran in the same way (build/int/patterns/inverse_tt): no wrong bit, VSSA 3.59 mV as a word line rose, in 1080.5 s (32.7 s for each of its 33 cycles), about what the former deck took (1060 s at tt on commit 5c8bc63), because the inverted inputs add as many time points as the plain sources save.
+
+The energy deck with plain sources and trtol 3, on the same cells as its former run, gave 2.8419 pJ for the read and 1.7799 pJ for the write against 2.8397 and 1.7781 pJ with XSPICE, in 178.7 s of processor time against 222.2 s (tt_1p20V_25C, signoff sim runs build/int/patterns/energy_base and energy_pwl, the latter rerun by hand on the former's cells). With the control block of a later moment the same deck gave 2.9421 and 1.8351 pJ, so that change comes from the cells, not from the deck.
+
+## Cost of the access march
+
+The access march keeps its supply ramp and primes Q with one read of word 15 at code 7. Every cell powers up holding 0 (all 256 cells at tt_1p20V_25C, sample 1, 14 ns into the ramp, hand-run probe deck build/int/access/probe_ramp), so word 15 already holds 0000, the complement of the first word written, and the write ahead of the priming read is gone. If the priming read returns anything but 0000, the march says so in its log and runs again with that write. The test-condition march stops at its first passing code, because the fused code is that code plus one and no figure uses a read of the next code there. Each march stops its transient where the last read of a code is judged, 0.3 ns before the next edge.
+
+Everything else is as before. Every read follows its own write of the same word, the word and its complement are read at each code, and a code passes only if both reads are right and every Q toggled. The corner march goes on until it has read the code after its own first pass and the fused code, and a march that ngspice stops on its time step runs again at reltol 1e-4.
+
+One sample of each corner, before (the march of commit cd89596) and after, was run by hand through scripts/access_march.py on the same extracted cells, those of sample 1 of the signoff sim runs build/int/access/ref_tt and build/int/access/ref_ss:
+
+| corner | march | cycles | processor time | access_ns | access_code0_ns | split_code0_mv | split_code1_mv | run |
+|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_25C | before | ramp and 10 | 368.6 s | 2.8153 | 2.7848 | 33.05 | 44.04 | ref_tt |
+| tt_1p20V_25C | after | ramp and 9 | 325.7 s | 2.8147 | 2.7846 | 33.07 | 43.69 | new2_tt_s1 |
+| ss_1p08V_m40C | before | two ramps and 20 | 761.4 s | 4.1123 | 4.0821 | 24.91 | 32.52 | ref_ss |
+| ss_1p08V_m40C | after | two ramps and 14 | 531.6 s | 4.1115 | 4.0820 | 25.24 | 32.60 | new2_ss_s1 |
+| tt_1p20V_25C, reltol 1e-4 | before | ramp and 10 | 789.3 s | 2.7976 | 2.7675 | 32.02 | 42.97 | ref_tt_s1_1e-4 |
+| tt_1p20V_25C, reltol 1e-4 | after | ramp and 9 | 702.0 s | 2.7977 | 2.7677 | 32.07 | 42.99 | new2_tt_s1_1e-4 |
+
+Every march here picked and fused code 1. At reltol 1e-4 the two agree within 0.2 ps and 0.05 mV, so the differences of up to 0.35 mV at reltol 1e-3 come from the time steps, not from the cut. A cycle costs 38 to 43 s here. Where every part fuses code 1, as in the last CI run, this saves one cycle at tt and six at each of the other four corners.
+
+With the control block of a later moment, the march as it now is took 326.0 and 326.3 s for samples 1 and 2 at tt_1p20V_25C (access_ns 2.8362 and 2.8423) and 551.9 and 560.9 s at ss_1p08V_m40C (4.1438 and 4.1521), every sample fused at code 1 (signoff sim, build/int/access/live_tt and live_ss, extracted column).
+
+## Initial conditions in place of the supply ramp
+
+A first cut started the march from initial conditions, as the inverse bench does: the supply up from time 0, every word stored (word 15 as 0000, the others as the 0 they power up to), every Q latch (SENSEQ and the sense amplifier's QB) at 0, and no ramp or priming cycle. At tt_1p20V_25C, sample 1, it took 372.2 s against 368.6 s for the march it was to replace, and read the splits 0.6 and 0.9 mV lower (signoff sim, build/int/access/new_tt). The operating point of the powered macro cost about 80 s of processor time, because ngspice needed dynamic gmin stepping to find it, while the ramp and the idle time up to 14 ns cost 24 s. The operating point also starts VSSA and the replica from their settled levels, not from where a ramp leaves them. Other starts were no cheaper (hand-run probe decks in build/int/access/probe_op, tt_1p20V_25C, extracted column):
+
+| start | operating point | analysis time |
+|---|---|---|
+| initial conditions, the march's own deck run to 19 ns | dynamic gmin stepping | 91 s, 8 s of it after the operating point (probe) |
+| the same with a node set on VSSA, to 0.2 ns | dynamic gmin stepping | 78 s (t2) |
+| the same with the first Newton run to 1000 iterations | dynamic gmin stepping after the 1000 | 275 s (t3) |
+| node sets in place of the initial conditions | gmin stepping failed, source stepping | 80 s (t4) |
+| no initial condition (`op`) | gmin stepping failed, source stepping | 52 s (op_full) |
+
+The ramp is therefore kept, and the cut takes only the priming write away.

@@ -49,9 +49,19 @@ The kit deck does not check two rules here. layout/rules.py checks them, with th
 
 The planted layout fault (tests/faults/rwl_via_on_fb_track.patch) puts the via that lifts RWL onto Metal3 on the FB track, which the RWL strap also reaches, so RWL and FB short in every cell; LVS must fail.
 
-## The column under the three patterns
+## The column's own row
 
-The row column_patterns runs the extracted column with the macro's own control, replica, trim delay, array bias, decoder and 16 row drivers (benches/column_patterns.sp, typed out by scripts/gen_benches.py). The other 15 columns are not simulated. The loads they hang on the shared lines are capacitors, made of each column's gate area at 15 fF/um2 and its wire as the extraction gives it (2.07 fF on WL, 2.59 on RWL, 2.49 on FB, 1.52 on VDDW, 1.99 on PCHB, 1.62 on WEN and 4.43 on SAE). The bench writes the checkerboard's bit 0, reads it, writes and reads the inverse word by word, and then writes and reads column 15's walking one moved to bit 0, so that its 1 is the last word written before the reads. A first run at tt_1p20V_25C, with lighter loads that held gate area alone, read every bit right (signoff sim, build/me/colpat_tt).
+signoff/column.toml holds one row on the drawn column alone, column_read_write. The column bench
+(benches/column.sp) writes a 1 into word 15 and a 0 into word 0 of the extracted column, each cell
+starting from the opposite value, and reads both back with the column's own precharge, write
+driver and sense amplifier, at every corner (about 30 s of processor time a run). The three
+patterns on the drawn column are judged in the macro's configuration, whose whole-macro benches
+simulate the extracted column in all 16 places.
+
+An earlier cut held a row column_patterns here, which ran the extracted column with the macro's
+own periphery through the three patterns, with the other 15 columns as capacitors on the shared
+lines. It cost about 127 core-minutes of a CI run and judged less than the macro's own pattern
+benches, so it was removed.
 
 ## Bitline capacitance
 
