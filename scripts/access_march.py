@@ -27,16 +27,11 @@ def progress(text):
     print(f"access: {text}", file=sys.stderr, flush=True)
 
 
-class PowerUpState(march.MarchError):
-    """The priming read left some Q other than the complement of the pattern."""
-
-
-def stimulus(write_first=False):
-    """Prime Q with a read of the complement, then per code: write and read the word, write and read its complement."""
-    # Prime with a read alone, because every cell powers up holding 0 (doc/notes/benches.md)
+def stimulus():
+    """Prime Q with the complement, then per code: write and read the word, write and read its complement."""
+    # Write the complement ahead of the priming read, because a cell can power up either way
     accesses = Stimulus(trim=march.CODES - 1)
-    if write_first:
-        accesses.write(WORD, inverse(PATTERN))
+    accesses.write(WORD, inverse(PATTERN))
     accesses.read(WORD, inverse(PATTERN))
     for code in range(march.CODES):
         accesses.trim = code
@@ -142,14 +137,6 @@ def edges(accesses):
     return [edge(cycle) * 1e-9 for cycle in range(len(accesses.accesses) + 1)]
 
 
-def check_primed(waves, accesses, vdd):
-    """Fail where the priming read left some Q other than the complement that the first read of code 0 must toggle."""
-    cycle = first_marched(accesses) - 1
-    read = march.judge_read(waves, accesses.accesses, cycle, edges(accesses), BITS, vdd / 2)
-    if not read.correct:
-        raise PowerUpState(f"the priming read of word {WORD} did not return {read.expected:04x}")
-
-
 def judge(waves, accesses, vdd, top):
     """The result of every code up to top."""
     table = accesses.accesses
@@ -173,8 +160,6 @@ def march_once(folder, name, header_text, netlist, vdd, done, accesses):
         for code in range(march.CODES):
             # Stop once Q of the code's last read has been judged
             waves = simulator.run_to(edge(last_read(accesses, code) + 1) - march.JUDGED_BEFORE_EDGE_NS)
-            if code == 0:
-                check_primed(waves, accesses, vdd)
             table = judge(waves, accesses, vdd, code)
             split = table[code]["split_mv"]
             progress(f"{name} march, code {code}: " + ("pass" if table[code]["pass"] else "fail")
@@ -186,23 +171,14 @@ def march_once(folder, name, header_text, netlist, vdd, done, accesses):
         simulator.close()
 
 
-def primed_march(folder, name, header_text, netlist, vdd, done):
-    """A march primed from the word as it powers up, or, where it powers up otherwise, from a write of it."""
-    try:
-        return march_once(folder, name, header_text, netlist, vdd, done, stimulus())
-    except PowerUpState as error:
-        progress(f"{name} march: {error}; marching again with a write ahead of the priming read")
-    return march_once(folder, f"{name}_written", header_text, netlist, vdd, done, stimulus(write_first=True))
-
-
 def simulate(folder, name, header_text, netlist, vdd, done):
     """A march; where ngspice stops on its time step, the march runs once more with a tighter reltol."""
     try:
-        return primed_march(folder, name, header_text, netlist, vdd, done)
+        return march_once(folder, name, header_text, netlist, vdd, done, stimulus())
     except TimeStepStop:
         progress(f"{name} march: ngspice stopped on its time step; running it again with reltol {RETRY_RELTOL:g}")
     try:
-        return primed_march(folder, f"{name}_tight", tightened(header_text), netlist, vdd, done)
+        return march_once(folder, f"{name}_tight", tightened(header_text), netlist, vdd, done, stimulus())
     except TimeStepStop:
         raise march.MarchError(f"ngspice stopped on its time step in {name}, also with reltol {RETRY_RELTOL:g}; "
                                f"see {folder}") from None

@@ -247,7 +247,9 @@ The energy deck with plain sources and trtol 3, on the same cells as its former 
 
 ## Cost of the access march
 
-The access march keeps its supply ramp and primes Q with one read of word 15 at code 7. Every cell powers up holding 0 (all 256 cells at tt_1p20V_25C, sample 1, 14 ns into the ramp, hand-run probe deck build/int/access/probe_ramp), so word 15 already holds 0000, the complement of the first word written, and the write ahead of the priming read is gone. If the priming read returns anything but 0000, the march says so in its log and runs again with that write. The test-condition march stops at its first passing code, because the fused code is that code plus one and no figure uses a read of the next code there. Each march stops its transient where the last read of a code is judged, 0.3 ns before the next edge.
+The access march keeps its supply ramp and primes Q with a write and a read of the complement of word 15 at code 7. The test-condition march stops at its first passing code, because the fused code is that code plus one and no figure uses a read of the next code there. Each march stops its transient where the last read of a code is judged, 0.3 ns before the next edge.
+
+A first cut also dropped the priming write, because every cell of a hand-run probe deck powered up holding 0 (all 256 cells at tt_1p20V_25C, sample 1, 14 ns into the ramp, build/int/access/probe_ramp), with a check that ran the march again with the write wherever the priming read returned anything else. In the clean-clone CI run of commit 1a34b71 that check fired in several marches at other corners and samples, each of which then ran twice, and at ss_1p08V_m40C sample 3 it fired again in the march that ngspice had stopped on its time step and that ran again at reltol 1e-4. The cut cost more than the cycle it saved, so the priming write is back.
 
 Everything else is as before. Every read follows its own write of the same word, the word and its complement are read at each code, and a code passes only if both reads are right and every Q toggled. The corner march goes on until it has read the code after its own first pass and the fused code, and a march that ngspice stops on its time step runs again at reltol 1e-4.
 
@@ -262,7 +264,7 @@ One sample of each corner, before (the march of commit cd89596) and after, was r
 | tt_1p20V_25C, reltol 1e-4 | before | ramp and 10 | 789.3 s | 2.7976 | 2.7675 | 32.02 | 42.97 | ref_tt_s1_1e-4 |
 | tt_1p20V_25C, reltol 1e-4 | after | ramp and 9 | 702.0 s | 2.7977 | 2.7677 | 32.07 | 42.99 | new2_tt_s1_1e-4 |
 
-Every march here picked and fused code 1. At reltol 1e-4 the two agree within 0.2 ps and 0.05 mV, so the differences of up to 0.35 mV at reltol 1e-3 come from the time steps, not from the cut. A cycle costs 38 to 43 s here. Where every part fuses code 1, as in the last CI run, this saves one cycle at tt and six at each of the other four corners.
+Every march here picked and fused code 1. At reltol 1e-4 the two agree within 0.2 ps and 0.05 mV, so the differences of up to 0.35 mV at reltol 1e-3 come from the time steps, not from the cut. A cycle costs 38 to 43 s here. Those runs had no priming write (see above). With it back, the cut saves the reads of one code in the test-condition march where every part fuses code 1, four cycles at each corner but tt.
 
 With the control block of a later moment, the march as it now is took 326.0 and 326.3 s for samples 1 and 2 at tt_1p20V_25C (access_ns 2.8362 and 2.8423) and 551.9 and 560.9 s at ss_1p08V_m40C (4.1438 and 4.1521), every sample fused at code 1 (signoff sim, build/int/access/live_tt and live_ss, extracted column).
 

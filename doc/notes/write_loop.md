@@ -12,7 +12,7 @@ free.
 |---|---|---|
 | 1 | ACC, WRWB, WRW | the edge sets the access latch, and the decode-done enable opens the write window |
 | 2 | FB | the selected row's FB falls with WRW |
-| 3 | WD, WRP | WD follows WRW after the lead, and WRP raises WL and lowers VDDW |
+| 3 | WD, WRP | WD follows WRW after its lead delay, and WRP raises WL and lowers VDDW |
 | 4 | timer_1 to timer_5, TEND | three slow falls through stacks of minimum NMOS set the pulse width |
 | 5 | TENDB, WRP | TEND rises, TENDB falls and WRP ends the pulse |
 | 6 | RSTB, ACCB | RSTB falls while both TEND and WD are high, so the latch resets |
@@ -58,7 +58,7 @@ The before column is a hand run of the extended deck with the control of the pre
 (build/int/control/probe/base_ssh), the after column the run build/int/control/wt_sshot_2. The old
 control still raised the second word line in this deck: its set pulse ended 1.64 ns after the edge
 at 30 ns and RSTB returned 36 ps later, so ACC held by that margin alone. The checkerboard at the
-same condition lost two such writes. The pulse now starts later, because WD is a NOR of the lead
+same condition lost two such writes. The pulse now starts later, because WD is a NOR of lead_1
 and ACCB and drives the two new reset devices of the timer. That costs about 0.3 ns of the cycle
 and leaves the FB lead larger than before. The write pulse at the cold corners went from 4.95 to
 5.15 ns (ss) and from 4.17 to 4.35 ns (sf) against the CI run of the previous cut.
@@ -186,7 +186,7 @@ through its gate and the off one below its threshold.
 
 ## Open items
 
-- The lead gate WD is a NOR of lead_1 and ACCB, so a write window still held open by its trail
+- The gate WD is a NOR of lead_1 and ACCB, so a write window still held open by its trail
   when the next edge sets the latch would start a write pulse at once, on a read as well. The
   trail must therefore end before the next set. At ss, 1.08 V, 85 C WRW falls 1.18 ns before the
   next edge's ACCB does (hand run fine_ssh). Adding WRWB as a third input of that NOR would leave
