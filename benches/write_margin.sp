@@ -30,28 +30,32 @@ Rdata DATAS DATA1 1k
 * end of the write, so that the FB trail is the design's own
 Vset SETS 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0 0.3n 0 0.35n {vdd})
 Rset SETS SETB 1k
-XRSTGN2 RSTB WEND 0 0 sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+XRSTGN2 RSTB TEND rstg_2 0 sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XRSTGN3 rstg_2 WD 0 0 sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XRSTGP1 RSTB 0 rstg_1 VDD sg13_lv_pmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-XRSTGP2 rstg_1 WEND VDD VDD sg13_lv_pmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XRSTGP2 rstg_1 TEND VDD VDD sg13_lv_pmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XRSTGP3 rstg_1 WD VDD VDD sg13_lv_pmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XACCGN1 ACC SETB accg_1 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XACCGN2 accg_1 ACCB 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XACCGP1 ACC SETB VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XACCGP2 ACC ACCB VDD VDD sg13_lv_pmos w=0.5u l=0.18u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XACCRN1 ACCB RSTB accr_1 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XACCRN2 accr_1 ACC 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XACCRP1 ACCB RSTB VDD VDD sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XACCRN1 ACCB RSTB accr_1 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XACCRN2 accr_1 ACC 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XACCRP1 ACCB RSTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XACCRP2 ACCB ACC VDD VDD sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Cacc ACC 0 4f $ dummy decode, pulse gates and the latch's power-up load
 XWRWGN1 WRWB ACC wrwg_1 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XWRWGN2 wrwg_1 VDD wrwg_2 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XWRWGN3 wrwg_2 VDD 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XWRWGP1 WRWB ACC VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XWRWDN WRW WRWB 0 0 sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XWRWDN1 WRW WRWB wrwd_1 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XWRWDN2 wrwd_1 TRL 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XWRWDP WRW WRWB VDD VDD sg13_lv_pmos w=2.5u l=0.35u ad=0.85p as=0.85p pd=5.68u ps=5.68u
+XWRWDH WRW TRL VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 Cwrw WRW 0 27f $ 15 other row drivers, the write lead and wire
 
 * write timer and the pulse drivers of control
-Xtimer WRW WRPB WEND VDD 0 write_timer
+Xtimer WRW ACCB WD WRPB TEND TRL VDD 0 write_timer
 XWRPDN WRP WRPB 0 0 sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XWRPDP WRP WRPB VDD VDD sg13_lv_pmos w=2.5u l=0.35u ad=0.85p as=0.85p pd=5.68u ps=5.68u
 XWENDRN WEN WRPB 0 0 sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
@@ -80,11 +84,11 @@ X1 BL1 BLB1 WL RWL FB VDDW VDD 0 0 cell7t
 .ic v(x0.q)={vdd} v(x0.qb)=0 v(x0.q2)=0 v(x1.q)=0 v(x1.qb)={vdd} v(x1.q2)={vdd}
 
 * idle levels, so that the operating point of each run converges without gmin stepping
-.nodeset v(rstb)={vdd} v(acc)=0 v(accb)={vdd} v(wrwb)={vdd} v(wend)=0 v(wrw)=0 v(wrpb)={vdd} v(wrp)=0 v(wen)=0
-.nodeset v(xtimer.lead_1)={vdd} v(xtimer.wd)=0
+.nodeset v(rstb)={vdd} v(acc)=0 v(accb)={vdd} v(wrwb)={vdd} v(tend)=0 v(trl)={vdd} v(wrw)=0 v(wrpb)={vdd} v(wrp)=0 v(wen)=0
+.nodeset v(xtimer.lead_1)={vdd} v(wd)=0
 .nodeset v(xtimer.timer_1)={vdd} v(xtimer.timer_2)=0 v(xtimer.timer_3)={vdd} v(xtimer.timer_4)=0
-.nodeset v(xtimer.timer_5)={vdd} v(xtimer.timer_6)=0 v(xtimer.tendb)={vdd}
-.nodeset v(xtimer.trl_1)=0 v(xtimer.trl_2)={vdd} v(xtimer.trl_3)=0 v(xtimer.trl_4)={vdd}
+.nodeset v(xtimer.timer_5)={vdd} v(xtimer.tendb)={vdd}
+.nodeset v(xtimer.trl_1)=0 v(xtimer.trl_2)={vdd} v(xtimer.trl_3)=0
 .nodeset v(xrow.sel)={vdd} v(xrow.wlb)={vdd} v(xrow.rwlb)={vdd} v(xrow.wab)={vdd} v(xrow.wa)=0
 .nodeset v(fb)={vdd} v(vddw)={vdd} v(wl)=0 v(wlrow)=0 v(rwl)=0
 

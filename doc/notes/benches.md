@@ -281,3 +281,23 @@ A first cut started the march from initial conditions, as the inverse bench does
 | no initial condition (`op`) | gmin stepping failed, source stepping | 52 s (op_full) |
 
 The ramp is therefore kept, and the cut takes only the priming write away.
+
+## The CI run of this cut
+
+`.ci/run` on a clean clone of commit 1a34b71 with an empty HOME took 98 minutes on 8 cores and
+659 core-minutes of ngspice processor time without write_margin (README, CPU time). It failed on
+write_margin alone (Write loop, A bench with its own copy of the loop). Three things set its
+length:
+
+- The pattern benches now cost 366 core-minutes. The checkerboard's inputs at the setup and hold
+  limits cost about a quarter more a cycle, and the 16 cycles that it no longer reads went to the
+  sixth run at ss, 1.08 V, 85 C.
+- The access bench took 209 core-minutes, more than before, because the priming read without a
+  write fired its re-run in several marches. At ss_1p08V_m40C sample 3 both marches also stopped
+  on 'timestep too small' at node EN, at 13.5 and 14.2 ns, just after the supply ramp and before
+  any input moves, and ran again at reltol 1e-4 (4.08 ns there against 4.14 and 4.15 ns for the
+  other two samples at reltol 1e-3). The cause is not found. EN now drives the input delay of the
+  enable register in place of a transmission gate.
+- signoff starts the runs in the order of the rows, so the single leakage run and the checkerboard
+  at ss, 1.08 V, 85 C started after 70 minutes and made the last 25 minutes of the run, with most
+  cores idle.

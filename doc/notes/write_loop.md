@@ -202,3 +202,15 @@ through its gate and the off one below its threshold.
   bit 0, settled (`signoff sim`, run build/int/control/leak_ff, against 1.42 and 1.40 in the CI
   run of the previous cut, whose leakage deck has since been changed). That leaves about 8 nA
   for the whole macro below the limit of 1.5.
+
+## A bench with its own copy of the loop
+
+The write_margin bench copies the access latch, the window gate and the window driver of control
+and instantiates its write timer, so that the FB trail of each bisection run is the design's own.
+The write timer's ports changed with the loop above, and the bench still named the former ones,
+so every write_margin run in the clean-clone CI run of 1a34b71 stopped on 'Too few parameters for
+subcircuit type write_timer'. The bench now copies the new latch reset (TEND with WD), the window
+driver with the trail (WRW held by TRL) and the new timer ports. Runs of two samples at each
+corner then gave 614 mV (tt), 213 mV (ss), 796 mV (ff), 343 mV (sf) and 529 mV (fs), mean - 3
+sigma of the two (signoff sim, build/int/lead/wm_CORNER). The 100-sample rows wait for the next
+CI run.
