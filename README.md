@@ -132,7 +132,7 @@ miss stands in signoff/pending, and this cut ends there.
 
 | command | what it does |
 |---|---|
-| `make` | regenerates the top level and the whole-macro benches, draws the column, then runs the main job: the checkerboard bench on the whole macro at the typical corner (about 25 minutes on one core) |
+| `make` | regenerates the top level and the whole-macro benches, draws the column, then runs the main job: the checkerboard bench on the whole macro at the typical corner (about 27 minutes, with a second run at 85 C for the rows held there) |
 | `make test` | the unit tests, the column layout, then `signoff run` on every configuration in signoff/, then the pending list and the core-minutes of every bench; this is what CI runs |
 | `make bench BENCH=rsnm CORNER=fs_1p08V_85C` | one bench at one corner while you design |
 | `make layout` | draws the column (build/gds/column.gds), runs the own LU.b and wide-line checks, and writes the schematic that LVS compares it with |
