@@ -147,8 +147,9 @@ def judge(waves, accesses, vdd, top):
     return march.codes(reads)
 
 
-def march_once(folder, name, header_text, netlist, vdd, done, accesses):
+def march_once(folder, name, header_text, netlist, vdd, done):
     """March codes from 0 until done(table) holds or the last code has been read."""
+    accesses = stimulus()
     header = folder / f"{name}.header.spice"
     header.write_text(header_text)
     vectors = folder / f"{name}.vec"
@@ -174,11 +175,11 @@ def march_once(folder, name, header_text, netlist, vdd, done, accesses):
 def simulate(folder, name, header_text, netlist, vdd, done):
     """A march; where ngspice stops on its time step, the march runs once more with a tighter reltol."""
     try:
-        return march_once(folder, name, header_text, netlist, vdd, done, stimulus())
+        return march_once(folder, name, header_text, netlist, vdd, done)
     except TimeStepStop:
         progress(f"{name} march: ngspice stopped on its time step; running it again with reltol {RETRY_RELTOL:g}")
     try:
-        return march_once(folder, f"{name}_tight", tightened(header_text), netlist, vdd, done, stimulus())
+        return march_once(folder, f"{name}_tight", tightened(header_text), netlist, vdd, done)
     except TimeStepStop:
         raise march.MarchError(f"ngspice stopped on its time step in {name}, also with reltol {RETRY_RELTOL:g}; "
                                f"see {folder}") from None
