@@ -108,68 +108,48 @@ set fbhigh = "$&fbhigh"
 destroy all
 echo "data,wl_v,pass,vdd_v" > write_margin_trials.csv
 
-* Every run writes both values at one level. The 1.27 V span takes eight steps to reach the
-* 5 mV resolution of data 0. Data 1 is bisected further only if it failed at the lowest level
-* that wrote a 0, since only then can it set the margin.
-set lo0 = $bottom
-set hi0 = $top
-set lo1 = $bottom
-set hi1 = $top
+* Every run writes both values at one level, and the level is halved on whether both were
+* written, so the bracket closes on the value that sets the margin. The 1.27 V span takes eight
+* runs to reach the 5 mV resolution, and the other value's figure is left as a bound.
+set lo = $bottom
+set hi = $top
 set stop = 11n
 set more = 1
 while $more
-  let gap0 = $hi0 - $lo0
-  let gap1 = $hi1 - $lo1
-  let next0 = gap0 gt 0.005
-  let next1 = (gap1 gt 0.005) * ($hi1 gt $hi0)
-  if next0
-    let trial = ($lo0 + $hi0) / 2
-  else
-    let trial = ($lo1 + $hi1) / 2
-  end
-  let more = next0 + next1
+  let trial = ($lo + $hi) / 2
   set trial = "$&trial"
+  destroy all
+  alter vlevel dc = $trial
+  tran 100p $stop
+
+  * the first run finds when FB has returned, and the others stop 0.8 ns later
+  if $stop = 11n
+    meas tran fb_back_s when v(fb)=$fbhigh rise=1
+    let stop = fb_back_s + 0.8e-9
+    set stop = "$&stop"
+  end
+
+  * judge each cell once FB and VDDW have returned
+  let last = length(time) - 1
+  let pass0 = (v(x0.q)[last] lt 0.2 * $vddv) * (v(x0.qb)[last] gt 0.8 * $vddv)
+  let pass1 = (v(x1.q)[last] gt 0.8 * $vddv) * (v(x1.qb)[last] lt 0.2 * $vddv)
+  set pass0 = "$&pass0"
+  set pass1 = "$&pass1"
+  echo "0,$trial,$pass0,$vddv" >> write_margin_trials.csv
+  echo "1,$trial,$pass1,$vddv" >> write_margin_trials.csv
+  if $pass0
+    if $pass1
+      set hi = $trial
+    else
+      set lo = $trial
+    end
+  else
+    set lo = $trial
+  end
+  let gap = $hi - $lo
+  let more = gap gt 0.005
   set more = "$&more"
   destroy all
-  if $more
-    alter vlevel dc = $trial
-    tran 100p $stop
-
-    * the first run finds when FB has returned, and the others stop 0.8 ns later
-    if $stop = 11n
-      meas tran fb_back_s when v(fb)=$fbhigh rise=1
-      let stop = fb_back_s + 0.8e-9
-      set stop = "$&stop"
-    end
-
-    * judge each cell once FB and VDDW have returned
-    let last = length(time) - 1
-    let pass0 = (v(x0.q)[last] lt 0.2 * $vddv) * (v(x0.qb)[last] gt 0.8 * $vddv)
-    let pass1 = (v(x1.q)[last] gt 0.8 * $vddv) * (v(x1.qb)[last] lt 0.2 * $vddv)
-    set pass0 = "$&pass0"
-    set pass1 = "$&pass1"
-    echo "0,$trial,$pass0,$vddv" >> write_margin_trials.csv
-    echo "1,$trial,$pass1,$vddv" >> write_margin_trials.csv
-    if $pass0
-      if $trial lt $hi0
-        set hi0 = $trial
-      end
-    else
-      if $trial gt $lo0
-        set lo0 = $trial
-      end
-    end
-    if $pass1
-      if $trial lt $hi1
-        set hi1 = $trial
-      end
-    else
-      if $trial gt $lo1
-        set lo1 = $trial
-      end
-    end
-    destroy all
-  end
 end
 
 * report the run's processor time

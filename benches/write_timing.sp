@@ -324,7 +324,7 @@ save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl1
 save v(vddw0) v(vddw1) v(vddw2) v(vddw3) v(vddw6) v(vddw7) v(vddw8) v(vddw9) v(vddw10) v(vddw11) v(vddw12) v(vddw13) v(vddw14) v(vddw15)
 save v(clk) v(d1) v(wrp) v(xcontrol.rstb) v(xcontrol.enr) v(xcontrol.wer) v(ar0) v(ar1) v(ar2) v(ar3)
 save v(dr0) v(dr1) v(dr2) v(dr3) v(dr4) v(dr5) v(dr6) v(dr7) v(dr8) v(dr9) v(dr10) v(dr11) v(dr12) v(dr13) v(dr14) v(dr15)
-tran 5p 50.5n
+tran 20p 50.5n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
 * write pulse and feedback cut of the written row

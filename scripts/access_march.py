@@ -19,7 +19,11 @@ PATTERN = 0xFFFF
 TEST_VDD = 1.2
 TEST_TEMP = 25.0
 PROBES = ["v(clk)", "v(xdut.sae)", "v(xdut.xcolumn0.bl)", "v(xdut.xcolumn0.blb)"] + [f"v(q{bit})" for bit in range(BITS)]
-# A march that ngspice stops on its time step runs again at this reltol (doc/notes/benches.md)
+# A step of 0.5 ns stopped ngspice on 'timestep too small' at ss_1p08V_m40C (doc/notes/benches.md)
+MAX_STEP_NS = 0.1
+# With plain sources the default trtol of 7 reads an access 3% late against reltol 1e-4; 2 keeps it within 1%
+TRTOL = 2
+# A march that ngspice stops on its time step runs again at this reltol
 RETRY_RELTOL = 1e-4
 
 
@@ -60,9 +64,9 @@ def upper_levels():
     return "\n".join(text)
 
 
-def deck(header, netlist, vectors):
-    lines = preamble("access march", vectors, "scripts/access_march.py", f'.include "{header}"')
-    lines[3:3] = [f'.include "{netlist}"', upper_levels()]
+def deck(header, netlist, accesses):
+    lines = preamble("access march", accesses, "scripts/access_march.py", f'.include "{header}"')
+    lines[3:3] = [f'.include "{netlist}"', upper_levels(), f".option trtol={TRTOL:g}"]
     return "\n".join(lines + [".end", ""])
 
 
@@ -116,7 +120,7 @@ class Simulator:
         self.command("delete all")
         if time_ns < self.end_ns:
             self.command(f"stop when time > {time_ns:g}n")
-        self.command("resume" if self.started else f"tran 20p {self.end_ns:g}n 0 0.5n")
+        self.command("resume" if self.started else f"tran 20p {self.end_ns:g}n 0 {MAX_STEP_NS:g}n")
         self.started = True
         waves = self.folder / f"{self.name}.waves"
         self.command("set wr_singlescale")
@@ -155,7 +159,7 @@ def march_once(folder, name, header_text, netlist, vdd, done):
     vectors = folder / f"{name}.vec"
     vectors.write_text(accesses.vectors("access march", "scripts/access_march.py"))
     deck_path = folder / f"{name}.sp"
-    deck_path.write_text(deck(header, netlist, vectors))
+    deck_path.write_text(deck(header, netlist, accesses))
     simulator = Simulator(folder, name, deck_path, accesses.end_ns)
     try:
         for code in range(march.CODES):

@@ -4,22 +4,17 @@
 import pathlib
 import tomllib
 
-from stimulus import BITS, PERIOD_NS, WORDS, Stimulus, checkerboard, edge, inverse, preamble
+from stimulus import BITS, PACE_GHZ, PERIOD_NS, WORDS, Stimulus, checkerboard, edge, inverse, preamble
 
 GENERATOR = "scripts/gen_benches.py"
 CONFIG = pathlib.Path(__file__).resolve().parent.parent / "signoff" / "sram16x16.toml"
-MAX_STEP_NS = 0.5
+# A step of 0.5 ns stopped ngspice on 'timestep too small' at ss_1p08V_m40C (doc/notes/benches.md)
+MAX_STEP_NS = 0.1
 STANDBY_MAX_STEP_NS = 500.0
-# The leakage deck judges no read, so it takes the step that served the first landing's leakage deck
-# and breakpoints only ahead of each restart, which makes it about three times cheaper.
 LEAKAGE_MAX_STEP_NS = 200.0
 RETENTION_STANDBY_NS = 50000.0
 LEAKAGE_STANDBY_NS = 50000.0
 CPU_SECONDS = "shell python3 $ROOT/scripts/cpu_seconds.py"
-
-
-def vectors_path(name):
-    return f"$ROOT/benches/{name}.vec"
 
 
 def column_is_drawn(config=CONFIG):
@@ -44,24 +39,33 @@ def initial_words(stored, drawn):
     return lines
 
 
+def transient(step, end_ns, max_step_ns, paced):
+    """A transient that runs once more with half the step if ngspice stops on its time step."""
+    # ngspice stops on 'timestep too small' now and then in a whole-macro deck at reltol 1e-3, after a
+    # Newton step that leaves the matrix singular; a shorter step takes another path past that point.
+    retry = "alterparam pace_ghz = {:g}".format(2 * PACE_GHZ) if paced else None
+    lines = [f"tran {step} {end_ns:g}n 0 {max_step_ns:g}n",
+             "let reached = time[length(time) - 1]",
+             f"if reached lt {(end_ns - 0.01) * 1e-9:.10g}",
+             '  echo "ngspice stopped at $&reached s; running the transient again with half the step"']
+    lines += [f"  {retry}"] if retry else []
+    lines += ["  reset", f"  tran {step} {end_ns:g}n 0 {max_step_ns / 2:g}n", "end"]
+    return lines
+
+
 def pattern_deck(name, title, stimulus, drawn=False):
     """The macro under the vectors; scripts/pattern_check.py judges the waveforms."""
-    standby = bool(stimulus.restarts())
-    # A deck with a standby takes a long maximum step, so breakpoints ahead of every input change keep
-    # the step short through the active cycles. With the restart ladder alone, the checkerboard
-    # stopped on 'timestep too small' at node CLK at ss_1p08V_m40C, inside a write's self-timed loop.
-    paces = stimulus.paces() if standby else ()
+    # A deck with a standby takes a long maximum step and the pacing source
+    standby = len(stimulus.active_spans()) > 1
     step = STANDBY_MAX_STEP_NS if standby else MAX_STEP_NS
     probes = (["v(vdd)", "v(xdut.vssa)"] + [f"v(q{bit})" for bit in range(BITS)]
               + [f"v(xdut.wl{row})" for row in range(WORDS)])
-    # Inputs through XSPICE: with plain sources the walking deck at sf_1p08V_m40C and the checkerboard
-    # at ss_1p08V_m40C stopped on 'timestep too small' at node CLK (doc/notes/benches.md)
-    lines = preamble(title, vectors_path(name), GENERATOR, paces=paces, ramp=not stimulus.stored)
+    lines = preamble(title, stimulus, GENERATOR, ramp=not stimulus.stored, pace=standby)
     if stimulus.stored:
         lines += initial_words(stimulus.stored, drawn)
-    lines += ["", ".control", "save " + " ".join(probes),
-              f"tran 50p {stimulus.end_ns:g}n 0 {step:g}n",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+    lines += ["", ".control", "save " + " ".join(probes)]
+    lines += transient("50p", stimulus.end_ns, step, standby)
+    lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "wrdata pattern.waves " + " ".join(probes),
               CPU_SECONDS, ".endc", ".end", ""]
     return "\n".join(lines)
@@ -76,9 +80,9 @@ def leakage_deck(name):
     write_all(stimulus, [inverse(0)] * WORDS)
     second_end = edge(len(stimulus.accesses))
     stimulus.stop(LEAKAGE_STANDBY_NS)
-    lines = preamble("standby leakage", vectors_path(name), GENERATOR, paces=stimulus.paces(every_change=False))
-    lines += ["", ".control", "save i(vmacro) v(xdut.vssa)",
-              f"tran 1n {edge(len(stimulus.accesses)):g}n 0 {LEAKAGE_MAX_STEP_NS:g}n"]
+    lines = preamble("standby leakage", stimulus, GENERATOR, pace=True)
+    lines += ["", ".control", "save i(vmacro) v(xdut.vssa)"]
+    lines += transient("1n", edge(len(stimulus.accesses)), LEAKAGE_MAX_STEP_NS, True)
     for state, end in (("0", first_end), ("1", second_end)):
         # Read 1 ns before the inputs of the next access move, half a period ahead of its edge
         late = end + LEAKAGE_STANDBY_NS - PERIOD_NS / 2 - 1
@@ -110,8 +114,9 @@ def energy_deck(name):
     write_cycle = len(stimulus.accesses)
     stimulus.write(5, checkerboard(6))
     stimulus.idle()
-    lines = preamble("read and write energy", vectors_path(name), GENERATOR)
-    lines += ["", ".control", "save i(vmacro) v(vdd)", f"tran 20p {stimulus.end_ns:g}n 0 0.2n"]
+    lines = preamble("read and write energy", stimulus, GENERATOR)
+    lines += ["", ".control", "save i(vmacro) v(vdd)"]
+    lines += transient("20p", stimulus.end_ns, MAX_STEP_NS, False)
     for operation, cycle in (("read", read_cycle), ("write", write_cycle)):
         lines.append(f"meas tran charge_{operation} integ i(vmacro) from={edge(cycle):g}n to={edge(cycle + 1):g}n")
         lines.append(f"meas tran supply_{operation} avg v(vdd) from={edge(cycle):g}n to={edge(cycle + 1):g}n")

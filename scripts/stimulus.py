@@ -1,4 +1,4 @@
-"""Input vectors of the whole-macro benches: one access a cycle at 100 MHz, inputs through kit buffers."""
+"""Input vectors of the whole-macro benches: one access a cycle at 100 MHz."""
 
 WORDS = 16
 BITS = 16
@@ -7,12 +7,16 @@ FIRST_EDGE_NS = 20.0
 RAMP_NS = 10.0
 RAMP_STEPS = 40
 EDGE_NS = 0.1
+SOURCE_OHMS = 1000
 SETUP_NS = 1.0
 HOLD_NS = 0.2
 TRIM_CODE = 1
 QLOAD_FF = 10
-PACE_RESTART_NS = (1000, 300, 100, 30, 10, 3, 1)
-PACE_EDGE_NS = (2, 0.5)
+# The pacing source holds the time step near 0.1 ns while the clock runs (doc/notes/benches.md)
+PACE_GHZ = 1.0
+PACE_LEAD_NS = 100.0
+PACE_TRAIL_NS = 20.0
+PACE_RAMP_NS = 10.0
 
 # Vector columns, most significant bit first so that a row reads like the hex values
 COLUMNS = (["CLK", "EN", "WE"] + [f"A{n}" for n in reversed(range(4))] + [f"D{n}" for n in reversed(range(BITS))]
@@ -61,18 +65,48 @@ class Stimulus:
         """Stop the clock for a whole number of cycles."""
         self.accesses += [("stop", 0, 0, self.trim)] * round(duration_ns / PERIOD_NS)
 
-    def restarts(self):
-        """Times at which the inputs move again after a stopped clock, in ns."""
+    def active_spans(self):
+        """Start and end of each run of clocked cycles, in ns, from the first input change to the last edge."""
         active = [cycle for cycle, access in enumerate(self.accesses) if access[0] != "stop"]
         lead = SETUP_NS if self.setup_hold else PERIOD_NS / 2
-        return [edge(later) - lead for earlier, later in zip(active, active[1:]) if later > earlier + 1]
+        spans = []
+        for cycle in active:
+            if spans and cycle == spans[-1][1] + 1:
+                spans[-1][1] = cycle
+            else:
+                spans.append([cycle, cycle])
+        return [(max(edge(first) - lead, 0.0), edge(last) + PERIOD_NS) for first, last in spans]
 
-    def paces(self, every_change=True):
-        """Breakpoints ahead of each restart, and optionally ahead of every input change, in ns."""
-        changes = [round(time, 6) for time, _, _, _ in self.rows()]
-        points = {change - lead for change in changes for lead in PACE_EDGE_NS} if every_change else set()
-        points |= {restart - lead for restart in self.restarts() for lead in PACE_RESTART_NS}
-        return sorted(point for point in points if point > 0)
+    def pace(self):
+        """Points of the pacing source's gate: on while the clock runs, off through each stopped stretch."""
+        points = [(0.0, 1)]
+        spans = self.active_spans()
+        # Each stretch between two spans, and the stretch after the last one if the deck ends stopped
+        gaps = [(end, start - PACE_LEAD_NS) for (_, end), (start, _) in zip(spans, spans[1:])]
+        gaps += [(spans[-1][1], None)] if spans else []
+        for end, on in gaps:
+            off = end + PACE_TRAIL_NS
+            if on is None:
+                if self.end_ns - off > 2 * PACE_RAMP_NS:
+                    points += [(off, 1), (off + PACE_RAMP_NS, 0)]
+            elif on - off > 2 * PACE_RAMP_NS:
+                points += [(off, 1), (off + PACE_RAMP_NS, 0), (on - PACE_RAMP_NS, 0), (on, 1)]
+        return points
+
+    def waveforms(self):
+        """Piecewise-linear points of every input by name, each change an edge of EDGE_NS."""
+        rows = self.rows()
+        found = {}
+        for name in INPUTS:
+            level = rows[0][1] if name == "CLK" else rows[0][2][name]
+            points = [(0.0, level)]
+            for time, clock, levels, _ in rows[1:]:
+                value = clock if name == "CLK" else levels[name]
+                if value != level:
+                    points += [(time, level), (time + EDGE_NS, value)]
+                    level = value
+            found[name] = points
+        return found
 
     @property
     def end_ns(self):
@@ -137,20 +171,18 @@ class Stimulus:
         return "\n".join(lines) + "\n"
 
 
-def preamble(title, vectors, generator="scripts/gen_benches.py", include=".include ../cells/sram16x16.sp", paces=(),
-             ramp=True):
-    """Supply ramp, inputs from the vector file through kit buffers, the macro and its output loads."""
+def pwl(points, high="{vdd}"):
+    """A piecewise-linear source's values, a few points a line."""
+    values = [f"{time:.6g}n {high if level else 0}" for time, level in points]
+    lines = [" ".join(values[start:start + 8]) for start in range(0, len(values), 8)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def preamble(title, stimulus, generator="scripts/gen_benches.py", include=".include ../cells/sram16x16.sp", ramp=True,
+             pace=False):
+    """Supply ramp, inputs from the stimulus through a source resistance, the macro and its output loads."""
     pins = " ".join(INPUTS) + " " + " ".join(f"Q{n}" for n in range(BITS))
-    sources = " ".join(f"{name}_VECTOR" for name in COLUMNS)
-    edges = " ".join(f"{name}_SRC" for name in COLUMNS)
-    lines = [
-        f"* {title}",
-        f"* Generated by {generator}; edit the script, not this file.",
-        include,
-        "",
-        "* supply of the macro; the input buffers stand for logic that is already powered, on a supply",
-        "* of their own so that the macro's current is measured alone",
-    ]
+    lines = [f"* {title}", f"* Generated by {generator}; edit the script, not this file.", include, "", "* macro supply"]
     if ramp:
         lines += [
             "* The ramp is cut into short segments because their breakpoints keep the time step small while",
@@ -161,22 +193,19 @@ def preamble(title, vectors, generator="scripts/gen_benches.py", include=".inclu
         lines += [
             "* Up from the start, because a ramp from 0 V would lose the words that the initial conditions store.",
             "Vmacro VDD 0 {vdd}"]
-    lines += ["Vbuffers VDDIO 0 {vdd}", ""]
-    lines += [
-        "* inputs from the vector file, with real edges, through kit buffers",
-        f"Avectors [{sources}] vectors",
-        f'.model vectors d_source(input_file="{vectors}")',
-        f"Aedges [{sources}] [{edges}] edges",
-        f".model edges dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={EDGE_NS:g}n t_fall={EDGE_NS:g}n)",
-    ]
-    for name in INPUTS:
-        lines.append(f"Xbuf{name.lower()} {name} {name}_SRC VDDIO 0 sg13g2_buf_4")
-    if paces:
-        lines += ["", "* breakpoints that shorten the time step ahead of input changes",
-                  "* The deck takes a long maximum step so that the clock can stop for a long standby, and these",
-                  "* bring the step down before the inputs move again.",
-                  "Vpace PACE 0 pwl(0 0 " + " ".join(f"{point:g}n 0" for point in paces) + ")",
-                  "Rpace PACE 0 1meg"]
+    lines += ["", f"* inputs, {EDGE_NS:g} ns edges through {SOURCE_OHMS / 1000:g} kOhm"]
+    for name, points in stimulus.waveforms().items():
+        lines += [f"V{name.lower()} {name}_SRC 0 {pwl(points)}", f"R{name.lower()} {name}_SRC {name} {SOURCE_OHMS / 1000:g}k"]
+    if pace:
+        lines += ["", "* pacing source, apart from the macro",
+                  "* ngspice keeps one maximum step for a whole transient, and the standby needs a long one. A step",
+                  "* of 0.5 ns while the clock runs stopped ngspice on 'timestep too small' at ss_1p08V_m40C, so the",
+                  "* truncation error of Cpace holds the step near 0.1 ns until the gate turns the sine off.",
+                  "* At 0.5 GHz the leakage deck stopped at ff_1p32V_85C; 1 GHz ran through (doc/notes/benches.md).",
+                  f".param pace_ghz={PACE_GHZ:g}",
+                  f"Vpace_on PACE_ON 0 {pwl(stimulus.pace(), high='1')}",
+                  "Bpace PACE 0 V = v(PACE_ON) * sin(6.283185307e9 * {pace_ghz} * time)",
+                  "Cpace PACE 0 1p"]
     lines += ["", "* macro and its loads", f"Xdut {pins} VDD 0 sram16x16"]
     lines += [f"Cq{n} Q{n} 0 {QLOAD_FF}f" for n in range(BITS)]
     return lines

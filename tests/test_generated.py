@@ -143,25 +143,76 @@ def test_checkerboard_samples_inputs_at_the_limits_and_the_others_at_mid_cycle(t
         assert hold == pytest.approx(expected[1] * 1e-9)
 
 
-def test_pattern_decks_read_their_vector_file_through_kit_buffers():
-    for name in ("checkerboard", "inverse", "walking", "energy"):
-        text = gen_benches.render()[f"{name}.sp"]
-        print(f"benches/{name}.sp")
-        assert f'd_source(input_file="$ROOT/benches/{name}.vec")' in text
-        assert text.count("sg13g2_buf_4") == len(stimulus.INPUTS)
+def source_points(deck, name):
+    """The (time in ns, level in units of VDD) points of a piecewise-linear source of a deck."""
+    lines = deck.splitlines()
+    first = next(index for index, line in enumerate(lines) if line.split()[:1] == [name])
+    text = lines[first]
+    for line in lines[first + 1:]:
+        if not line.startswith("+"):
+            break
+        text += " " + line[1:]
+    values = text.split("pwl(")[1].rstrip(")").split()
+    return [(float(time.rstrip("n")), {"0": 0.0, "{vdd}": 1.0}.get(level, None) if level in ("0", "{vdd}") else float(level))
+            for time, level in zip(values[::2], values[1::2])]
 
 
-def test_the_restart_and_every_input_change_are_paced():
+def level_at(points, time):
+    for (start, low), (end, high) in zip(points, points[1:]):
+        if start <= time <= end:
+            return low if end == start else low + (high - low) * (time - start) / (end - start)
+    return points[-1][1]
+
+
+def test_pattern_decks_drive_every_pin_as_their_vector_file_says(tmp_path):
+    for name in ("checkerboard", "inverse", "walking", "leakage", "energy"):
+        deck = gen_benches.render()[f"{name}.sp"]
+        path = tmp_path / f"{name}.vec"
+        path.write_text(gen_benches.render()[f"{name}.vec"])
+        rows = pattern_check.read_rows(path)
+        print(f"benches/{name}.sp: {len(rows)} rows")
+        assert "d_source" not in deck and "sg13g2_buf_4" not in deck
+        for pin in stimulus.INPUTS:
+            assert f"R{pin.lower()} {pin}_SRC {pin} 1k\n" in deck
+            points = source_points(deck, f"V{pin.lower()}")
+            for time, levels in rows:
+                settled = time * 1e9 + 1.5 * stimulus.EDGE_NS
+                assert level_at(points, settled) == pytest.approx(levels[pin]), (pin, time)
+
+
+def test_an_input_edge_takes_its_own_time():
+    source = stimulus.Stimulus()
+    source.write(3, 0x0001)
+    clock = source.waveforms()["CLK"]
+    assert clock[:3] == [(0.0, 0), (20.0, 0), (20.0 + stimulus.EDGE_NS, 1)]
+    assert clock[3:5] == [(25.0, 1), (25.0 + stimulus.EDGE_NS, 0)]
+    enable = source.waveforms()["EN"]
+    assert enable[1:3] == [(15.0, 0), (15.0 + stimulus.EDGE_NS, 1)]
+
+
+def test_the_pacing_source_is_off_through_the_standby_alone():
     deck = gen_benches.render()["checkerboard.sp"]
-    pace = next(line for line in deck.splitlines() if line.startswith("Vpace"))
-    points = {float(point.rstrip("n")) for point in pace.split("pwl(")[1].rstrip(")").split()[2::2]}
-    print(f"checkerboard breakpoints: {len(points)}")
+    gate = source_points(deck, "Vpace_on")
     restart = stimulus.edge(16 + round(gen_benches.RETENTION_STANDBY_NS / stimulus.PERIOD_NS)) - stimulus.SETUP_NS
-    assert {restart - lead for lead in stimulus.PACE_RESTART_NS} <= points
-    first_setup = stimulus.edge(0) - stimulus.SETUP_NS
-    assert {first_setup - lead for lead in stimulus.PACE_EDGE_NS} <= points
-    assert not any(stimulus.edge(15) + stimulus.PERIOD_NS < point < restart - max(stimulus.PACE_RESTART_NS)
-                   for point in points)
+    last_write = stimulus.edge(15)
+    print(f"pacing gate: {gate}")
+    for time in (0.0, stimulus.edge(0) - stimulus.SETUP_NS, last_write, last_write + stimulus.PERIOD_NS, restart,
+                 restart + 100.0):
+        assert level_at(gate, time) == 1.0, time
+    for time in (last_write + 100.0, (last_write + restart) / 2, restart - 2 * stimulus.PACE_LEAD_NS):
+        assert level_at(gate, time) == 0.0, time
     assert f" 0 {gen_benches.STANDBY_MAX_STEP_NS:g}n\n" in deck
-    for name in ("inverse.sp", "walking.sp"):
-        assert "Vpace" not in gen_benches.render()[name]
+    # The leakage deck ends in its second standby, which must not be paced either
+    deck = gen_benches.render()["leakage.sp"]
+    gate = source_points(deck, "Vpace_on")
+    print(f"pacing gate of the leakage deck: {gate}")
+    second_restart = stimulus.edge(16 + round(gen_benches.LEAKAGE_STANDBY_NS / stimulus.PERIOD_NS)) - stimulus.PERIOD_NS / 2
+    end = stimulus.edge(32 + 2 * round(gen_benches.LEAKAGE_STANDBY_NS / stimulus.PERIOD_NS))
+    for time in (0.0, second_restart, second_restart + 100.0):
+        assert level_at(gate, time) == 1.0, time
+    for time in (second_restart - 2 * stimulus.PACE_LEAD_NS, second_restart + 1000.0, end - 1000.0, end):
+        assert level_at(gate, time) == 0.0, time
+    for name in ("inverse.sp", "walking.sp", "energy.sp"):
+        text = gen_benches.render()[name]
+        assert "Bpace" not in text
+        assert f" 0 {gen_benches.MAX_STEP_NS:g}n\n" in text

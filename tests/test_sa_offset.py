@@ -41,6 +41,13 @@ def test_reads_the_log_from_the_run_folder(tmp_path):
     assert offset_from(done.stdout) == pytest.approx(-25.625, abs=1e-6)
 
 
+def test_flip_point_found_by_stepping_out():
+    # Q is 1 from 0 down to -32 mV, so the search stepped out to -64 mV before halving
+    done = run_script(str(CASES / "sa_offset_stepped_out.txt"))
+    assert done.returncode == 0, done.stderr
+    assert offset_from(done.stdout) == pytest.approx(-42.625, abs=1e-6)
+
+
 def test_positive_flip_point_keeps_its_sign():
     trials = [(-128, 0), (128, 1), (0, 0), (64, 1), (32, 0), (48, 1), (40, 1), (36, 1), (34, 0), (35, 0)]
     assert sa_offset.flip_point(trials) == pytest.approx(35.5)

@@ -57,6 +57,20 @@ def test_data1_worse_is_bisected(tmp_path, case):
     assert figures["margin_mv"] == figures["margin1_mv"]
 
 
+# Both values halved together, as the bench does: the value that sets the margin is settled
+# and the other is a bound
+@pytest.mark.parametrize("case, margin0, margin1, worst", [
+    ("write_margin_joint_data0_sets.csv", 1080 - 720.742, 1080 - 656.25, "margin0_mv"),
+    ("write_margin_joint_data1_sets.csv", 1080 - 497.5, 1080 - 512.383, "margin1_mv"),
+])
+def test_joint_bisection_sets_the_margin(tmp_path, case, margin0, margin1, worst):
+    code, figures = run(tmp_path, case)
+    assert code == 0
+    assert figures["margin0_mv"] == pytest.approx(margin0, abs=0.01)
+    assert figures["margin1_mv"] == pytest.approx(margin1, abs=0.01)
+    assert figures["margin_mv"] == figures[worst]
+
+
 @pytest.mark.parametrize("case", ["write_margin_data1_bound_low.csv", "write_margin_paired_stopped_short.csv"])
 def test_bisection_stopped_short_fails(tmp_path, case):
     code, figures = run(tmp_path, case)

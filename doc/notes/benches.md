@@ -72,7 +72,7 @@ The same deck on the assisted, source-biased design (energy bench at tt_1p20V_25
 
 ## Vector files and input sources
 
-The pattern, leakage and energy benches state their inputs in a vector file beside the deck (benches/NAME.vec), one row for each change, with each access in a comment above its rows, so a reader can check the pattern. scripts/pattern_check.py replays the file's writes to know what each read must return. Every deck reads its vector file through XSPICE `d_source` and a `dac_bridge` with 0.1 ns edges into a kit buffer (sg13g2_buf_4) on a supply of its own, and names the file by `$ROOT`, which signoff replaces with the project's folder. Piecewise-linear sources took fewer time points but stopped ngspice at two corners (see Plain sources in place of XSPICE).
+The pattern, leakage and energy benches state their inputs in a vector file beside the deck (benches/NAME.vec), one row for each change, with each access in a comment above its rows, so a reader can check the pattern. scripts/pattern_check.py replays the file's writes to know what each read must return. scripts/stimulus.py types the same rows into the deck as piecewise-linear sources with 0.1 ns edges, each through 1 kOhm into its pin, and the access march does the same for its own stimulus. The decks first read the vector file through XSPICE and drove each pin from a kit buffer (sg13g2_buf_4); see Plain sources through 1 kOhm for why that changed.
 
 ## A march read code by code
 
@@ -85,7 +85,7 @@ The checkerboard bench stops the clock for 50 us after its read-back, so that VS
 - A first checkerboard run at tt_1p20V_25C with a 1 us step and a 200 us standby stopped at 200.335 us, the first input change after the standby, because the step had grown to the maximum.
 - A walking run at ff_1p32V_85C with a 500 ns step stopped at the clock edge of 190 ns, in the middle of the pattern, where the step had grown during the quiet end of a cycle.
 
-A piecewise-linear source of 0 V (Vpace) now puts breakpoints 2 ns and 0.5 ns ahead of every input change, and a ladder from 1 us down to 1 ns ahead of each restart of the clock, in the decks with a standby. A short deck of five accesses around a 200 us standby then ran through at tt_1p20V_25C with no error, VSSA at 43.6 mV at the end of the standby, within 2.2 mV of its level a decade earlier, and 0.9 mV as the next word line rose. The walking and inverse decks, which have no standby, keep the 0.5 ns step. The leakage deck judges no read and takes a 200 ns step with breakpoints only ahead of each restart, as the first landing's leakage deck did.
+A piecewise-linear source of 0 V (Vpace) then put breakpoints 2 ns and 0.5 ns ahead of every input change, and a ladder from 1 us down to 1 ns ahead of each restart of the clock, in the decks with a standby. A short deck of five accesses around a 200 us standby then ran through at tt_1p20V_25C with no error, VSSA at 43.6 mV at the end of the standby, within 2.2 mV of its level a decade earlier, and 0.9 mV as the next word line rose. The walking and inverse decks, which had no standby, kept the 0.5 ns step, and the leakage deck, which judges no read, a 200 ns step with breakpoints only ahead of each restart. Vpace has since given way to a pacing source that holds the step near 0.1 ns through every active span of the checkerboard and leakage decks (see Plain sources through 1 kOhm), and the other decks take 0.1 ns throughout.
 
 Both failures were met with the inputs from XSPICE. With the inputs from piecewise-linear sources, every corner of an input edge is a breakpoint that ngspice steps onto, and the breakpoints ahead of every input change only added 15% more time points (962 against 814 accepted on the first 65 ns of the checkerboard), so they were dropped for a while. The ladder ahead of the restart costs about 30 time points and is kept. The breakpoints ahead of every change are back in the checkerboard deck, whose inputs come through XSPICE again. On a short deck at tt_1p20V_25C (trtol 7, ramp, three writes, three reads, 50 us standby, three reads, inputs at the setup and hold limits, hand-run probe decks ret_pwl_500 and ret_pwl_500n in build/int/patterns/probe, extracted column), the whole standby cost about 80 time points, against about 150 for each active cycle, with or without the ladder:
 
@@ -197,7 +197,7 @@ The XSPICE deck came within 15 ps of the reference only because it took nearly a
 | t_inv_tr3, plain sources, trtol 3 | 1132 | 398 | 213.1 s | 22.9 ps | 28.7 ps |
 | t_inv_ref, plain sources, reltol 1e-4 | 1919 | 746 | 302.6 s | reference | reference |
 
-Each read returned the same word in all five runs. trtol 5 would save another 10 to 14% here, at up to 46 ps on a word line, and is left for when the write loop has more slack than the deck's error (see Crossing runs). The pattern decks then took plain sources and trtol 3 for a while. With the control block of this cut, two whole decks stopped on 'timestep too small' at node CLK: the walking deck at sf_1p08V_m40C at 16.00 ns, 1 ns after the first falling clock edge, with its 0.5 ns maximum step, and the checkerboard at ss_1p08V_m40C at 27.45 ns, near the end of the first write pulse, with its 500 ns step and no breakpoints ahead of the input changes (signoff sim, build/int/lead/walking_sf and checkerboard_ss, extracted column). The cause was not found. The decks went back to XSPICE, which had run every short deck through at both crossings and every whole deck through at all five corners in earlier CI runs, and the checkerboard got its breakpoints ahead of every input change back. The plain sources are not used, so the pattern decks keep the cost of the XSPICE path, now with the inputs at the setup and hold limits.
+Each read returned the same word in all five runs. trtol 5 would save another 10 to 14% here, at up to 46 ps on a word line, and is left for when the write loop has more slack than the deck's error (see Crossing runs). The pattern decks then took plain sources and trtol 3 for a while. With the control block of this cut, two whole decks stopped on 'timestep too small' at node CLK: the walking deck at sf_1p08V_m40C at 16.00 ns, 1 ns after the first falling clock edge, with its 0.5 ns maximum step, and the checkerboard at ss_1p08V_m40C at 27.45 ns, near the end of the first write pulse, with its 500 ns step and no breakpoints ahead of the input changes (signoff sim, build/int/lead/walking_sf and checkerboard_ss, extracted column). The cause was not found. The decks went back to XSPICE, which had run every short deck through at both crossings and every whole deck through at all five corners in earlier CI runs, and the checkerboard got its breakpoints ahead of every input change back. The plain sources are not used, so the pattern decks keep the cost of the XSPICE path, now with the inputs at the setup and hold limits. The decks have since gone back to plain sources, now through 1 kOhm and with a shorter step (see Plain sources through 1 kOhm).
 
 ## Rejected time points
 
@@ -227,7 +227,7 @@ The stop was therefore not reproduced by these decks. It came back on the leakag
 | lk_new05, plain sources | 0.5 ns | 3 | ran through, 1288 accepted, 370 rejected, 224 s |
 | cbff_new, the checkerboard's first 100 ns, plain sources, inputs at the setup and hold limits | 500 ns | 3 | ran through, 1651 accepted, 438 rejected, 278 s |
 
-Both stops fell 0.5 to 0.65 ns before the falling clock edge at which the leakage deck changes its inputs, after the quiet end of a write, and both named a node of the kit buffers on the pins. The stops therefore sit in the input buffers (sg13g2_buf_4) once the step has grown long ahead of an input edge, but why Newton fails there even at a step of 2.5e-19 s was not found. The leakage deck is back on the XSPICE inputs, which ran through, until the cause is known. The short decks of each pattern with the new inputs ran to the end at both corners (see the next section).
+Both stops fell 0.5 to 0.65 ns before the falling clock edge at which the leakage deck changes its inputs, after the quiet end of a write, and both named a node of the kit buffers on the pins. The stops therefore sit in the input buffers (sg13g2_buf_4) once the step has grown long ahead of an input edge, but why Newton fails there even at a step of 2.5e-19 s was not found. The leakage deck is back on the XSPICE inputs, which ran through, until the cause is known. The cause was found later, and every deck is now on plain sources (see Plain sources through 1 kOhm). The short decks of each pattern with the new inputs ran to the end at both corners (see the next section).
 
 ## Short decks at the corners
 
@@ -301,3 +301,208 @@ length:
 - signoff starts the runs in the order of the rows, so the single leakage run and the checkerboard
   at ss, 1.08 V, 85 C started after 70 minutes and made the last 25 minutes of the run, with most
   cores idle.
+
+## Plain sources through 1 kOhm
+
+The XSPICE inputs and their kit buffers cost half the processor time of a pattern cycle, so the
+stops on 'timestep too small' with plain sources were traced once more. All figures below are
+hand runs of the session that made the change, on the extracted column, at reltol 1e-3 with Gear
+and KLU; their folders were not kept, so they are cited by what was run.
+
+**What stops ngspice.** At each stop, KLU reported the matrix singular: a Newton step had left a
+node voltage at NaN or infinity, and the time step was cut until it fell below its floor. The node
+that ngspice names is the first free node of the matrix, not the one that failed, which is why the
+earlier stops named CLK, EN, TRIM1 or a node of a kit buffer. A larger gmin changed nothing. Every
+stop was met with a maximum step of 0.5 ns or more, and none with 0.2 ns or less.
+
+**Attempts**, each on the first 65 ns of the walking deck (ramp and five writes), processor time:
+
+| inputs | maximum step | sf_1p08V_m40C | ss_1p08V_m40C |
+|---|---|---|---|
+| XSPICE and kit buffers (sg13g2_buf_4), the former decks | 0.5 ns | 227.4 s | 235.7 s |
+| XSPICE through 1 kOhm, no buffer | 0.5 ns | 207.2 s | 206.8 s |
+| plain sources through 1 kOhm | 0.5 ns | 148.4 s | stopped at 15.76 ns, node CLK |
+| the same with 0.3 ns edges | 0.5 ns | | 136.7 s |
+| plain sources through 1 kOhm | 0.2 ns | 128.0 s | 125.7 s |
+| plain sources through 1 kOhm (chosen) | 0.1 ns | 132.3 s | 128.7 s |
+
+The last row costs 3 % more than 0.2 ns and was chosen because it keeps a factor of two below the
+shortest step that was seen to stop. Against reltol 1e-4 on the same deck, the word-line edges lie
+within 84 to 120 ps and the rises 58 to 94 ps late: more than the 38 ps of trtol 3 on the
+checkerboard probe, and inside the write loop's slack (write_cycle_slack is at least 1.58 ns at ss,
+1.08 V, 85 C on write_timing, whose own step is fixed below).
+
+**The standby.** ngspice takes one maximum step for a whole transient, and the 50 us standby needs
+a long one. The decks with a standby (checkerboard and leakage) therefore carry a pacing source
+apart from the macro: a 1 pF capacitor driven by a sine that a piecewise-linear gate turns on
+100 ns ahead of each active span and off 20 ns after it. Its truncation error holds the step near
+0.1 ns while the clock runs and lets it grow through the standby. At 0.5 GHz the leakage deck at
+ff_1p32V_85C stopped at 44.53 ns; at 1 GHz the same 46 ns probe ran through, so the decks take
+1 GHz. This replaces the breakpoint source Vpace of the retention standby below.
+
+**Whole decks** with plain sources (signoff sim, one corner each, step 0.2 ns, pacer at 0.5 GHz),
+against the same deck with XSPICE in the clean-clone CI run of commit 1a34b71:
+
+| deck | corner | plain sources | XSPICE in CI | result |
+|---|---|---|---|---|
+| checkerboard | ss_1p08V_m40C | 784.8 s | 1611 s | no wrong bit, VSSA 2.17 mV as a word line rose |
+| checkerboard | ss_1p08V_m40C at 85 C | 719.3 s | 1449 s | no wrong bit, VSSA 2.68 mV |
+| inverse | ss_1p08V_m40C | 725.3 s | 1347 s | no wrong bit |
+| walking | sf_1p08V_m40C | 628 s | 1243.5 s | no wrong bit |
+| energy | tt_1p20V_25C | 129.4 s | | read 2.9548 pJ, write 1.8406 pJ |
+
+The decks as committed (step 0.1 ns, pacer at 1 GHz) ran once more at one corner each (signoff sim
+in build/int/ci/, extracted column):
+
+| bench | corner | processor time | result |
+|---|---|---|---|
+| checkerboard | ff_1p32V_85C | 710.0 s | no wrong bit, VSSA 9.16 mV as a word line rose, 548.68 mV at the end of the standby |
+| inverse | sf_1p08V_m40C | 562.3 s | no wrong bit, VSSA 2.77 mV |
+| walking | ss_1p08V_m40C | 486.0 s | no wrong bit, VSSA 1.87 mV |
+| access, samples 1 and 2 | tt_1p20V_25C | 232.2 and 234.3 s | 2.8455 to 2.8519 ns, code 1 fused |
+| access, samples 1 and 2 | ss_1p08V_m40C | 371.6 and 389.7 s | 4.1586 to 4.1618 ns, code 1 fused |
+| write_timing | fs_1p08V_85C | | write_cycle_slack 3.305 ns |
+| leakage, with the gate fixed as below | ff_1p32V_85C | 584.1 s | 1.4692 nA a bit, settled (drift 0.17 % and 0.02 %), VSSA 520.08 and 584.34 mV |
+
+**Pacing through the last standby.** The first leakage run of the committed deck at ff_1p32V_85C
+had used 24 minutes of processor time when it was stopped, more than the XSPICE deck's 21.7. The
+pacing gate turned the sine off only between two active spans, and the leakage deck ends in its
+second standby, so the step stayed near 0.1 ns through the last 50 us. The gate now also turns
+off after the last span when the deck ends stopped, and a test of the generated decks checks that
+the leakage deck's gate is off through both standbys.
+
+**A retry in the deck.** Each pattern, leakage and energy deck checks the last time point of its
+transient, and if ngspice stopped short it says so, doubles the pacing frequency, resets and runs
+the transient again at half the step. signoff's own rule is that any ngspice error voids a run;
+whether a run whose first transient stopped and whose second ran through is then accepted was not
+tried here, since no deck at 0.1 ns has stopped.
+
+**The access march** takes the same plain sources and the 0.1 ns step. Its access figure moves with
+trtol (ss_1p08V_m40C, sample 1, hand runs of scripts/access_march.py on the cells of one signoff sim
+run):
+
+| setting | access_ns | processor time |
+|---|---|---|
+| trtol 7 | 4.2578 | 384 s |
+| trtol 3 | 4.1911 | 430 s |
+| trtol 2 (chosen) | 4.1622 | 480 s |
+| trtol 1 | 4.1445 | 576 s |
+| reltol 1e-4 | 4.1332 | 682 s |
+
+trtol 2 reads the access 29 ps (0.7 %) later than reltol 1e-4, on the slow side, for 70 % of its
+time. The march no longer needs the kit buffer, so sg13g2_buf_4 has left the access bench's cells.
+
+**write_timing** took `tran 5p`, which capped its step at 5 ps. At `tran 20p` at ss_1p08V_m40C
+with 85 C it took 111.6 s against 364 s and gave write_cycle_slack 1.5816 ns against 1.5885,
+the read's slack 4.329 ns against 4.356 and the write pulse 5.3775 ns against 5.3757, every row
+still met.
+
+**Devices without a function.** The kit buffers and the XSPICE bridges were the only devices of
+the decks that carried no function of the macro, and they are gone. The dummies inside the macro
+each load a node whose timing the design depends on (the write-driver dummy on BL balances BL
+against BLB, the replica's write-driver and sense-amplifier dummies give RBL the load of a real
+bitline, and the dummy decode gives the replica word line the delay of a real row), so they stay.
+
+## Power-up of the address registers
+
+During the supply ramp every word line rises to about 0.35 V near 7.25 ns, while the decode's
+inputs are still undefined, and word line 15 then makes a full pulse (about 12.9 to 17.2 ns at
+sf_1p08V_m40C in the walking probe above), because the address registers power up holding 1111
+and the access latch fires once as the supply arrives. It is harmless to the data: no word is
+stored before the first edge, and every bench writes each word before it reads it. A user's first
+access after power-up therefore sees nothing of it, but a macro that must keep its words through
+a supply ramp would need the access latch held in reset until the supply is up.
+
+## Cell and sense-amplifier benches
+
+The cell and sense-amplifier benches are short, but they run once for every mismatch sample. In
+the last CI run that measured them, write_margin took about 30 core-minutes (500 runs), sa_offset
+11.7 (100 runs) and rsnm 9.4 (500 runs). All figures below come from the schematic. The runs were
+made in build/int/cellbench/, which is not committed, and runs named `d_` or `w_` are hand runs of a copy of the deck with
+the header that `signoff sim` wrote for the same corner and seed. Processor time on the shared
+machine varies by about 20 % from run to run, so the number of transients is the firmer measure.
+
+### Offset search of sa_offset
+
+A trial of the old deck was one transient to 2.5 ns with SAE rising at 1 ns. The print step of
+2 ps also capped the time step, so a trial took about 1,260 time points and 0.3 s, and the reset
+that applies the new difference took 0.05 s. Twelve trials bisected from 128 mV to the 0.25 mV grid,
+and a thirteenth timed one decision.
+
+Two changes were made:
+
+- SAE now rises at 0.1 ns and the run stops at 1.6 ns, so every trial still ends 1.45 ns after
+  the edge. The bitlines are DC sources, so the first nanosecond only repeated the operating point.
+- The search starts at 0 mV, steps out to 8, 16, 32, 64 and 128 mV on the side that the first
+  trial shows, and then halves. Each bracket is a cell of the grid of a halving from 128 mV, so a
+  sample with monotonic decisions gets exactly the old figure. Most samples take 7 or 8 trials.
+
+The step was kept at 2 ps. Near the flip point both latch outputs fall within a picosecond of
+each other and Q settles only 0.8 to 0.9 ns after SAE, so the decision depends on the step. With
+the old deck, a 5 ps step moved sample 2 from 4.875 to 5.125 mV (p_5p), and a 10 ps step moved
+samples 2, 4 and 5 by 0.25 mV (p_10p). A 1 ps step gave the same flip points as 2 ps on samples
+1 to 5 (p_1p).
+
+| runs | deck | samples | flip points | processor time a run |
+|---|---|---|---|---|
+| sa_base (`signoff sim`, tt_1p20V_25C) | old | 1, 2 | 7.375, 4.875 mV | 6.48, 6.65 s |
+| sa_final (`signoff sim`, tt_1p20V_25C) | new | 1, 2 | 7.375, 4.875 mV | 3.06, 3.16 s |
+| d_base (1, 2, 7 to 12), p_base (3 to 6) | old | 1 to 12 | 7.375, 4.875, -3.875, 8.625, -1.875, -3.625, -7.875, -6.875, -8.875, 4.625, 11.375, -0.375 mV | 6.2 to 7.3 s (p_base ran more than one thread, and is left out) |
+| d_new3 | new | 1 to 12 | the same twelve values | 2.9 to 3.6 s |
+| d_base | old | 13 to 20 | -3.125, -11.375, 10.125, -14.375, -1.625, -2.875, -18.125, 0.625 mV | 6.6 to 7.3 s |
+| d_final | new | 13 to 20 | the same eight values | 3.0 to 4.2 s |
+| d_bs30, d_bs50 | old, BL raised by 30 and 50 mV | 1, 2 | -22.625, -24.625, -42.625, -44.375 mV | 7.3 to 8.4 s |
+| d_n3s30, d_n3s50 | new, BL raised by 30 and 50 mV | 1, 2 | the same four values | 4.0 to 5.0 s |
+
+The raised BL runs push the flip point past 16 and 32 mV, so they test the steps out. The timing
+figure decision_ps is unchanged (197.26 and 202.61 ps), and sae_up and outt_down are 0.9 ns
+earlier because the edge moved. The 100 runs of the row should take about 5.3 core-minutes in
+place of 11.7.
+
+### Level search of write_margin
+
+A run of the old deck cost 0.42 s to load, 0.41 s for the first transient to 11 ns (161 time
+points, 621 iterations) and about 0.32 s for each later transient, which stops 0.8 ns after FB
+returns (119 points, 530 iterations at tt_1p20V_25C, sample 1). The 100 ps print step caps the
+step only through the flat middle of the write pulse. With the cap at 200 and 400 ps the first
+transient took 132 and 119 points but 657 and 683 iterations, so a larger step saved nothing
+(p_wm). The length of a transient is set by the write timer, and the 0.8 ns after FB returns is
+the time that a cell written close to its threshold needs to settle, so the length was kept.
+
+A narrower first bracket does not pay. The lowest level that wrote lies between step 13 (ff) and
+step 131 (ss) of the 256 steps of the span in the baseline runs, so no aligned bracket of half the
+span holds every corner, and a fall-back costs more trials at tt or ss than the bracket saves.
+
+The old deck halved the level on the write of 0 for eight transients and then went on with the
+write of 1 if that had failed at the lowest level that wrote a 0. At ff and fs the write of 1 sets
+the margin, so those runs took 9 to 14 transients. The level is now halved on whether both values
+were written. Both writes are monotonic in the level, so the bracket closes on the higher of the
+two thresholds on the same grid, and every run takes eight transients. The margin is exactly the
+old one. The value that does not set the margin is now left as a bound, so margin0_mv at ff and
+fs reads lower than before (860.31 mV in place of 870.24 mV at ff, sample 1). The write_margin
+script already reports such a value as a bound and takes the settled one.
+
+| corner | samples | margin_mv, old and new deck | transients, old | transients, new | processor time, old | processor time, new |
+|---|---|---|---|---|---|---|
+| tt_1p20V_25C | 1, 2 | 627.15, 622.19 mV | 8, 8 | 8, 8 | 3.98, 4.80 s | 3.14, 3.03 s |
+| ss_1p08V_m40C | 1, 2 | 245.16, 265.00 mV | 8, 8 | 8, 8 | 3.45, 3.60 s | 3.25, 3.19 s |
+| sf_1p08V_m40C | 1, 2 | 359.26, 369.18 mV | 8, 8 | 8, 8 | 3.21, 4.01 s | 2.92, 2.82 s |
+| ff_1p32V_85C | 1, 2 | 835.51, 820.62 mV | 11, 11 | 8, 8 | 3.98, 4.10 s | 4.44, 3.02 s |
+| fs_1p08V_85C | 1, 2 | 567.62, 552.73 mV | 14, 10 | 8, 8 | 5.26, 5.05 s | 3.91, 3.08 s |
+| sf_1p08V_m40C | 3 to 6 | 374.14, 384.06, 359.26, 344.38 mV | 8 each | 8 each | 3.0 to 3.4 s | 3.1 to 3.3 s |
+| ss_1p08V_m40C | 3, 4 | 265.00, 265.00 mV | 8, 8 | 8, 8 | 2.87, 2.97 s | 3.14, 3.13 s |
+| ff_1p32V_85C | 3, 4 | 830.55, 835.51 mV | 11, 11 | 8, 8 | 4.07, 4.05 s | 3.19, 3.04 s |
+| fs_1p08V_85C | 3 to 5 | 557.70, 562.66, 567.62 mV | 10, 14, 9 | 8 each | 3.4 to 5.1 s | 2.9 to 3.2 s |
+
+Samples 1 and 2 ran under `signoff sim` (wm_base_CORNER for the old deck, wm_joint_CORNER for
+the new one) and the others by hand (w_base_CORNER, w_joint_CORNER). From the cost of each
+transient, a run of eight transients takes about 3.1 s, so the 500 runs should take about
+26 core-minutes in place of about 30.
+
+### Read SNM
+
+A run of rsnm at tt_1p20V_25C took 1.2 to 1.8 s (rsnm_base). Loading and the first operating point
+took 0.28 s, the write transient 0.30 s (428 points), the read operating point 0.07 s, and the two
+DC sweeps at 2 mV took 0.41 and 0.28 s (p_rsnm). A coarser sweep moves the butterfly, and a
+shorter write transient moves the Q2 level at which the curve is clipped, for less than 0.3 s a
+run, so the bench was left as it was.

@@ -65,10 +65,10 @@ drivers. The row's own wl_driver makes FB and VDDW, WRP comes from the write tim
 the window closes through copies of control's access latch and window driver, so that the FB lead,
 pulse and trail are the design's own. The two cells share one WL, driven from the row driver's WLB
 through a copy of its output stage whose source is the bisected level. Each run writes 0 into one
-cell and 1 into the other. Eight runs bisect the level for the write of 0 on a 1.27 V span up to
-VDD plus 0.37 V, to 5 mV. The write of 1 is bisected further only if it failed at the lowest level
-that wrote a 0, since only then can it set the margin. Each run stops 0.8 ns after FB has
-returned, and a cell passes when Q and QB are within 20 % of their rails.
+cell and 1 into the other. Eight runs halve the level on whether both values were written, on a
+1.27 V span up to VDD plus 0.37 V, to 5 mV, so the bracket closes on the higher of the two
+thresholds. Each run stops 0.8 ns after FB has returned, and a cell passes when Q and QB are
+within 20 % of their rails.
 
 rsnm writes 0 through the real wl_driver, takes Q2 1 ns after FB returns, then holds the row in
 read bias through the same driver (WL, RWL and FB at their real levels, VDDW at VDD, VSSA at VSS)
