@@ -85,15 +85,12 @@ it and drive its complement between (rows setup_hold and register_capture). TRIM
 
 ## Results
 
-Each figure names the run that made it. "CI run" is `.ci/run` on a clean clone of commit 1a34b71
+Each figure names the run that made it. "CI run" is `.ci/run` on a clean clone of commit ae08158
 with an empty HOME, in which every whole-macro bench simulated the extracted column in all 16
-places with the schematic periphery. It took 98 minutes on 8 cores and failed. Every run of the
-write_margin bench stopped on 'Too few parameters for subcircuit type write_timer', because the
-bench still instantiated the write timer with the ports it had before this cut, so write_margin
-and write_margin_every_sample have no CI figure. The commit after it mends the bench, and runs of
-two samples at each corner then met both rows (signoff sim, build/int/lead/wm_CORNER). Every other
-row that is not in signoff/pending was met. The drawn column's configuration ended SIGNOFF PASS, and both planted faults were
-caught.
+places with the schematic periphery. It ended with exit 0 in 53.5 minutes on 8 cores. The macro's
+configuration ended SIGNOFF OPEN, every failed row being on the pending list, and the drawn
+column's configuration SIGNOFF PASS. Both planted faults were caught. No deck stopped on its time
+step, and no access march ran again at reltol 1e-4.
 
 | row | limit | result | corners | run |
 |---|---|---|---|---|
@@ -102,19 +99,23 @@ caught.
 | walking_one | 0 bits | 0 wrong bits | all five | CI run |
 | checkerboard_ss_hot, setup_hold, setup_hold_ss_hot (project rows) | 0 bits | 0 wrong bits | all five, and ss, 1.08 V, 85 C | CI run |
 | column_read_write (column configuration, the drawn column alone) | 0 reads | 0 wrong reads | all five | CI run |
-| vssa_at_wordline (project row) | within 20 mV | 2.02 to 9.35 mV | all five | CI run |
-| access_time, access_time_fused | 4.0 ns | 2.83 to 2.84 ns (tt), **4.08 to 4.15 (ss), unmet**, 2.19 to 2.20 (ff), 3.42 to 3.44 (sf), 3.65 to 3.67 (fs); every sample picked and fused code 1, and the ss sample at 4.08 ns was read at reltol 1e-4 after a time-step stop | all five, 3 samples each | CI run |
-| write_margin | 150 mV, mean - 3 sigma | no CI figure (see above); 213 mV at ss and 343 mV at sf from 2 samples | all five, 100 samples each | CI run |
+| vssa_at_wordline (project row) | within 20 mV | 2.25 to 9.16 mV | all five | CI run |
+| access_time, access_time_fused | 4.0 ns | 2.84 to 2.85 ns (tt), **4.13 to 4.16 (ss), unmet**, 2.20 to 2.21 (ff), 3.43 to 3.46 (sf), 3.65 to 3.68 (fs); every sample picked and fused code 1 | all five, 3 samples each | CI run |
+| write_margin | 150 mV, mean - 3 sigma | 187.7 mV at ss, lowest sample 200.5 mV | all five, 100 samples each | CI run |
 | read_snm | 60 mV, mean - 3 sigma | 111.9 mV at ss, lowest sample 117.0 mV | all five, 100 samples each | CI run |
 | sa_offset_sigma | 12 mV | 10.4 mV | tt_1p20V_25C, 100 samples | CI run |
 | replica_slow_side (project row) | 0 mV | 23.5 mV (ss), 21.3 (sf) | ss, sf cold | CI run |
-| write_pulse, write_assist_drop (project rows) | 4 ns, 0.4 V | 5.15 ns and 0.59 V (ss), 4.35 ns and 0.54 V (sf) | ss, sf cold | CI run |
-| write_cycle_slack (project rows) | 1 ns | 2.07 ns (ss), 3.25 (sf), 3.32 (fs), 4.64 (tt), 5.40 (ff), 1.59 (ss, 1.08 V, 85 C) | all five, and ss, 1.08 V, 85 C | CI run |
+| write_pulse, write_assist_drop (project rows) | 4 ns, 0.4 V | 5.16 ns and 0.59 V (ss), 4.36 ns and 0.54 V (sf) | ss, sf cold | CI run |
+| write_cycle_slack (project rows) | 1 ns | 2.06 ns (ss), 3.24 (sf), 3.30 (fs), 4.63 (tt), 5.38 (ff), 1.58 (ss, 1.08 V, 85 C) | all five, and ss, 1.08 V, 85 C | CI run |
 | register_capture (project rows) | 0 registers | 0 everywhere | all five, and ss, 1.08 V, 85 C | CI run |
 | standby_leakage | 1.5 nA a bit | 1.47 nA a bit, settled | ff_1p32V_85C | CI run |
-| read_energy | 2.5 pJ | **2.94 pJ, unmet** | tt_1p20V_25C | CI run |
-| write_energy | 2.5 pJ | 1.83 pJ | tt_1p20V_25C | CI run |
+| read_energy | 2.5 pJ | **2.97 pJ, unmet** | tt_1p20V_25C | CI run |
+| write_energy | 2.5 pJ | 1.84 pJ | tt_1p20V_25C | CI run |
 | model_split, trim rows | | not built | | |
+
+The access march now runs at trtol 2, which reads an access about 30 ps later than reltol 1e-4
+at ss (doc/notes/benches.md, Plain sources through 1 kOhm), so the ss figure reads higher than the
+4.08 to 4.15 ns of the CI run of 1a34b71 without a change of the circuit.
 
 The rows of the column's own configuration and the crossing runs are described in
 doc/notes/layout.md and doc/notes/crossing.md. The read at ss is slower than on the 8 fF estimate,
@@ -154,26 +155,27 @@ miss stands in signoff/pending, and this cut ends there.
 
 `make test` runs both configurations at once and prints the core-minutes of every bench at the
 end. Each run reports the processor time of its own ngspice (scripts/cpu_seconds.py), so runs that
-share the cores do not count high. The CI run of 1a34b71 took 98 minutes of wall time and 659
-core-minutes without write_margin, whose runs stopped at once (it took 30 core-minutes in earlier
-CI runs), against the aim of 30 minutes and about 200 core-minutes:
+share the cores do not count high. The CI run of ae08158 took 53.5 minutes of wall time and 321.3
+core-minutes, against the aim of 30 minutes and about 200 core-minutes. Other work shared the
+machine for part of that run (short single-thread simulations and one OpenROAD run), so its wall
+time is an upper bound.
 
 | bench | ngspice runs | core-minutes, CI run |
 |---|---|---|
-| access | 15 | 208.7 |
-| checkerboard | 6 | 155.5 |
-| inverse | 5 | 108.7 |
-| walking | 5 | 102.2 |
-| write_timing | 6 | 33.4 |
-| leakage | 1 | 21.7 |
-| sa_offset | 100 | 11.7 |
-| rsnm | 500 | 9.4 |
-| energy | 1 | 3.9 |
-| column (both configurations) | 7 | 3.7 |
-| total | 646 | 659.0 |
+| access | 15 | 94.6 |
+| checkerboard | 6 | 77.1 |
+| inverse | 5 | 50.8 |
+| walking | 5 | 43.0 |
+| write_margin | 500 | 19.0 |
+| leakage | 1 | 10.6 |
+| write_timing | 6 | 9.3 |
+| rsnm | 500 | 6.9 |
+| sa_offset | 100 | 4.8 |
+| column (both configurations) | 7 | 3.3 |
+| energy | 1 | 2.0 |
+| total | 1146 | 321.3 |
 
-The access bench ran several marches twice in that run, because a priming read without a write
-found a cell that had not powered up as 0; the write is back in the commit after it. A
-whole-macro cycle costs 35 to 50 s of processor time, nearly all of it in the kit's PSP device
-equations, and the checkerboard's inputs at the setup and hold limits cost about a quarter more
-a cycle than inputs that change at the falling clock edge (doc/notes/benches.md).
+A whole-macro cycle now costs 15 to 23 s of processor time, about half of what it cost with the
+inputs through XSPICE and kit buffers. The runs of the leakage bench and of the checkerboard at
+ss, 1.08 V, 85 C start last, because signoff starts the runs in the order of the rows, and they set
+the last 13 minutes of the run (doc/notes/benches.md).

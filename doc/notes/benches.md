@@ -413,6 +413,20 @@ stored before the first edge, and every bench writes each word before it reads i
 access after power-up therefore sees nothing of it, but a macro that must keep its words through
 a supply ramp would need the access latch held in reset until the supply is up.
 
+## The CI run of plain sources
+
+`.ci/run` on a clean clone of commit ae08158 with an empty HOME ended with exit 0 in 53.5 minutes
+on 8 cores and 321.3 core-minutes of ngspice processor time, against 98 minutes and 659
+core-minutes for commit 1a34b71 (README, CPU time). The pattern benches went from 366.4 to 170.9
+core-minutes and the access bench from 208.7 to 94.6. No deck stopped on its time step, so the
+retry in the decks and the access march's rerun at reltol 1e-4 never ran. Short single-thread
+simulations and one OpenROAD run shared the machine for part of the run.
+
+The leakage bench and the checkerboard at ss, 1.08 V, 85 C again started last, about 40 minutes
+in, and ran alone for the last 13 minutes with six cores idle. Started first, they would have
+shared the cores with the other runs and ended the run sooner, but signoff takes the runs in
+the order of the rows.
+
 ## Cell and sense-amplifier benches
 
 The cell and sense-amplifier benches are short, but they run once for every mismatch sample. In
