@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 
 # Main job: the whole macro writes and reads a checkerboard at typical, on the drawn column
 all: generate layout
-	@echo "== checkerboard on the whole macro at $(CORNER), about 30 minutes; the rows held at 85 C add a second run on another core"
+	@echo "== checkerboard on the whole macro at $(CORNER), about 12 minutes; the rows held at 85 C add a second run on another core"
 	$(SIGNOFF) sim signoff/sram16x16.toml checkerboard --corner $(CORNER)
 
 generate:
