@@ -53,6 +53,23 @@ drawn column extracted wherever a bench instantiates it. The same cut also ran t
 ss_1p08V_m40C and sf_1p08V_m40C and the inverse and walking decks at sf_1p08V_m40C, all with no wrong
 bit (build/int/lead).
 
+## The checkerboard on plain sources
+
+The pattern decks then moved from XSPICE inputs to plain sources through 1 kOhm with a 0.1 ns step
+(Whole-macro benches, Plain sources through 1 kOhm), so the checkerboard ran again at the crossings
+on commit f1c0a2a. ss, 1.08 V, 85 C is the project row checkerboard_ss_hot, which the CI run of
+ae08158 met with no wrong bit (README, Results).
+
+| crossing | wrong bits | vssa_at_wordline | VSSA at the end of the standby | processor time | run |
+|---|---|---|---|---|---|
+| ff, 1.32 V, -40 C | 0 | 6.26 mV | 249.2 mV | 732.0 s | build/crossing/checkerboard-ff_1p32V_85C-temp |
+| ff, 1.08 V, 85 C | 0 | 6.33 mV | 506.1 mV | 658.5 s | build/crossing/checkerboard-ff_1p32V_85C-vdd |
+
+Both ran to the end with the inputs at the setup and hold limits, on the schematic blocks with the
+drawn column extracted. The other benches of `make crossing` were not run again. Of those, write_timing
+now takes a coarser print step, and sa_offset and write_margin search in fewer trials for the same
+figures (Whole-macro benches).
+
 ## The earlier cut
 
 On the cut before, the checkerboard at ss, 1.08 V, 85 C raised no word line in the writes of word
