@@ -126,14 +126,16 @@ set the hold time, which also add about 9 nA to the standby current (doc/notes/w
 
 ## Getting started
 
-You need the tools of the chip machine image: ngspice 45, KLayout, Magic and Netgen, the
-ihp-sg13g2 PDK under `PDK_ROOT` (default /opt/pdk), Python 3 with numpy, pytest and the klayout
-module, GNU make, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+You need the tools of the chip machine image: ngspice 45, KLayout, Magic and Netgen, Icarus
+Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow),
+the ihp-sg13g2 PDK under `PDK_ROOT` (default /opt/pdk), Python 3 with numpy, scipy, pytest and the
+klayout module, GNU make, and `signoff`, the project's sign-off command. The datasheet's plots
+also need matplotlib (`python3 scripts/datasheet_plots.py RUN_FOLDER`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 miss stands in signoff/pending, and this cut ends there.
 
 | command | what it does |
 |---|---|
-| `make` | regenerates the top level and the whole-macro benches, draws the column, then runs the main job: the checkerboard bench on the whole macro at the typical corner (about 27 minutes, with a second run at 85 C for the rows held there) |
+| `make` | regenerates the top level and the whole-macro benches, draws the column, then runs the main job: the checkerboard bench on the whole macro at the typical corner (about 12 minutes, with a second run at 85 C for the rows held there) |
 | `make test` | the unit tests, the column layout, then `signoff run` on every configuration in signoff/, then the pending list and the core-minutes of every bench; this is what CI runs |
 | `make bench BENCH=rsnm CORNER=fs_1p08V_85C` | one bench at one corner while you design |
 | `make layout` | draws the column (build/gds/column.gds), runs the own LU.b and wide-line checks, and writes the schematic that LVS compares it with |
@@ -146,10 +148,13 @@ miss stands in signoff/pending, and this cut ends there.
 | cells/ | one block a file; sram16x16.sp is typed out by scripts/gen_top.py |
 | benches/ | ngspice decks; the whole-macro decks and their vector files are typed out by scripts/gen_benches.py |
 | layout/ | the column's klayout.db script, the own rule checks and the picture script |
-| scripts/ | bench generators, the pattern check, the trim march of the access bench, and the SNM, write-margin and offset extractions |
+| scripts/ | bench generators, the pattern check, the trim march of the access bench, the SNM, write-margin and offset extractions, the trim engine's bench, reset test and flow, and the datasheet's plots |
+| model/ | the split model, its command bench and its parameters at each corner |
+| rtl/ | the trim engine in SystemVerilog |
+| flow/ | the trim engine's settings for the stock OpenROAD flow |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests of every measurement the project writes; own inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the design review table and a note for each block and design failure |
+| doc/ | the datasheet, the design review table and a note for each block and design failure |
 
 ## CPU time
 
