@@ -44,7 +44,8 @@ to R24 from the review of the drawn column. R19 to R22 are not built yet.
        part passes at code 0 and codes 2 to 7 are never reached.
      - The replica wordline starts from the access enable in parallel with decode, and the sense timing is
        set in millivolts at SAE (about 25 mV at code 0, about 12 mV a step).
-     - access bench prints the split at SAE and the pass result of every code; the model is pending
+     - access bench prints the split at SAE and the pass result of every code; the model bench prints
+       the first passing and chosen code of a nominal part at each corner (row model_split)
    * - R5
      - high
      - A write of 0 at sf, 1.08 V, -40 C needs about 270 mV of mean headroom, and Q2 then reaches only
@@ -108,7 +109,8 @@ to R24 from the review of the drawn column. R19 to R22 are not built yet.
        and the model split, with the extracted column and the schematic periphery at every corner.
      - every whole-macro bench of signoff/sram16x16.toml, the three patterns and the access march
        included, simulates the extracted column in all 16 places; row column_read_write of
-       signoff/column.toml (the drawn column alone, every corner); the model split is pending
+       signoff/column.toml (the drawn column alone, every corner); row model_split on the whole macro
+       with the extracted column, every corner
    * - S2
      - high
      - The march read one stored word at every code, so half the offsets were never tried, and a Q that
@@ -116,8 +118,8 @@ to R24 from the review of the drawn column. R19 to R22 are not built yet.
      - At each code the march writes and reads a word and then its complement, so every Q toggles both
        ways. A code passes only if both reads are right and every Q moved, and the slower read is
        reported.
-     - access bench and the unit tests of its march code; the model and trim engine take the same rule
-       when they are built
+     - access bench and the unit tests of its march code; the model and the trim engine take the same
+       rule (model tests, row trim_bench)
    * - S3
      - high
      - Trim and replica see settled 0s, but a 0 read right after its write has Q2 near FB minus Vtn and

@@ -43,7 +43,7 @@ def main():
     except (OSError, ValueError) as error:
         print(f"core_minutes: {error}", file=sys.stderr)
         return 1
-    print("| bench | ngspice runs | core-minutes |")
+    print("| bench | runs | core-minutes |")
     print("|---|---|---|")
     for name, (seconds, runs) in totals.items():
         print(f"| {name} | {runs} | {seconds / 60:.1f} |")

@@ -40,6 +40,16 @@ def simulator(start, proc=PROC):
     raise LookupError("no ngspice above this process")
 
 
+def own_seconds():
+    """User and system time of this process and of its children that have ended, for a command bench."""
+    import resource
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
 def main():
     # Read /proc, because ngspice's rusage prints elapsed time in a build with OpenMP, and the elapsed
     # time of a run that shares its cores counts its waiting too

@@ -10,6 +10,7 @@ import sys
 
 import numpy
 
+import cpu_seconds
 import icarus
 import march
 
@@ -199,6 +200,7 @@ def main():
     print(f"edge_parts = {len(edge)}")
     print(f"model_parts = {drawn_parts}")
     print(f"failures = {failures}")
+    print(f"cpu_seconds = {cpu_seconds.own_seconds():.2f}")
 
 
 if __name__ == "__main__":

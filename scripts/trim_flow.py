@@ -10,6 +10,8 @@ import subprocess
 import sys
 import time
 
+import cpu_seconds
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow/trim_engine"
 PLATFORM = "ihp-sg13g2"
@@ -130,6 +132,7 @@ def main():
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"flow_minutes = {(time.monotonic() - started) / 60:.2f}")
+    print(f"cpu_seconds = {cpu_seconds.own_seconds():.2f}")
 
 
 if __name__ == "__main__":

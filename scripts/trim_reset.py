@@ -6,6 +6,7 @@ import pathlib
 import re
 import sys
 
+import cpu_seconds
 import icarus
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -39,6 +40,7 @@ def main():
         if line.startswith("unknown "):
             progress(line)
     print(f"unknown_outputs = {unknown_outputs(output)}")
+    print(f"cpu_seconds = {cpu_seconds.own_seconds():.2f}")
 
 
 if __name__ == "__main__":

@@ -1,3 +1,6 @@
+import subprocess
+import sys
+
 import pytest
 
 import cpu_seconds
@@ -44,3 +47,12 @@ def test_a_garbled_line_fails():
         cpu_seconds.processor_seconds("4167 ngspice S 4100", 100)
     with pytest.raises(ValueError):
         cpu_seconds.processor_seconds("4167 (ngspice) S 4100 4167", 100)
+
+
+def test_own_seconds_count_an_ended_child():
+    before = cpu_seconds.own_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass"],
+                   check=True)
+    spent = cpu_seconds.own_seconds() - before
+    print(f"a child that burned 0.4 s of processor time adds {spent:.2f} s")
+    assert 0.35 < spent < 0.8

@@ -92,6 +92,14 @@ configuration ended SIGNOFF OPEN, every failed row being on the pending list, an
 column's configuration SIGNOFF PASS. Both planted faults were caught. No deck stopped on its time
 step, and no access march ran again at reltol 1e-4.
 
+The CI run of commit 98c89fb, which added the split model, the trim engine and two planted faults,
+gave the same figures on every row of ae08158 and met the model and trim rows below. Both
+configurations ended as before (SIGNOFF OPEN for the macro, SIGNOFF PASS for the column, all four
+planted faults caught), but `make test` then failed, because scripts/core_minutes.py found no
+cpu_seconds in the logs of the three trim benches. Those benches now print the processor time of
+their own tools. The three benches and the core-minutes step were run again on a clean clone of
+that fix (signoff sim, tt_1p20V_25C), and the whole CI run was not repeated.
+
 | row | limit | result | corners | run |
 |---|---|---|---|---|
 | function_tt, checkerboard (with retention) | 0 bits | 0 wrong bits | all five | CI run |
@@ -111,7 +119,10 @@ step, and no access march ran again at reltol 1e-4.
 | standby_leakage | 1.5 nA a bit | 1.47 nA a bit, settled | ff_1p32V_85C | CI run |
 | read_energy | 2.5 pJ | **2.97 pJ, unmet** | tt_1p20V_25C | CI run |
 | write_energy | 2.5 pJ | 1.84 pJ | tt_1p20V_25C | CI run |
-| model_split, trim rows | | not built | | |
+| model_split | 15 % | 2.4 % (tt), 8.1 (ss), 6.2 (ff), 4.7 (sf), 7.5 (fs), the model against the whole macro, nominal, at the chosen code 1 | all five | CI run of 98c89fb |
+| trim_bench | 0 checks | 0 failures over 9 edge parts and 1000 model draws | RTL, once | CI run of 98c89fb |
+| trim_reset | 0 outputs | 0 unknown outputs | RTL, once | CI run of 98c89fb |
+| trim_route, trim_setup_slack, trim_hold_slack | 0 markers, 0 ns, 0 ns | 0 violations, 5.05 ns setup and 0.086 ns hold slack over the slow and fast corners with a 5 % derate | stock flow, once | CI run of 98c89fb |
 
 The access march now runs at trtol 2, which reads an access about 30 ps later than reltol 1e-4
 at ss (doc/notes/benches.md, Plain sources through 1 kOhm), so the ss figure reads higher than the
@@ -156,6 +167,17 @@ miss stands in signoff/pending, and this cut ends there.
 | tests/ | pytest tests of every measurement the project writes; own inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the datasheet, the design review table and a note for each block and design failure |
 
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and each must make its row fail.
+
+| patch | slip | row that must fail |
+|---|---|---|
+| tests/faults/sense_pair_width.patch | the sense amplifier's input pair at a tenth of its width | sa_offset_sigma |
+| tests/faults/rwl_via_on_fb_track.patch (column configuration) | the RWL via of the drawn cell on the FB track | lvs |
+| tests/faults/access_devices_schematic_only.patch | the cell's access devices shortened in the schematic, the drawn column left as it is | model_split |
+| tests/faults/trim_first_pass.patch | the trim engine fuses its first passing code without the step above it | trim_bench |
+
 ## CPU time
 
 `make test` runs both configurations at once and prints the core-minutes of every bench at the
@@ -165,7 +187,7 @@ core-minutes, against the aim of 30 minutes and about 200 core-minutes. Other wo
 machine for part of that run (short single-thread simulations and one OpenROAD run), so its wall
 time is an upper bound.
 
-| bench | ngspice runs | core-minutes, CI run |
+| bench | runs | core-minutes, CI run of ae08158 |
 |---|---|---|
 | access | 15 | 94.6 |
 | checkerboard | 6 | 77.1 |
@@ -179,6 +201,13 @@ time is an upper bound.
 | column (both configurations) | 7 | 3.3 |
 | energy | 1 | 2.0 |
 | total | 1146 | 321.3 |
+
+The CI run of 98c89fb took 74 minutes of wall time and 400.6 core-minutes by the same count
+(access 107.8, checkerboard 91.8, inverse 60.6, walking 51.6, model 25.3, write_margin 22.4,
+leakage 12.6, write_timing 9.7, rsnm 6.9, sa_offset 5.1, column 3.6, energy 2.3, trim benches 1.0
+from the rerun above). The same decks took 15 to 20 % more processor time than in the run of
+ae08158, with every core busy. The model bench adds 25 core-minutes, and the planted fault of the
+model (five runs of the model bench) added 16 minutes of wall time after the rows.
 
 A whole-macro cycle now costs 15 to 23 s of processor time, about half of what it cost with the
 inputs through XSPICE and kit buffers. The runs of the leakage bench and of the checkerboard at

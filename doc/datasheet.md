@@ -34,23 +34,22 @@ flip-flops can drive it directly. Q of a read changes once, within the access ti
 until the next read.
 
 ```
-              |<------------------- 10 ns ------------------->|
-CLK      _____/~~~~~~~~~~~~~~~~~~~~~~~\_______________________/~~~~~~~~~
-EN,WE,A,D ==X=====valid=====X==========  don't care  ==========X===valid=
-            |<-1.0->|<-0.2->|
-              setup   hold
-read:
-Q        ==================old==================X======new read data====
-              |<--------- access, 4.0 ns max -------->|
-write:
-Q        =================== unchanged by the write =====================
+                            tS |<->|
+CLK        ________________________/~~~~~~~~~~~~~~~~~~~\___________________/~~~~~~~
+EN WE A D  === don't care =====X####X====== don't care ================X###########
+                                   |<tH
+Q, read    == previous read data ==================X== data of this read ==========
+                                   |<---- tACC ---->|
+Q, write   ==================== unchanged by the write ============================
 ```
+
+In the diagram, # marks the window in which EN, WE, A and D must hold the value that the edge samples.
 
 | parameter | symbol | min | max | unit | shown by |
 |---|---|---|---|---|---|
 | clock period | tCK | 10 | | ns | every whole-macro bench |
-| setup of EN, WE, A, D | tS | | 1.0 | ns | setup_hold, register_capture rows |
-| hold of EN, WE, A, D | tH | | 0.2 | ns | setup_hold, register_capture rows |
+| setup of EN, WE, A, D | tS | 1.0 | | ns | setup_hold, register_capture rows |
+| hold of EN, WE, A, D | tH | 0.2 | | ns | setup_hold, register_capture rows |
 | clock to half-swing Q into 10 fF | tACC | | 4.0 | ns | access_time row |
 | access latch back at rest before the next edge | | 1.0 | | ns | write_cycle_slack rows |
 
