@@ -55,6 +55,7 @@ The engine takes 105 cells (12 flip-flops, 43 buffers and 6 hold delay cells amo
 |---|---|---|
 | EN and WE were high throughout reset, so the macro wrote word 15 at every edge of a reset | the first draft reset straight into WRITE_WORD | reset now enters START, which drives no access, and trim_bench fails any access in reset |
 | the first reset test reported 6 unknown outputs 1 ns after time 0 | the test set `reset_n` low in its declaration, which gives the engine's asynchronous reset no falling edge to act on | the test drives `reset_n` low at time 0, which is a falling edge from unknown |
+| `make test` failed after a clean-clone sign-off run that had met every trim row, on 'trim_bench ... reports no cpu_seconds' | scripts/core_minutes.py reads the processor time from every run's log, and the trim benches run no ngspice, so they printed none | each trim bench prints `cpu_seconds`, the processor time of its own process and its ended children (Icarus, Yosys, OpenROAD) |
 
 The second failure was in the test, not in the engine. It does show that the engine's outputs are unknown until reset has been asserted, which is the normal behaviour of an asynchronous reset.
 
