@@ -307,16 +307,11 @@ def printed(text, names):
 
 
 def waves(path):
-    """Columns written by wrdata with wr_singlescale and wr_vecnames."""
+    """Columns written by wrdata, read as the access march reads them."""
     try:
-        with open(path) as stream:
-            names = stream.readline().split()
-            values = numpy.loadtxt(stream, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    if not names or values.shape[0] < 2 or values.shape[1] != len(names):
-        raise BenchError(f"{path} is garbled or empty")
-    return {name.lower(): values[:, column] for column, name in enumerate(names)}
+        return march.load(path)
+    except march.MarchError as error:
+        raise BenchError(str(error)) from None
 
 
 def crossing(time, wave, level, after, rising=True):
