@@ -20,7 +20,7 @@ XBRDP rdp row_in vdd 0 sg13g2_buf_4
 XROW 0 rdp wrp wrw wl15 rwl15 fb15 vddw15 vdd 0 wl_driver
 XBRWLR rwlrb row_in vdd 0 sg13g2_inv_1
 XRWLRDN rwlr rwlrb 0 0 sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ copy of the control's RWLR driver
-XRWLRDP rwlr rwlrb vdd vdd sg13_lv_pmos w=2.5u l=0.25u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ copy of the control's RWLR driver
+XRWLRDP rwlr rwlrb vdd vdd sg13_lv_pmos w=3u l=0.25u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ copy of the control's RWLR driver
 
 * load the row with the other 15 columns
 CwWLROW wl15 0 31.05f $ extracted WL wire of one column, 2.07 fF, times 15

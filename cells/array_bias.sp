@@ -4,7 +4,7 @@
 * footer, on through an access
 * The footer's own leakage carries about a third of VSSA's current at ff hot, so it is no wider
 * than the wake needs. A narrower footer lets VSSA settle higher there, where the cells leak most.
-XFOOTER VSSA ACT VSS VSS sg13_lv_nmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u $ about 12 mV of drop in a read of 16 cells at ff hot
+XFOOTER VSSA ACT VSS VSS sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ about 14 mV of drop in a read of 16 cells at ff hot
 
 * clamp gate, two PMOS thresholds below VDD
 * The clamp's gate leaks about 4 nA for each square micron with VDD across it. Two diodes hold the

@@ -24,8 +24,12 @@ XK1N2 k1n CK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u p
 XK1P1 M MB k1p VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, off while M is low
 XK1P2 k1p CKB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ keeper clock
 * slave, open while CK is high
-XT2N S CK MB VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ clock to output path
-XT2P S CKB MB VDD sg13_lv_pmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ clock to output path
+* In standby the master follows the pin, so the closed slave gate holds all of VDD whenever the
+* pin differs from the held value. Its devices are stacked and long for that, and narrow, because
+* their gates load the local clock that starts every access.
+XT2N S CK t2n VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.026p pd=0.98u ps=0.49u $ stacked, minimum
+XT2NS t2n CK MB VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.026p as=0.051p pd=0.49u ps=0.98u $ series, sized with the stack
+XT2P S CKB MB VDD sg13_lv_pmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, minimum width
 XI2N1 SB S i2n VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, keeper drive only
 XI2N2 i2n S VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, keeper drive only
 XI2P SB S VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, keeper drive only
@@ -103,7 +107,8 @@ XK1P2 k1p MCKB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u
 * slave, open while the data clock is high
 XT2N S CK t2n VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.034p pd=1.08u ps=0.54u $ stacked, the slave holds the last word while D moves in standby
 XT2NS t2n CK MB VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.034p as=0.068p pd=0.54u ps=1.08u $ series, sized with the stack
-XT2P S CKB MB VDD sg13_lv_pmos w=0.3u l=0.4u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, because S has until the write window opens
+XT2P S CKB t2p VDD sg13_lv_pmos w=0.3u l=0.4u ad=0.102p as=0.051p pd=1.28u ps=0.64u $ stacked and long, because S has until the write window opens
+XT2PS t2p CKB MB VDD sg13_lv_pmos w=0.3u l=0.4u ad=0.051p as=0.102p pd=0.64u ps=1.28u $ series, sized with the stack
 XI2N1 SB S i2n VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, keeper drive only
 XI2N2 i2n S VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, keeper drive only
 XI2P SB S VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, keeper drive only
@@ -317,8 +322,6 @@ XDD3L2N VSS DD3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u
 XDD3L2P VDD DD3 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ row gate input load
 XDD3L3N VSS DD3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ row gate input load
 XDD3L3P VDD DD3 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ row gate input load
-XDD3L4N VSS DD3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ row gate input load
-XDD3L4P VDD DD3 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ row gate input load
 CDD3 DD3 VSS 2f $ predecode wire
 XDD4N1 DEC_DONE DD3 dd4_1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ copies the row gate
 XDD4N2 dd4_1 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ series, sized with the stack
@@ -326,6 +329,16 @@ XDD4P1 DEC_DONE DD3 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1
 XDD4P2 DEC_DONE VDD VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ parallel, sized with its pair
 XDD4LN VSS DEC_DONE VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ select inverter input load
 XDD4LP VDD DEC_DONE VDD VDD sg13_lv_pmos w=0.4u l=0.5u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ select inverter input load
+XDD4RN VSS DEC_DONE VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ stands in for the replica word line gate
+XDD4RP VDD DEC_DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ stands in for the replica word line gate
+
+* replica start, a second copy of the row gate in place of the fourth row gate load on DD3
+* The decode-done enable rises slowly under the pulse gates, and the replica word line, loaded
+* like a drawn column, cannot wait for it.
+XDDRN1 DEC_REPLICA DD3 ddr_1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ copies the row gate
+XDDRN2 ddr_1 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ series, sized with the stack
+XDDRP1 DEC_REPLICA DD3 VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ copies the row gate
+XDDRP2 DEC_REPLICA VDD VDD VDD sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ parallel, sized with its pair
 
 * read pulse to 16 row drivers
 XRDPGN1 RDPB ACC rdpg_1 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ stacked, off in standby
@@ -403,17 +416,18 @@ XPCHDP PCHB PCH2 VDD VDD sg13_lv_pmos w=6u l=0.35u ad=2.04p as=2.04p pd=12.68u p
 
 * replica word line on a read, after precharge is off
 * RWLR itself turns the replica's precharge off, so it need not wait for PCHB. It starts at the
-* decode-done enable: the read pulse and the row driver that follow it take longer than the
-* replica bitline, the detector, the trim delay at code 0 and the SAE buffers, so those overlap
-* the word line rise. It takes the read from RD, as RDP does. The write enable master node was
-* used first, but it follows the next WE while CK is low, so a write whose decode-done enable
-* outlasted the clock's fall could fire the replica, and the read after it then senses at once.
-XRWLRGN1 RWLRB DEC_DONE rwlrg_1 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ stacked, off in standby
+* replica start enable, which rises with the decode-done enable: the read pulse and the row driver
+* that follow the decode take longer than the replica bitline, the detector, the trim delay at
+* code 0 and the SAE buffers, so those overlap the word line rise. It takes the read from RD, as
+* RDP does. The write enable master node was used first, but it follows the next WE while CK is
+* low, so a write whose decode-done enable outlasted the clock's fall could fire the replica, and
+* the read after it then senses at once.
+XRWLRGN1 RWLRB DEC_REPLICA rwlrg_1 VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ stacked, off in standby
 XRWLRGN2 rwlrg_1 RD VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ series, sized with the stack
-XRWLRGP1 RWLRB DEC_DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ on in standby
+XRWLRGP1 RWLRB DEC_REPLICA VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ on in standby
 XRWLRGP2 RWLRB RD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ parallel, sized with its pair
 XRWLRDN RWLR RWLRB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ holds RWLR low
-XRWLRDP RWLR RWLRB VDD VDD sg13_lv_pmos w=2.5u l=0.25u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ 16 N4 gates, the replica precharge gate and wire, off in standby
+XRWLRDP RWLR RWLRB VDD VDD sg13_lv_pmos w=3u l=0.25u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 16 N4 gates, the replica precharge gate and about 50 fF of wire, off in standby
 
 * sense enable on a read only
 XSAEGN1 SAEB SAET saeg_1 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stacked, off in standby

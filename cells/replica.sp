@@ -25,10 +25,13 @@ XACTIVE15 RBL VDD VDD RWLR VSS VDD VDD VSSA VSS cell7t
 
 * load RBL like a drawn bitline
 * In a column a third of the bitline's 18.9 fF couples to BLB. RBL has no partner, so all of it
-* goes to VSS here. RWLR carries no wire estimate, because the replica column is not drawn yet, and
-* the trim delay was set with RWLR driven by control's own stage against a row driver whose RWL
-* stage carries the drawn row wire.
+* goes to VSS here.
 CwRBL RBL VSS 18.9f $ extracted wire of a drawn bitline
+
+* load RWLR like the word line of a drawn replica column
+* Each cell carries its own RWL segment, and a Metal4 strap joins the 16 segments along the column.
+CwRWLR RWLR VSS 41.4f $ 16 cells at the drawn column's 2.59 fF of RWL wire a cell
+CwRWLRS RWLR VSS 8f $ 35 um strap over the Metal3 rows and its route from control, kit area and fringe values
 
 * copy the periphery load of a column BL
 XWRITEDUMMY1 RBL VSS wd_mid VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.204p pd=3.08u ps=1.54u $ drain of the write driver

@@ -5,8 +5,9 @@ The plan was reviewed before design work by readers who had no part in it. Each 
 worked through a concrete case, and the plan was changed before any block was designed. The last
 column names the test or run that now covers the case, or the pending row where its part is not built
 yet. Findings R1 to R12 come from the first review, S1 to S5 from a second reading of the plan, R13 to
-R17 from the review of the assisted, source-biased cell that replaced the first landing's cell, and R18
-to R24 from the review of the drawn column. R19 to R22 are not built yet.
+R17 from the review of the assisted, source-biased cell that replaced the first landing's cell, R18
+to R24 from the review of the drawn column, and R25 from a check of the drawn macro's standby states
+and replica loads. R19 to R22 are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -245,3 +246,8 @@ to R24 from the review of the drawn column. R19 to R22 are not built yet.
      - rows setup_hold and setup_hold_ss_hot (checkerboard with its inputs at the setup and hold
        limits); rows register_capture and register_capture_ss_hot (write_timing under the same input
        timing)
+   * - R25
+     - medium
+     - Pins parked off the registered values leak 1.505 nA a bit at ff hot. RWLR carries no wire.
+     - Stacked slave gates, and a wire estimate on RWLR with a driver sized for it.
+     - rows standby_leakage (parked states), model_split and access_time

@@ -72,10 +72,10 @@ MACRO_READ_CYCLE = 3
 REPLICA_NODES = ("q", "qb", "q2")
 
 COPIES = {
-    "model_decode_done": ("ACC DEC_DONE VDD VSS", ("XDD", "CDD")),
+    "model_decode_done": ("ACC DEC_DONE DEC_REPLICA VDD VSS", ("XDD", "CDD")),
     "model_write_window_gate": ("ACC DEC_DONE WER WRWB VDD VSS", ("XWRWG",)),
     "model_row_pulse": ("ACC RD DEC_DONE RDP VDD VSS", ("XRDPG", "XRDPD")),
-    "model_replica_start": ("DEC_DONE RD RWLR VDD VSS", ("XRWLRG", "XRWLRD")),
+    "model_replica_start": ("DEC_REPLICA RD RWLR VDD VSS", ("XRWLRG", "XRWLRD")),
     "model_sense_enable": ("SAET RD SAE VDD VSS", ("XSAEG", "XSAE1", "XSAE2", "XSAED")),
 }
 # The write window's driver and its FB trail, which leave WRW to drift up through the trail's holder in a read
@@ -405,15 +405,15 @@ def replica_ic(code, state):
 
 
 def front(path):
-    """The control's dummy decode with every gate on its decode-done enable, for one path of the deck.
+    """The control's dummy decode with every gate on its decode-done enables, for one path of the deck.
     The enable rises over about 0.5 ns at ss cold, and a plain 50 ps edge in its place fired the replica paths
     about 8 ps early against the macro's, so each path carries the whole front end from ACC."""
     rdp = "rdp" if path == "row" else f"rdpload{path}"
     rwlr = f"rwlrload{path}" if path == "row" else f"rwlr{path}"
     return [f"Racc{path} acc_src acc{path} {SOURCE_OHMS:g}",
-            f"Xdecode{path} acc{path} dec{path} vdd 0 model_decode_done",
+            f"Xdecode{path} acc{path} dec{path} decreplica{path} vdd 0 model_decode_done",
             f"Xpulse{path} acc{path} vdd dec{path} {rdp} vdd 0 model_row_pulse",
-            f"Xstart{path} dec{path} vdd {rwlr} vdd 0 model_replica_start",
+            f"Xstart{path} decreplica{path} vdd {rwlr} vdd 0 model_replica_start",
             f"Xwindow{path} acc{path} dec{path} 0 wrwb{path} vdd 0 model_write_window_gate"]
 
 

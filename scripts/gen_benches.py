@@ -14,6 +14,7 @@ STANDBY_MAX_STEP_NS = 500.0
 LEAKAGE_MAX_STEP_NS = 200.0
 RETENTION_STANDBY_NS = 50000.0
 LEAKAGE_STANDBY_NS = 50000.0
+LEAKAGE_PARKED_NS = 20000.0
 CPU_SECONDS = "shell python3 $ROOT/scripts/cpu_seconds.py"
 
 
@@ -72,34 +73,43 @@ def pattern_deck(name, title, stimulus, drawn=False):
 
 
 def leakage_deck(name):
-    """Every word 0, clock stopped until VSSA settles; then every word 1, the same; the worse state counts."""
+    """Every word 0, then every word 1, each read back once and held with the clock stopped until VSSA settles; the worst state counts."""
+    # A read of word 15 leaves Q at the stored value. Each standby first keeps A and D at the last
+    # access's levels, then parks them at word 0 and the complement of the stored data, so every
+    # address and data register's master holds the other value from its slave.
     stimulus = Stimulus()
-    write_all(stimulus, [0] * WORDS)
-    first_end = edge(len(stimulus.accesses))
-    stimulus.stop(LEAKAGE_STANDBY_NS)
-    write_all(stimulus, [inverse(0)] * WORDS)
-    second_end = edge(len(stimulus.accesses))
-    stimulus.stop(LEAKAGE_STANDBY_NS)
+    standbys = []
+    for stored in (0, inverse(0)):
+        write_all(stimulus, [stored] * WORDS)
+        stimulus.read(WORDS - 1, stored)
+        held = edge(len(stimulus.accesses))
+        stimulus.stop(LEAKAGE_STANDBY_NS)
+        parked = edge(len(stimulus.accesses)) - PERIOD_NS / 2
+        stimulus.park(0, inverse(stored))
+        stimulus.stop(LEAKAGE_PARKED_NS - PERIOD_NS)
+        standbys.append((f"{stored & 1}", held, parked))
     lines = preamble("standby leakage", stimulus, GENERATOR, pace=True)
     lines += ["", ".control", "save i(vmacro) v(xdut.vssa)"]
     lines += transient("1n", edge(len(stimulus.accesses)), LEAKAGE_MAX_STEP_NS, True)
-    for state, end in (("0", first_end), ("1", second_end)):
-        # Read 1 ns before the inputs of the next access move, half a period ahead of its edge
-        late = end + LEAKAGE_STANDBY_NS - PERIOD_NS / 2 - 1
-        early = end + LEAKAGE_STANDBY_NS / 2
-        for moment, at in (("early", early), ("late", late)):
-            lines.append(f"meas tran current{state}_{moment} find i(vmacro) at={at:g}n")
-        lines.append(f"meas tran vssa{state} find v(xdut.vssa) at={late:g}n")
-        lines += [f"let leak{state} = -current{state}_late * 1e9 / {WORDS * BITS}",
-                  f"let drift{state} = abs(current{state}_late - current{state}_early) / abs(current{state}_late)",
-                  f"let vssa{state}_mv = vssa{state} * 1e3"]
-    lines += ["let settled = (drift0 lt 0.02) and (drift1 lt 0.02)",
-              "let leakage = 0.5 * (leak0 + leak1 + abs(leak0 - leak1))",
-              'echo "leak0_na = $&leak0"', 'echo "leak1_na = $&leak1"',
-              'echo "vssa0_mv = $&vssa0_mv"', 'echo "vssa1_mv = $&vssa1_mv"',
-              'echo "drift0 = $&drift0"', 'echo "drift1 = $&drift1"',
-              'echo "settled = $&settled"', 'echo "leakage_na = $&leakage"',
-              CPU_SECONDS, ".endc", ".end", ""]
+    states = []
+    for value, held, parked in standbys:
+        # Read each state 1 ns before the inputs move, and half way through a held standby for its drift
+        for state, early, late in ((value, held + LEAKAGE_STANDBY_NS / 2, parked - 1),
+                                   (f"{value}_parked", parked + LEAKAGE_PARKED_NS / 2, parked + LEAKAGE_PARKED_NS - PERIOD_NS / 2 - 1)):
+            for moment, at in (("early", early), ("late", late)):
+                lines.append(f"meas tran current{state}_{moment} find i(vmacro) at={at:g}n")
+            lines.append(f"meas tran vssa{state} find v(xdut.vssa) at={late:g}n")
+            lines += [f"let leak{state} = -current{state}_late * 1e9 / {WORDS * BITS}",
+                      f"let drift{state} = abs(current{state}_late - current{state}_early) / abs(current{state}_late)",
+                      f"let vssa{state}_mv = vssa{state} * 1e3"]
+            states.append(state)
+    lines.append(f"let leakage = leak{states[0]}")
+    lines += [f"let leakage = 0.5 * (leakage + leak{state} + abs(leakage - leak{state}))" for state in states[1:]]
+    lines.append("let settled = " + " and ".join(f"(drift{state} lt 0.02)" for state in states))
+    lines += [f'echo "leak{state}_na = $&leak{state}"' for state in states]
+    lines += [f'echo "vssa{state}_mv = $&vssa{state}_mv"' for state in states]
+    lines += [f'echo "drift{state} = $&drift{state}"' for state in states]
+    lines += ['echo "settled = $&settled"', 'echo "leakage_na = $&leakage"', CPU_SECONDS, ".endc", ".end", ""]
     return stimulus, "\n".join(lines)
 
 

@@ -65,6 +65,10 @@ class Stimulus:
         """Stop the clock for a whole number of cycles."""
         self.accesses += [("stop", 0, 0, self.trim)] * round(duration_ns / PERIOD_NS)
 
+    def park(self, word, data):
+        """Move A and D to new levels with the clock stopped low and EN and WE low, as an idle bus does."""
+        self.accesses.append(("park", word, data, self.trim))
+
     def active_spans(self):
         """Start and end of each run of clocked cycles, in ns, from the first input change to the last edge."""
         active = [cycle for cycle, access in enumerate(self.accesses) if access[0] != "stop"]
@@ -127,6 +131,7 @@ class Stimulus:
             return {name: level ^ (name in SAMPLED) for name, level in levels.items()}
 
         active = [cycle for cycle, access in enumerate(self.accesses) if access[0] != "stop"]
+        clocked = [cycle for cycle in active if self.accesses[cycle][0] != "park"]
         first = {name: 0 for name in COLUMNS[1:]}
         if self.setup_hold and active:
             first.update({name: level for name, level in self.levels(active[0], 0).items() if name.startswith("TRIM")})
@@ -134,11 +139,15 @@ class Stimulus:
         data = 0
         for cycle in active:
             operation, word, value, _ = self.accesses[cycle]
+            if operation == "park":
+                note = f"cycle {cycle}: clock stopped, A and D parked at word {word} {value:04x}"
+                found.append((edge(cycle) - PERIOD_NS / 2, 0, self.levels(cycle, value), note))
+                continue
             if operation == "write":
                 data = value
             levels = self.levels(cycle, data)
             note = f"cycle {cycle}: {operation} word {word}" + f" {value:04x}" * (operation != "idle")
-            last = cycle + 1 not in active
+            last = cycle + 1 not in clocked
             if self.setup_hold:
                 # The clock stops with EN and WE low, the other inputs toggled as after any edge
                 after = toggled(levels)
@@ -173,7 +182,7 @@ class Stimulus:
 
 def pwl(points, high="{vdd}"):
     """A piecewise-linear source's values, a few points a line."""
-    values = [f"{time:.6g}n {high if level else 0}" for time, level in points]
+    values = [f"{time:.9g}n {high if level else 0}" for time, level in points]
     lines = [" ".join(values[start:start + 8]) for start in range(0, len(values), 8)]
     return "pwl(" + "\n+ ".join(lines) + ")"
 

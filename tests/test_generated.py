@@ -202,17 +202,46 @@ def test_the_pacing_source_is_off_through_the_standby_alone():
     for time in (last_write + 100.0, (last_write + restart) / 2, restart - 2 * stimulus.PACE_LEAD_NS):
         assert level_at(gate, time) == 0.0, time
     assert f" 0 {gen_benches.STANDBY_MAX_STEP_NS:g}n\n" in deck
-    # The leakage deck ends in its second standby, which must not be paced either
-    deck = gen_benches.render()["leakage.sp"]
+    # The leakage deck paces each write run and each move of the parked pins, and no standby
+    source, deck = gen_benches.leakage_deck("leakage")
     gate = source_points(deck, "Vpace_on")
     print(f"pacing gate of the leakage deck: {gate}")
-    second_restart = stimulus.edge(16 + round(gen_benches.LEAKAGE_STANDBY_NS / stimulus.PERIOD_NS)) - stimulus.PERIOD_NS / 2
-    end = stimulus.edge(32 + 2 * round(gen_benches.LEAKAGE_STANDBY_NS / stimulus.PERIOD_NS))
-    for time in (0.0, second_restart, second_restart + 100.0):
-        assert level_at(gate, time) == 1.0, time
-    for time in (second_restart - 2 * stimulus.PACE_LEAD_NS, second_restart + 1000.0, end - 1000.0, end):
+    kinds = [access[0] for access in source.accesses]
+    parks = [cycle for cycle, kind in enumerate(kinds) if kind == "park"]
+    starts = [0] + [cycle + 1 + kinds[cycle + 1:].index("write") for cycle in parks[:-1]]
+    assert len(parks) == 2 and kinds[-1] == "stop"
+    for cycle in parks + starts:
+        moment = stimulus.edge(cycle) - stimulus.PERIOD_NS / 2
+        for time in (moment, moment + 5.0):
+            assert level_at(gate, time) == 1.0, time
+    for first, last in ((starts[0] + 17, parks[0]), (parks[0] + 1, starts[1]), (starts[1] + 17, parks[1])):
+        middle = (stimulus.edge(first) + stimulus.edge(last)) / 2
+        assert level_at(gate, middle) == 0.0, middle
+    end = stimulus.edge(len(kinds))
+    for time in (end - 1000.0, end):
         assert level_at(gate, time) == 0.0, time
     for name in ("inverse.sp", "walking.sp", "energy.sp"):
         text = gen_benches.render()[name]
         assert "Bpace" not in text
         assert f" 0 {gen_benches.MAX_STEP_NS:g}n\n" in text
+
+
+def test_leakage_standbys_park_address_and_data_away_from_the_registers(tmp_path):
+    path = tmp_path / "leakage.vec"
+    path.write_text(gen_benches.render()["leakage.vec"])
+    rows = pattern_check.read_rows(path)
+    accesses = pattern_check.read_vectors(path)
+
+    def word_and_data(levels):
+        word = sum(levels[f"A{bit}"] << bit for bit in range(4))
+        return word, sum(levels[f"D{bit}"] << bit for bit in range(stimulus.BITS))
+
+    # A parked row ends a stopped stretch with EN low
+    parked = [(time, levels) for (before, _), (time, levels) in zip(rows, rows[1:]) if time - before > 1e-6 and not levels["EN"]]
+    print(f"parked rows: {[(time, word_and_data(levels)) for time, levels in parked]}")
+    assert len(parked) == 2
+    for (time, levels), stored in zip(parked, (0x0000, 0xFFFF)):
+        last = [access for access in accesses if access[0] < time][-1]
+        assert (levels["CLK"], levels["EN"], levels["WE"]) == (0, 0, 0)
+        assert last[1:] == (1, 0, stimulus.WORDS - 1, stored)
+        assert word_and_data(levels) == (0, stimulus.inverse(stored))

@@ -221,18 +221,21 @@ def test_sense_wire_couples_to_the_amplifier_nodes():
 def test_every_path_carries_the_whole_decode_front_end():
     control = [".subckt control ACC DEC_DONE RD WER VDD VSS",
                "XDD4P1 DEC_DONE DD3 VDD VDD sg13_lv_pmos w=0.3u $ row gate", "CDD3 DD3 VSS 2f $ wire",
+               "XDDRP1 DEC_REPLICA DD3 VDD VDD sg13_lv_pmos w=0.3u $ replica start",
                "XWRWGN2 wrwg_1 DEC_DONE wrwg_2 VSS sg13_lv_nmos w=1u", "XRDPDP RDP RDPB VDD VDD sg13_lv_pmos w=3u",
                "XRDPGN2 rdpg_1 DEC_DONE rdpg_2 VSS sg13_lv_nmos w=1u",
-               "XRWLRGN1 RWLRB DEC_DONE rwlrg_1 VSS sg13_lv_nmos w=0.8u",
+               "XRWLRGN1 RWLRB DEC_REPLICA rwlrg_1 VSS sg13_lv_nmos w=0.8u",
                "XSAEGN1 SAEB SAET saeg_1 VSS sg13_lv_nmos w=0.6u", ".ends control"]
     text = bench.copies(control)
-    assert ".subckt model_decode_done ACC DEC_DONE VDD VSS\nXDD4P1 DEC_DONE DD3 VDD VDD sg13_lv_pmos w=0.3u\n" \
-           "CDD3 DD3 VSS 2f\n.ends model_decode_done" in text
+    assert ".subckt model_decode_done ACC DEC_DONE DEC_REPLICA VDD VSS\nXDD4P1 DEC_DONE DD3 VDD VDD sg13_lv_pmos w=0.3u\n" \
+           "CDD3 DD3 VSS 2f\nXDDRP1 DEC_REPLICA DD3 VDD VDD sg13_lv_pmos w=0.3u\n.ends model_decode_done" in text
+    assert ".subckt model_replica_start DEC_REPLICA RD RWLR VDD VSS\nXRWLRGN1 RWLRB DEC_REPLICA rwlrg_1" in text
     assert "XWRWGN2 wrwg_1 DEC_DONE wrwg_2 VSS sg13_lv_nmos w=1u\n.ends model_write_window_gate" in text
     row, replica = bench.front("row"), bench.front(3)
+    assert "Xdecoderow accrow decrow decreplicarow vdd 0 model_decode_done" in row
     assert "Xpulserow accrow vdd decrow rdp vdd 0 model_row_pulse" in row
-    assert "Xstartrow decrow vdd rwlrloadrow vdd 0 model_replica_start" in row
-    assert "Xstart3 dec3 vdd rwlr3 vdd 0 model_replica_start" in replica
+    assert "Xstartrow decreplicarow vdd rwlrloadrow vdd 0 model_replica_start" in row
+    assert "Xstart3 decreplica3 vdd rwlr3 vdd 0 model_replica_start" in replica
     assert "Xpulse3 acc3 vdd dec3 rdpload3 vdd 0 model_row_pulse" in replica
     assert "Xwindow3 acc3 dec3 0 wrwb3 vdd 0 model_write_window_gate" in replica
 

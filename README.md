@@ -59,7 +59,7 @@ bitline), so a run with `--schematic` sees the same loads.
 
 A rising clock edge with EN high sets the access latch and raises ACT, which turns on the array
 footer while the address decodes, so VSSA is back at VSS before any word line rises. A read raises
-WL and RWL of the selected row. The replica word line starts from the dummy decode's done signal,
+WL and RWL of the selected row. The replica word line starts from its own copy of the dummy decode's last gate,
 and the replica bitline, its detector and the trim delay then give SAE, which fires the 16 sense
 amplifiers and ends the row pulse. A write first lowers FB of the selected row, then raises WL and
 lowers its VDDW, and puts them back in the reverse order when the write timer ends the pulse. The

@@ -84,9 +84,11 @@ its limit and is listed in the sign-off pending list with its best figure.
 | write energy | 2.5 pJ | 1.84 pJ | tt_1p20V_25C | extracted, CI run |
 | sense amplifier offset sigma, untrimmed | 12 mV | 10.4 mV | tt_1p20V_25C, 100 samples | schematic, CI run |
 
-The leakage figure covers a clock stopped low with EN low, with every word 0 and with every word
-1, the larger of the two. A clock stopped with EN high is not covered yet, because the footer can
-stay on in that state.
+The leakage figure is the largest of four states with the clock stopped low and EN and WE low,
+each after a read of word 15 that leaves Q at the stored value: every word 0 and every word 1,
+each with A and D still at the levels of that read, and with A at 0 and D at the complement of the
+stored word. A clock stopped with EN high is not covered yet, because the footer can stay on in
+that state.
 
 ![access and split against code](access_code.png)
 
@@ -97,20 +99,20 @@ copy of the cell's read stack discharging a small load, so that a step tracks th
 
 The table gives, for each code, the delay of SAE from the row pulse start (RDP at half VDD) and
 the slow-side split at SAE of a nominal part. Both come from the split model, whose parameters are
-fitted to block runs at each corner (model bench, runs build/int/model4/CORNER, extracted column).
-The whole macro's own split at code 1 in the same runs is within 8.1 % of the model at every corner
+fitted to block runs at each corner (model bench, runs build/int/model5/CORNER, extracted column).
+The whole macro's own split at the chosen code in the same runs is within 10.4 % of the model at every corner
 (plot below).
 
 | code | tt_1p20V_25C | ss_1p08V_m40C | ff_1p32V_85C | sf_1p08V_m40C | fs_1p08V_85C |
 |---|---|---|---|---|---|
-| 0 | 564 ps, 37.4 mV | 807 ps, 27.0 mV | 457 ps, 59.0 mV | 656 ps, 25.8 mV | 726 ps, 40.7 mV |
-| 1 | 594 ps, 47.3 mV | 839 ps, 33.7 mV | 489 ps, 73.7 mV | 687 ps, 33.4 mV | 765 ps, 50.3 mV |
-| 2 | 626 ps, 58.8 mV | 875 ps, 42.0 mV | 524 ps, 91.3 mV | 719 ps, 42.3 mV | 805 ps, 61.1 mV |
-| 3 | 660 ps, 72.3 mV | 910 ps, 50.9 mV | 560 ps, 111.6 mV | 753 ps, 52.6 mV | 850 ps, 74.3 mV |
-| 4 | 698 ps, 88.7 mV | 954 ps, 63.1 mV | 598 ps, 136.1 mV | 793 ps, 65.9 mV | 896 ps, 89.1 mV |
-| 5 | 734 ps, 105.8 mV | 991 ps, 74.3 mV | 635 ps, 161.2 mV | 828 ps, 78.8 mV | 944 ps, 106.0 mV |
-| 6 | 771 ps, 125.3 mV | 1031 ps, 87.7 mV | 674 ps, 190.2 mV | 865 ps, 93.7 mV | 992 ps, 124.6 mV |
-| 7 | 808 ps, 145.6 mV | 1068 ps, 100.7 mV | 709 ps, 218.7 mV | 901 ps, 109.1 mV | 1041 ps, 144.6 mV |
+| 0 | 537 ps, 28.7 mV | 785 ps, 22.4 mV | 432 ps, 47.4 mV | 629 ps, 19.3 mV | 688 ps, 31.5 mV |
+| 1 | 567 ps, 37.7 mV | 818 ps, 28.8 mV | 464 ps, 60.8 mV | 660 ps, 26.1 mV | 727 ps, 40.1 mV |
+| 2 | 599 ps, 48.3 mV | 853 ps, 36.6 mV | 498 ps, 77.1 mV | 693 ps, 34.4 mV | 767 ps, 50.1 mV |
+| 3 | 633 ps, 60.9 mV | 889 ps, 45.1 mV | 534 ps, 96.3 mV | 726 ps, 43.9 mV | 812 ps, 62.3 mV |
+| 4 | 671 ps, 76.3 mV | 933 ps, 56.8 mV | 573 ps, 119.5 mV | 766 ps, 56.5 mV | 857 ps, 76.1 mV |
+| 5 | 707 ps, 92.6 mV | 969 ps, 67.6 mV | 610 ps, 143.5 mV | 801 ps, 68.8 mV | 905 ps, 92.0 mV |
+| 6 | 744 ps, 111.1 mV | 1010 ps, 80.5 mV | 648 ps, 171.4 mV | 839 ps, 83.0 mV | 954 ps, 109.6 mV |
+| 7 | 781 ps, 130.6 mV | 1047 ps, 93.2 mV | 684 ps, 199.3 mV | 874 ps, 97.8 mV | 1002 ps, 128.7 mV |
 
 The second table gives the code that 1000 model parts (seed 1) fuse when the march runs at the
 corner itself. A part is fused once, at its test condition, and then runs over the whole range.
@@ -119,10 +121,11 @@ covered here.
 
 | fused code | tt_1p20V_25C | ss_1p08V_m40C | ff_1p32V_85C | sf_1p08V_m40C | fs_1p08V_85C |
 |---|---|---|---|---|---|
-| 1 | 97.2 % | 82.6 % | 99.8 % | 76.9 % | 98.5 % |
-| 2 | 2.4 % | 14.1 % | 0.2 % | 19.2 % | 1.5 % |
-| 3 | 0.4 % | 2.7 % | 0.0 % | 3.2 % | 0.0 % |
-| 4 | 0.0 % | 0.6 % | 0.0 % | 0.7 % | 0.0 % |
+| 1 | 80.5 % | 60.6 % | 97.0 % | 41.1 % | 87.5 % |
+| 2 | 16.7 % | 28.2 % | 3.0 % | 36.9 % | 11.0 % |
+| 3 | 2.6 % | 9.0 % | 0.0 % | 18.8 % | 1.5 % |
+| 4 | 0.2 % | 2.0 % | 0.0 % | 2.8 % | 0.0 % |
+| 5 | 0.0 % | 0.2 % | 0.0 % | 0.4 % | 0.0 % |
 
 ![model and macro split against code](model_split.png)
 
@@ -135,21 +138,22 @@ user guide (rtl/README.md) has its ports and sequence.
 
 These tables come from the block_leakage bench, which powers every block from a supply of its
 own, on the schematic blocks with the drawn column's wire loads as capacitors, so their totals
-differ from the extracted figures above (doc/notes/leakage.md and doc/notes/energy.md name the
-runs).
+differ from the extracted figures above. The standby table is signoff sim of this cut at
+ff_1p32V_85C (run bl_final), after a write and a read of word 5 with the clock stopped low and EN
+low. The energy table names its run in doc/notes/energy.md.
 
 | block | standby at ff_1p32V_85C (nA) |
 |---|---|
-| 256 cells, all paths | 95.3 |
-| control | 76.1 |
+| 256 cells, all paths | 90.3 |
+| control | 85.1 |
 | 16 sense amplifiers and Q drivers | 68.5 |
-| 16 wl_driver | 54.5 |
+| 16 wl_driver | 60.8 |
 | 16 precharge and write drivers | 20.3 |
+| trim_delay | 19.1 |
 | row_decoder | 15.6 |
-| trim_delay | 11.7 |
-| replica | 9.4 |
+| replica | 9.3 |
 | array_bias | 4.7 |
-| whole macro | 356.2 (1.39 nA a bit) |
+| whole macro | 373.8 (1.46 nA a bit) |
 
 | block | write at tt_1p20V_25C (pJ) | read at tt_1p20V_25C (pJ) |
 |---|---|---|

@@ -164,9 +164,11 @@ last change. The wake is from the array_bias bench at ff_1p32V_85C.
 | 16 um | bl1_ff | 522 | 383.5 | ab0_ff | 0.246 | 10.0 |
 | 12 um | bl2_ff | 553 | 371.8 | ab1_ff | 0.332 | 12.0 |
 | two 24 um in series | bl3_ff | 562 | 368.0 | ab2_ff | 0.354 | 11.8 |
+| 10 um, with the register and replica changes of the same cut | bl_final | 569 | 373.8 | ab_final_ff | 0.401 | 13.5 |
 
-An 8 um footer would add about 0.15 ns more to the wake at ff hot, where the read word line
-reaches half VDD about 0.54 ns after ACT (table above), so 12 um keeps about 0.2 ns in hand.
+The read word line reaches half VDD about 0.54 ns after ACT at ff hot (table above). The 12 um
+footer kept about 0.2 ns in hand, and the 10 um footer of this cut, narrowed to keep the leakage
+row clear with A and D parked (leakage note), keeps about 0.14 ns.
 
 A DC sweep of the clamp alone (hand run, VSSA held at each level, nominal) shows what it sinks
 at the cold corners, where the footer leaks nothing:

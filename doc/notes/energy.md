@@ -27,3 +27,9 @@ bitline estimate the read took 2.36 pJ. The sense amplifiers with their Q driver
 take three quarters of a read. The drawn column adds 71 fF of SAE wire and 32 fF of PCHB wire over
 the 16 columns, both driven from control, and bitlines of 18.9 fF that the precharge restores. No
 attempt to cut the read energy on the drawn column has been made yet.
+
+The replica word line now carries the wire estimate of a drawn replica column (about 50 fF, replica
+note), which its driver charges on every read, about 0.07 pJ at 1.2 V. The energy bench of this cut
+gives 3.05 pJ for a read and 1.87 pJ for a write (signoff sim at tt_1p20V_25C, extracted column,
+run energy_final), against 2.97 and 1.84 pJ in the CI run of ae08158. This is not an attempt on
+the read energy.

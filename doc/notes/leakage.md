@@ -40,8 +40,9 @@ enters them through FB and the bitlines, which was 2.1 nA in the last run that m
 
 ## The leakage bench
 
-The leakage bench, which judges the row, writes every word to 0 and then to 1 and holds each for
-50 us with the clock stopped. Run lk2_ff (build/leak2/lk2_ff, ff_1p32V_85C, schematic, this cut)
+The leakage bench of that cut wrote every word to 0 and then to 1 and held each for 50 us with
+the clock stopped, with A and D left at the last write's values (its present form is in Address
+and data pins parked away from the registers, below). Run lk2_ff (build/leak2/lk2_ff, ff_1p32V_85C, schematic, this cut)
 met the row at 1.45 nA a bit. The run before the changes, lk0_base_ff (build/leak2/lk0_base_ff),
 has the cells of attempt 6 with the same trim delay and column.
 
@@ -126,7 +127,8 @@ all` (build/leak2/p4, this cut, ff_1p32V_85C, schematic).
 | 7 | assist switch of every row driver as two 0.5/0.13 in series, data register slave PMOS 0.3/0.4 and slave keeper stacked, write driver as three 1.5/0.13 in series | build/leak2/bl1_ff | 383.5 nA, of which the write driver gave 4.2 nA |
 | 8 | as 7, with the footer 12 um wide and the Q driver's pull-down as two 0.8/0.13 in series | build/leak2/bl2_ff | 371.8 nA, VSSA 553 mV, of which the Q driver gave 1.7 nA |
 | 9 | as 8, with the footer as two 24 um devices in series | build/leak2/bl3_ff | 368.0 nA, VSSA 562 mV, wake 0.354 ns; dropped, because it puts four times the gate on ACT for 3.8 nA |
-| 10 | this cut: 8 without the write driver and Q driver stacks, with the data register's slave NMOS stacked and its master pull-up 0.3/0.5, and the trim delay as its owner left it | build/leak2/bl4_ff, leakage bench build/leak2/lk2_ff | 355.4 nA (1.39 nA a bit); the leakage bench gave 1.45 nA a bit as it samples, and 1.36 and 1.37 nA a bit for the settled standbys (build/leak2/lkd2) |
+| 10 | 8 without the write driver and Q driver stacks, with the data register's slave NMOS stacked and its master pull-up 0.3/0.5, and the trim delay as its owner left it | build/leak2/bl4_ff, leakage bench build/leak2/lk2_ff | 355.4 nA (1.39 nA a bit); the leakage bench gave 1.45 nA a bit as it samples, and 1.36 and 1.37 nA a bit for the settled standbys (build/leak2/lkd2) |
+| 11 | stacked slave gates in the address and data registers, footer 10 um, with A and D parked in the bench | leakage bench, run leak_final | 1.469 nA a bit, the largest of the four states (Address and data pins parked away from the registers) |
 
 Run build/leakage/lk2_ff of the leakage bench, on attempt 5 with longer PMOS in the sense latch
 and Q driver, gave 1.65 nA a bit. Those PMOS added about 0.17 ns from sense enable to Q at ss
@@ -156,6 +158,63 @@ folder is under build/leak2. The sense amplifier is unchanged, so sa_offset was 
 With the 16 um footer and the old bitline loads, the inverse bench gave 0.98 mV at the word line
 at ss_1p08V_m40C and 3.37 mV at ff_1p32V_85C (build/leakage/inv5_ss and inv4_ff), and the
 checkerboard in CI 1.02 to 5.93 mV over the five corners.
+
+## Address and data pins parked away from the registers
+
+With the clock stopped low every register's master follows its pin, while the slave holds the
+value of the last edge. Where the two differ, the closed slave transmission gate holds all of VDD,
+and its off current runs from the master inverter through the gate into the slave keeper. The
+leakage bench held A and D at the last access's values through each standby, so it never saw a
+bus parked elsewhere, and the row was met with under 2 % in hand in the one state it measured.
+
+The bench now writes every word, reads word 15 so that Q holds the stored value, and stops the
+clock with EN and WE low. A and D first keep the levels of that read for 50 us, and then move to
+word 0 and the complement of the stored data for 20 us, so that every address and data register
+holds the other value from its pin. The figure is the largest of the four settled states. On the
+circuit before the fix it failed (signoff sim, ff_1p32V_85C, extracted column, run leak_before2):
+
+| state | macro (nA) | nA a bit | VSSA (mV) |
+|---|---|---|---|
+| every word 0, pins held | 371.8 | 1.452 | 520 |
+| every word 0, A 0, D FFFF | 383.3 | 1.497 | 522 |
+| every word 1, pins held | 378.3 | 1.478 | 584 |
+| every word 1, A 0, D 0000 | 385.9 | 1.507 | 584 |
+
+A hand deck of one register alone at ff_1p32V_85C (supply current 300 ns after the slave was set
+by an initial condition, schematic, nominal, runs reg/sweep and reg/sweep2) gave the cost of a pin
+that differs from the held value:
+
+| register | slave gate | pin equal to the held value (nA) | pin different (nA) | CK to S at ss_1p08V_m40C, fall and rise |
+|---|---|---|---|---|
+| address | NMOS 0.2/0.13, PMOS 0.2/0.13 | 1.66 | 2.86 to 3.29 | 82, 155 ps |
+| address | two NMOS 0.15/0.13 in series, PMOS 0.15/0.25 (this cut) | 1.66 to 1.69 | 1.91 to 2.33 | 118, 200 ps |
+| address | two NMOS 0.3/0.13 in series, PMOS 0.4/0.25 | 1.66 to 1.73 | 1.97 to 2.35 | 119, 170 ps |
+| data | two NMOS 0.2/0.13 in series, PMOS 0.3/0.4 | 1.20 to 1.38 | 1.53 to 1.58 | 123, 199 ps |
+| data | the same with two PMOS 0.3/0.4 in series (this cut) | 1.21 to 1.43 | 1.48 to 1.49 | 122, 320 ps |
+
+The slave gates of the four address registers and the PMOS of the 16 data registers' slave gates
+are now stacked. The wider address gate of the third row was tried first: its gates load the
+local clock, which starts every access, and in a read after a write (probe of the energy deck at
+tt_1p20V_25C, run probe_new1) it moved the access latch 39 ps later and RDP 94 ps later, together
+with the replica change of that run. The minimum devices of this cut keep the clock's load within
+about 5 %. The enable and write-enable registers keep their slave gates, because their outputs set
+the read qualifier RD, which came 175 ps later in a read after a write with the narrow gate (run
+probe_new2).
+
+To keep the parked states clear of the limit, the footer was also narrowed from 12 to 10 um, which
+lets VSSA settle higher at ff hot (wake in the array bias note).
+
+With the slave gates of this cut, the 10 um footer and the replica changes of the same cut, the
+four states are (signoff sim, ff_1p32V_85C, extracted column, run leak_final):
+
+| state | macro (nA) | nA a bit | VSSA (mV) |
+|---|---|---|---|
+| every word 0, pins held | 367.8 | 1.437 | 532 |
+| every word 0, A 0, D FFFF | 374.1 | 1.461 | 534 |
+| every word 1, pins held | 373.9 | 1.461 | 604 |
+| every word 1, A 0, D 0000 | 376.2 | 1.469 | 604 |
+
+A parked bus now costs 2.3 to 6.3 nA over the held pins, against 7.6 to 11.5 nA before.
 
 ## What is left
 

@@ -20,7 +20,7 @@ Each part draws, for every column, one cell current for each value from a normal
 
 ## Parameters
 
-Every parameter comes from the model bench's own block runs at the corner, with the column extracted (the configuration's column has its layout) and the other blocks as schematics. Times are taken from the row pulse start, RDP at half VDD. ACC comes from a plain source through 1 kOhm with 50 ps edges. Each path of the deck (the rows and the replica path of every code) has its own copy of the control's front end, taken from the control netlist itself: the dummy decode that makes the decode-done enable, and every gate on that enable (read pulse gate and driver, replica word line gate and driver, write window gate). The SAE gate and buffers are copied in the same way. The rows' WRW comes from a copy of the control's write window driver and of the write timer's FB trail, with WRWB and ACCB from plain sources through 1 kOhm, and carries the 16 row drivers and 5 fF of wire. The whole macro is never used to set a parameter.
+Every parameter comes from the model bench's own block runs at the corner, with the column extracted (the configuration's column has its layout) and the other blocks as schematics. Times are taken from the row pulse start, RDP at half VDD. ACC comes from a plain source through 1 kOhm with 50 ps edges. Each path of the deck (the rows and the replica path of every code) has its own copy of the control's front end, taken from the control netlist itself: the dummy decode that makes the decode-done enable and the replica start enable, and every gate on those enables (read pulse gate and driver, replica word line gate and driver, write window gate). The SAE gate and buffers are copied in the same way. The rows' WRW comes from a copy of the control's write window driver and of the write timer's FB trail, with WRWB and ACCB from plain sources through 1 kOhm, and carries the 16 row drivers and 5 fF of wire. The whole macro is never used to set a parameter.
 
 | parameter | from |
 |---|---|
@@ -44,19 +44,19 @@ The model bench's cell list in the sign-off configuration holds row_decoder and 
 
 ## Results
 
-Runs of `signoff sim signoff/sram16x16.toml model --corner C -j 1 --out DIR/C`, with DIR build/int/model4, the bench of attempt 7 below at every corner. The parameters come from the block runs (extracted column, other blocks schematic), the reference is the whole macro with the extracted column, nominal. The parameter files in `model/parameters/` were written from these runs. The main figure, `doc/model_split.png`, draws the model's split at every code and the macro's split at the chosen code, drawn from the same runs.
+Runs of `signoff sim signoff/sram16x16.toml model --corner C -j 1 --out DIR/C`, with DIR build/int/model5, the bench of attempt 7 below at every corner, on the replica whose word line carries its wire estimate (replica note). The parameters come from the block runs (extracted column, other blocks schematic), the reference is the whole macro with the extracted column, nominal. The parameter files in `model/parameters/` were written from these runs. The main figure, `doc/model_split.png`, draws the model's split at every code and the macro's split at the chosen code, drawn from the same runs. The processor times were taken with all eight cores busy.
 
 | corner | slow side | C | d | I | sigma_I | t_0, t_r | sigma_o | replica Q2 | RDP to WL, RWL | first pass, chosen | model | macro | error | processor time |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1p20V_25C | 0 | 33.1 fF | 5.5 mV | 21.3 uA | 2.6 % | 286, 578 ps | 12.4 mV | 970 mV | 381, 399 ps | 0, 1 | 47.3 mV | 46.2 mV | 2.4 % | 281 s |
-| ss_1p08V_m40C | 0 | 33.2 fF | 5.0 mV | 13.0 uA | 5.9 % | 487, 625 ps | 11.3 mV | 726 mV | 530, 548 ps | 0, 1 | 33.7 mV | 36.7 mV | 8.1 % | 251 s |
-| ff_1p32V_85C | 1 | 32.7 fF | 1.9 mV | 26.4 uA | 2.6 % | 191, 499 ps | 14.1 mV | 1208 mV | 297, 310 ps | 0, 1 | 73.7 mV | 69.4 mV | 6.2 % | 264 s |
-| sf_1p08V_m40C | 0 | 33.2 fF | 5.1 mV | 15.8 uA | 3.6 % | 390, 542 ps | 11.5 mV | 762 mV | 449, 458 ps | 0, 1 | 33.4 mV | 35.0 mV | 4.7 % | 254 s |
-| fs_1p08V_85C | 0 | 33.2 fF | 3.4 mV | 16.0 uA | 2.7 % | 348, 783 ps | 12.4 mV | 954 mV | 495, 528 ps | 0, 1 | 50.3 mV | 46.8 mV | 7.5 % | 240 s |
+| tt_1p20V_25C | 0 | 33.1 fF | 5.5 mV | 21.2 uA | 2.6 % | 293, 559 ps | 12.4 mV | 970 mV | 381, 399 ps | 0, 1 | 37.7 mV | 35.6 mV | 5.6 % | 340 s |
+| ss_1p08V_m40C | 0 | 33.2 fF | 5.0 mV | 12.9 uA | 5.9 % | 492, 608 ps | 11.3 mV | 726 mV | 530, 548 ps | 0, 1 | 28.8 mV | 31.3 mV | 8.2 % | 349 s |
+| ff_1p32V_85C | 1 | 32.7 fF | 2.0 mV | 26.2 uA | 2.6 % | 199, 478 ps | 14.1 mV | 1208 mV | 297, 310 ps | 0, 1 | 60.8 mV | 55.1 mV | 10.4 % | 342 s |
+| sf_1p08V_m40C | 0 | 33.2 fF | 5.1 mV | 15.6 uA | 3.6 % | 397, 521 ps | 11.5 mV | 762 mV | 449, 458 ps | 1, 2 | 34.4 mV | 35.5 mV | 3.1 % | 345 s |
+| fs_1p08V_85C | 0 | 33.2 fF | 3.4 mV | 15.9 uA | 2.7 % | 355, 761 ps | 12.4 mV | 954 mV | 494, 527 ps | 0, 1 | 40.1 mV | 38.4 mV | 4.4 % | 321 s |
 
-The median part now first passes at code 0 and is fused at code 1 at every corner, which is what every mismatch sample of the access bench did. Both reads of the macro returned the right word at every corner. Without mismatch, the 16 columns of the macro split alike, to within 0.1 mV. The fitted charge stays within 1.6 % of the charge drawn by code 7 over the whole trim span.
+The median part first passes at code 0 and is fused at code 1 at every corner but sf_1p08V_m40C, where it first passes at code 1 and is fused at code 2. Both reads of the macro returned the right word at every corner. Without mismatch, the 16 columns of the macro split alike, to within 0.1 mV on the read of 0. The fitted charge of the slow side stays within 1.3 % of the charge drawn by code 7 over the whole trim span.
 
-SAE of the chosen code in the block run came within 2 ps and 3 ps of the macro's at ss_1p08V_m40C and sf_1p08V_m40C, and 11, 15 and 19 ps later at tt_1p20V_25C, ff_1p32V_85C and fs_1p08V_85C. The imbalance d at fs_1p08V_85C fell from 6.8 mV to 3.4 mV. The precharge is now released 1.07 ns before the row pulse start there, instead of about 0.84 ns (0.59 ns in the macro at ss_1p08V_m40C), which is the likely cause but has not been checked. Every corner is now within the 15 % limit. The model is still low at the cold corners, because the block run's word lines rise 8 to 10 ps later than the macro's at ss_1p08V_m40C (see Open points).
+SAE of the chosen code in the block run came within 1 ps and 5 ps of the macro's at ss_1p08V_m40C and sf_1p08V_m40C, and 16, 19 and 14 ps later at tt_1p20V_25C, ff_1p32V_85C and fs_1p08V_85C. Every corner is within the 15 % limit. The model is still low at ss_1p08V_m40C, because the block run's word lines rise 8 to 10 ps later than the macro's there (see Open points).
 
 ## Attempts
 
@@ -98,7 +98,7 @@ In the control, the FB trail takes TRL low in every access, reads included, whic
 
 ## Open points
 
-- The model is 8.1 % low at ss_1p08V_m40C and 4.7 % low at sf_1p08V_m40C. The word lines of the block run still rise 8 to 10 ps later (WL 530 ps, RWL 548 ps) than the macro's (522, 538 ps) at ss_1p08V_m40C. A row of 16 extracted columns and one schematic cell, driven by the block run's row driver, gave 533, 551 ps before attempt 7, so the row's wire model accounts for about 4 ps of this. The rest is in the first stage of the row driver (see Failures on the way).
+- The model is 8.2 % low at ss_1p08V_m40C and 3.1 % low at sf_1p08V_m40C (runs build/int/model5). The word lines of the block run still rise 8 to 10 ps later (WL 530 ps, RWL 548 ps) than the macro's (522, 538 ps) at ss_1p08V_m40C. A row of 16 extracted columns and one schematic cell, driven by the block run's row driver, gave 533, 551 ps before attempt 7, so the row's wire model accounts for about 4 ps of this. The rest is in the first stage of the row driver (see Failures on the way).
 - WRW drifts up through every read of the macro, because TRL turns off the window driver's pull-down in each access. At ss_1p08V_m40C it reached 251 mV 800 ps after the row pulse start and was still rising by about 26 mV every 100 ps. The row driver's FB pull-down (XFBGN2, gate on WRW) is in series with SEL, so in a long read the selected row's FB can be pulled low once WRW passes the NMOS threshold, which would cut the feedback of every cell in the row. This belongs to the control's owners, and the margin has not been checked at any corner.
 - The whole macro's replica state depends on the time since its supply ramp, and a part that has been powered for milliseconds holds Q2 at its operating point (870 mV at ss_1p08V_m40C). Its replica then fires about 25 ps earlier at ss_1p08V_m40C (SAE of code 0 at 776 ps in attempt 4), so a code picked in the access bench gives less split on silicon than in simulation. The access bench and the trim code table should be read against this.
 - At ff_1p32V_85C and fs_1p08V_85C SAE comes 15 to 20 ps later in the block run than in the macro, in attempt 6, and the model reads 6.2 and 7.5 % high there in attempt 7.

@@ -2,8 +2,8 @@
 
 A read runs down two paths that meet at sense enable. The row path decodes the address and
 raises the read word line of the selected row, and the cell then discharges its bitline. The
-replica path starts at the decode-done enable and runs through the replica bitline, its
-detector, the trim delay and the SAE buffers. SAE fires the 16 sense amplifiers, resets the
+replica path starts at the replica start enable, which rises with the decode-done enable, and
+runs through the replica word line and bitline, its detector, the trim delay and the SAE buffers. SAE fires the 16 sense amplifiers, resets the
 access latch, which ends the row pulse, and the set-reset latch and Q driver carry the result
 to the pin.
 

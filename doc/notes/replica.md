@@ -1,10 +1,12 @@
 # Replica column
 
 The replica times sense enable. Its 16 cells are copies of cell7t on their own bitline RBL, and
-all 16 read at once when RWLR rises. RWLR carries the 16 N4 gates and no wire estimate, because
-the replica column is not drawn yet, and RBL carries the 18.9 fF of a drawn bitline and
-the write-driver drain and sense-amplifier gate of a column BL, so RBL falls about 16 times faster
-than a column bitline. In a column a third of the bitline's capacitance couples to BLB, while RBL
+all 16 read at once when RWLR rises. The replica column is not drawn, so both of its lines carry
+estimates of a drawn column's wire. RWLR carries the 16 N4 gates, 41.4 fF for the cells' own RWL
+segments (the drawn column's 2.59 fF a cell) and 8 fF for a Metal4 strap along the column and its
+route from control (kit area and fringe values over the Metal3 rows). RBL carries the 18.9 fF of
+a drawn bitline and the write-driver drain and sense-amplifier gate of a column BL, so RBL falls
+about 16 times faster than a column bitline. In a column a third of the bitline's capacitance couples to BLB, while RBL
 has no partner, so its whole capacitor goes to VSS. One inverter with a high trip point (PMOS
 1.5 um, NMOS 0.15 um) turns the fall into RDONE, which the trim delay turns into SAET.
 Control gates SAET with the read qualifier and buffers it into SAE, and SAE also resets the
@@ -28,7 +30,7 @@ bias.
 RBL has its own precharge: two PMOS in series, gated by PCHB and by RWLR. RWLR turns the
 precharge off by itself, so the replica word line need not wait for PCHB.
 
-RWLR rises at the decode-done enable of the dummy decode, qualified with the registered read RD. The read pulse driver and the row driver that follow the decode-done enable take longer
+RWLR rises at the replica start enable, a copy of the dummy decode's last gate that rises with the decode-done enable, qualified with the registered read RD. The read pulse driver and the row driver that follow the decode-done enable take longer
 than the replica bitline, the detector, the trim delay at code 0 and the SAE buffers together,
 so the fixed delays of the replica path overlap the word line rise.
 
@@ -188,8 +190,9 @@ suggested first because it tracks the row at every corner, but it fired SAE 450 
 of RDP, while RBL, the detector, the trim delay at code 0 and the SAE buffers take 0.75 ns (tt)
 to 1.2 ns (ss) after the replica word line, against 0.08 to 0.28 ns for a real bitline to reach
 25 mV after its word line. That copy needs a replica word line that starts about 0.45 to 0.65 ns
-earlier in control. RWLR now keeps the control's own driver (2.5/0.25 um pull-up) and carries a
-real row's wire, which delays it by 110 ps (tt) to 145 ps (ss).
+earlier in control. In these probes RWLR kept the control's own driver (2.5/0.25 um pull-up) and
+carried a real row's wire, which delayed it by 110 ps (tt) to 145 ps (ss). The replica that was
+committed with this cut carried no wire on RWLR (Replica word line without its wire, below).
 
 The wanted delay from RWLR to SAET, the one that puts SAE where the slow split reaches 25 mV,
 came from the same probes.
@@ -218,3 +221,71 @@ VDDW at VDD, while the macro writes for at least 4 ns with VDDW lowered. The ben
 VDDW of word 0 by 0.5 V for its write, about the assist that write_timing gives at the cold
 corners (0.54 to 0.59 V). replica_slow_side is then 23.5 mV at ss_1p08V_m40C and 21.3 mV at
 sf_1p08V_m40C (signoff sim, run build/int/col, extracted column).
+
+## Replica word line without its wire
+
+Until this cut RWLR carried only the 16 N4 gates and the replica precharge gate, because the
+replica column is not drawn and no estimate had been put in its place. A drawn replica column of
+this cell carries at least the cells' own RWL wire, so the sense timing, the trim code table, the
+model's parameters and the access figures were all taken on a replica word line that was too
+light. The model bench and the access bench copy the same replica, so they agreed with each
+other and could not show it.
+
+With the estimate of the opening section (49.4 fF) and nothing else changed, the model bench gave
+the figures below (signoff sim, nominal, extracted column, runs base_* without and cap_* with the
+estimate). RWLR is timed from the row pulse start (RDP at half VDD).
+
+| corner | RDP to RWLR | SAE of code 0 | split at code 0 | split at code 1 | access, 2 samples |
+|---|---|---|---|---|---|
+| tt_1p20V_25C, without | -124 ps | 564 ps | 37.4 mV | 47.3 mV | 2.84 to 2.85 ns (CI run of ae08158) |
+| tt_1p20V_25C, with | 7 ps | 737 ps | 94.5 mV | 114.0 mV | 2.99 to 3.00 ns |
+| ss_1p08V_m40C, without | -165 ps | 807 ps | 27.0 mV | 33.7 mV | 4.13 to 4.16 ns (CI run of ae08158) |
+| ss_1p08V_m40C, with | 1 ps | 1059 ps | 91.1 mV | 103.7 mV | 4.36 to 4.37 ns |
+
+SAE came 172 ps (tt) and 253 ps (ss) later, more than RWLR's own delay, because the slower edge
+also turns the replica cells on more slowly. Every part then passed at code 0 with three times
+the split it needs, so the trim no longer chose anything.
+
+The RWLR driver was first sized for its load. A hand deck of the RWLR gate, driver and replica
+from a 0.4 ns decode-done edge (schematic, nominal, runs rwlr/drv) timed the decode-done enable to
+RDONE:
+
+| RWLR gate NMOS, driver PMOS | ss_1p08V_m40C | tt_1p20V_25C | ff_1p32V_85C | driver off current at ff_1p32V_85C |
+|---|---|---|---|---|
+| 0.8 um, 2.5/0.25 um, no wire | 450 ps | 316 ps | 242 ps | 1.43 nA |
+| 0.8 um, 2.5/0.25 um, wire | 697 ps | 480 ps | 362 ps | 1.43 nA |
+| 1.2 um, 5/0.25 um, wire | 559 ps | 390 ps | 296 ps | 2.63 nA |
+| 1.6 um, 6/0.22 um, wire | 496 ps | 341 ps | 253 ps | 3.80 nA |
+
+In the macro the gain was smaller. The decode-done enable rises over about 0.5 ns at ss cold
+through the row gate's 0.3 um PMOS, and the wider RWLR gate loaded it further, so RDP came later
+too. A read after a write in the energy deck, with probes on the control (signoff sim, nominal,
+extracted column), put SAE 110 to 191 ps later than before the wire at tt_1p20V_25C and
+ss_1p08V_m40C for every sizing of the gate and driver that was tried (runs probe_C1 to probe_C3).
+
+The replica word line now starts from an enable of its own. A second copy of the row gate on the
+last predecode node of the dummy decode drives only the RWLR gate, in place of one of the four
+row gate loads that the node carried, so the node keeps its load. A stand-in gate load on the
+decode-done enable takes the place of the RWLR gate, so RDP keeps its timing. The RWLR gate keeps
+its 0.8 um NMOS, and the driver is 3/0.25 um. In the same probe, SAE of this cut comes 12 ps
+(ss_1p08V_m40C) and 20 ps (tt_1p20V_25C) earlier against RDP than before the wire (runs
+probe_C6c, against probe_base), and the 6/0.25 um driver of run probe_C5a would have put it 57 ps
+earlier at tt.
+
+The model bench of this cut (runs build/int/model5) gives the figures below. The trim delay is
+unchanged, so a step keeps its width, 30 to 38 ps at tt_1p20V_25C and 33 to 44 ps at
+ss_1p08V_m40C.
+
+| corner | RDP to RWLR | SAE of code 0 | split at code 0 | split at code 1 | access, 2 samples |
+|---|---|---|---|---|---|
+| tt_1p20V_25C | -186 ps | 537 ps | 28.7 mV | 37.7 mV | 2.82 ns |
+| ss_1p08V_m40C | -257 ps | 785 ps | 22.4 mV | 28.8 mV | 4.14 to 4.15 ns |
+| ff_1p32V_85C | -146 ps | 432 ps | 47.4 mV | 60.8 mV | |
+| sf_1p08V_m40C | -220 ps | 629 ps | 19.3 mV | 26.1 mV | |
+| fs_1p08V_85C | -241 ps | 688 ps | 31.5 mV | 40.1 mV | |
+
+The access column comes from the access bench (signoff sim, 2 samples, runs access_final_*),
+where every sample picked code 1 and sensed 15 to 20 mV at code 0 at ss_1p08V_m40C. The split at
+code 0 in the model is now 5 to 12 mV below the figures before the wire, close to the 25 mV that
+code 0 was set for at ss_1p08V_m40C, and at sf_1p08V_m40C the median model part first passes at
+code 1.

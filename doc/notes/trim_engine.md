@@ -26,17 +26,17 @@ The trim engine marches TRIM from code 0 up on one part. At each code it writes 
 
 ## Results
 
-All figures below come from RTL simulation in Icarus 13 and from the kit's stock OpenROAD flow, run with `signoff sim signoff/sram16x16.toml NAME --corner tt_1p20V_25C` on the working tree over commit ae08158.
+All figures below come from RTL simulation in Icarus 13 and from the kit's stock OpenROAD flow, run with `signoff sim signoff/sram16x16.toml NAME --corner tt_1p20V_25C`: trim_reset and trim_flow on the working tree over commit ae08158, and trim_bench on the model parameters of this cut.
 
 | bench | figure | value | row |
 |---|---|---|---|
 | trim_reset | unknown_outputs | 0, over 141 samples of every output | met |
-| trim_bench | failures | 0, over the 9 edge parts and 200 model draws at each of the five corners (run by hand, `python3 scripts/trim_bench.py`, on the parameters recorded from the model runs build/int/model4/CORNER) | met |
+| trim_bench | failures | 0, over the 9 edge parts and 200 model draws at each of the five corners (signoff sim, on the parameters recorded from the model runs build/int/model5/CORNER, with the replica word line loaded by its wire) | met |
 | trim_flow | route_violations | 0 | met |
 | trim_flow | setup_slack_ns | 5.0532 | met |
 | trim_flow | hold_slack_ns | 0.0860 | met |
 
-The bench takes 200 draws (seed 1) at each corner from the model's `load_parameters`, `draw_parts` and `passes` with the word FFFF, and also counts every draw on which the model's own `pick` differs from the bench's expected code. Most draws fuse code 1, and the cold corners reach code 4 (model draws of 1000 parts at ss_1p08V_m40C: 826 at code 1, 141 at 2, 27 at 3, 6 at 4), so the draws reach the codes above 1 that the edge parts cover by hand.
+The bench takes 200 draws (seed 1) at each corner from the model's `load_parameters`, `draw_parts` and `passes` with the word FFFF, and also counts every draw on which the model's own `pick` differs from the bench's expected code. Most draws fuse code 1, and the cold corners reach code 5 (model draws of 1000 parts at ss_1p08V_m40C: 606 at code 1, 282 at 2, 90 at 3, 20 at 4, 2 at 5), so the draws reach the codes above 1 that the edge parts cover by hand.
 
 The flow took 1.0 minute of wall time on one thread. After clock tree synthesis the repair found 6 hold violations and inserted 6 delay cells. Each corner was then timed in its own OpenROAD session on the routed design with its extracted parasitics.
 
