@@ -85,20 +85,12 @@ it and drive its complement between (rows setup_hold and register_capture). TRIM
 
 ## Results
 
-Each figure names the run that made it. "CI run" is `.ci/run` on a clean clone of commit ae08158
+Each figure names the run that made it. "CI run" is `.ci/run` on a clean clone of commit 898c441
 with an empty HOME, in which every whole-macro bench simulated the extracted column in all 16
-places with the schematic periphery. It ended with exit 0 in 53.5 minutes on 8 cores. The macro's
+places with the schematic periphery. It ended with exit 0 in 93 minutes on 8 cores. The macro's
 configuration ended SIGNOFF OPEN, every failed row being on the pending list, and the drawn
-column's configuration SIGNOFF PASS. Both planted faults were caught. No deck stopped on its time
-step, and no access march ran again at reltol 1e-4.
-
-The CI run of commit 98c89fb, which added the split model, the trim engine and two planted faults,
-gave the same figures on every row of ae08158 and met the model and trim rows below. Both
-configurations ended as before (SIGNOFF OPEN for the macro, SIGNOFF PASS for the column, all four
-planted faults caught), but `make test` then failed, because scripts/core_minutes.py found no
-cpu_seconds in the logs of the three trim benches. Those benches now print the processor time of
-their own tools. The three benches and the core-minutes step were run again on a clean clone of
-that fix (signoff sim, tt_1p20V_25C), and the whole CI run was not repeated.
+column's configuration SIGNOFF PASS. All four planted faults were caught. The clone had no
+shared folder beside it, so its lock check had nothing to compare.
 
 | row | limit | result | corners | run |
 |---|---|---|---|---|
@@ -107,33 +99,32 @@ that fix (signoff sim, tt_1p20V_25C), and the whole CI run was not repeated.
 | walking_one | 0 bits | 0 wrong bits | all five | CI run |
 | checkerboard_ss_hot, setup_hold, setup_hold_ss_hot (project rows) | 0 bits | 0 wrong bits | all five, and ss, 1.08 V, 85 C | CI run |
 | column_read_write (column configuration, the drawn column alone) | 0 reads | 0 wrong reads | all five | CI run |
-| vssa_at_wordline (project row) | within 20 mV | 2.25 to 9.16 mV | all five | CI run |
-| access_time, access_time_fused | 4.0 ns | 2.84 to 2.85 ns (tt), **4.13 to 4.16 (ss), unmet**, 2.20 to 2.21 (ff), 3.43 to 3.46 (sf), 3.65 to 3.68 (fs); every sample picked and fused code 1 | all five, 3 samples each | CI run |
+| vssa_at_wordline (project row) | within 20 mV | 2.83 to 11.78 mV | all five | CI run |
+| access_time, access_time_fused | 4.0 ns | 2.82 to 2.83 ns (tt), **4.14 to 4.15 (ss), unmet**, 2.18 (ff), 3.43 to 3.44 (sf), 3.63 to 3.64 (fs); every sample picked and fused code 1 | all five, 3 samples each | CI run |
 | write_margin | 150 mV, mean - 3 sigma | 187.7 mV at ss, lowest sample 200.5 mV | all five, 100 samples each | CI run |
 | read_snm | 60 mV, mean - 3 sigma | 111.9 mV at ss, lowest sample 117.0 mV | all five, 100 samples each | CI run |
 | sa_offset_sigma | 12 mV | 10.4 mV | tt_1p20V_25C, 100 samples | CI run |
 | replica_slow_side (project row) | 0 mV | 23.5 mV (ss), 21.3 (sf) | ss, sf cold | CI run |
 | write_pulse, write_assist_drop (project rows) | 4 ns, 0.4 V | 5.16 ns and 0.59 V (ss), 4.36 ns and 0.54 V (sf) | ss, sf cold | CI run |
-| write_cycle_slack (project rows) | 1 ns | 2.06 ns (ss), 3.24 (sf), 3.30 (fs), 4.63 (tt), 5.38 (ff), 1.58 (ss, 1.08 V, 85 C) | all five, and ss, 1.08 V, 85 C | CI run |
+| write_cycle_slack (project rows) | 1 ns | 2.03 ns (ss), 3.22 (sf), 3.28 (fs), 4.61 (tt), 5.36 (ff), 1.55 (ss, 1.08 V, 85 C) | all five, and ss, 1.08 V, 85 C | CI run |
 | register_capture (project rows) | 0 registers | 0 everywhere | all five, and ss, 1.08 V, 85 C | CI run |
-| standby_leakage | 1.5 nA a bit | 1.47 nA a bit, settled | ff_1p32V_85C | CI run |
-| read_energy | 2.5 pJ | **2.97 pJ, unmet** | tt_1p20V_25C | CI run |
-| write_energy | 2.5 pJ | 1.84 pJ | tt_1p20V_25C | CI run |
-| model_split | 15 % | 2.4 % (tt), 8.1 (ss), 6.2 (ff), 4.7 (sf), 7.5 (fs), the model against the whole macro, nominal, at the chosen code 1 | all five | CI run of 98c89fb |
-| trim_bench | 0 checks | 0 failures over 9 edge parts and 1000 model draws | RTL, once | CI run of 98c89fb |
-| trim_reset | 0 outputs | 0 unknown outputs | RTL, once | CI run of 98c89fb |
-| trim_route, trim_setup_slack, trim_hold_slack | 0 markers, 0 ns, 0 ns | 0 violations, 5.05 ns setup and 0.086 ns hold slack over the slow and fast corners with a 5 % derate | stock flow, once | CI run of 98c89fb |
+| standby_leakage | 1.5 nA a bit | 1.47 nA a bit, the worst of four settled stopped states, with A and D held and parked (datasheet) | ff_1p32V_85C | CI run |
+| read_energy | 2.5 pJ | **3.05 pJ, unmet** | tt_1p20V_25C | CI run |
+| write_energy | 2.5 pJ | 1.86 pJ | tt_1p20V_25C | CI run |
+| model_split | 15 % | 5.6 % (tt), 8.2 (ss), 10.4 (ff), 3.1 (sf), 4.4 (fs), the model against the whole macro, nominal, at the chosen code (2 at sf, 1 elsewhere) | all five | CI run |
+| trim_bench | 0 checks | 0 failures over 9 edge parts and 1000 model draws | RTL, once | CI run |
+| trim_reset | 0 outputs | 0 unknown outputs | RTL, once | CI run |
+| trim_route, trim_setup_slack, trim_hold_slack | 0 markers, 0 ns, 0 ns | 0 violations, 5.05 ns setup and 0.086 ns hold slack over the slow and fast corners with a 5 % derate | stock flow, once | CI run |
 
-The access march now runs at trtol 2, which reads an access about 30 ps later than reltol 1e-4
-at ss (doc/notes/benches.md, Plain sources through 1 kOhm), so the ss figure reads higher than the
-4.08 to 4.15 ns of the CI run of 1a34b71 without a change of the circuit.
-
-The rows of the column's own configuration and the crossing runs are described in
-doc/notes/layout.md and doc/notes/crossing.md. The read at ss is slower than on the 8 fF estimate,
-and the read energy higher (doc/notes/read_path.md, doc/notes/energy.md). The read at ss is
-about 0.03 ns slower than in the CI run of e7ccf4c (4.11 ns). Hand runs at ss, 1.08 V, 85 C put
-8 ps of the read word line's delay on the register input delays and the master clock gate that
-set the hold time, which also add about 9 nA to the standby current (doc/notes/write_loop.md).
+The replica word line carries the wire of a drawn replica column and starts from its own copy
+of the dummy decode's last gate (doc/notes/replica.md), so the read at ss stays at 4.14 to 4.15 ns
+(4.13 to 4.16 ns in the CI run of ae08158), and the read energy rose by the wire's charge
+(doc/notes/energy.md). The rows of the column's own configuration and the crossing runs are
+described in doc/notes/layout.md and doc/notes/crossing.md. The read at ss is slower than on the
+8 fF estimate, and the read energy higher (doc/notes/read_path.md, doc/notes/energy.md). Hand runs
+at ss, 1.08 V, 85 C put 8 ps of the read word line's delay on the register input delays and the
+master clock gate that set the hold time, which also add about 9 nA to the standby current
+(doc/notes/write_loop.md).
 
 ## Getting started
 
@@ -182,34 +173,31 @@ Each fault is a patch that signoff applies to a copy of the project, and each mu
 
 `make test` runs both configurations at once and prints the core-minutes of every bench at the
 end. Each run reports the processor time of its own ngspice (scripts/cpu_seconds.py), so runs that
-share the cores do not count high. The CI run of ae08158 took 53.5 minutes of wall time and 321.3
-core-minutes, against the aim of 30 minutes and about 200 core-minutes. Other work shared the
-machine for part of that run (short single-thread simulations and one OpenROAD run), so its wall
-time is an upper bound.
+share the cores do not count high. The CI run of 898c441 took 93 minutes of wall time and 492.2
+core-minutes (488.8 for the macro, 3.4 for the column), against the aim of 30 minutes and about
+200 core-minutes. Nothing else ran on the machine during that run.
 
-| bench | runs | core-minutes, CI run of ae08158 |
-|---|---|---|
-| access | 15 | 94.6 |
-| checkerboard | 6 | 77.1 |
-| inverse | 5 | 50.8 |
-| walking | 5 | 43.0 |
-| write_margin | 500 | 19.0 |
-| leakage | 1 | 10.6 |
-| write_timing | 6 | 9.3 |
-| rsnm | 500 | 6.9 |
-| sa_offset | 100 | 4.8 |
-| column (both configurations) | 7 | 3.3 |
-| energy | 1 | 2.0 |
-| total | 1146 | 321.3 |
+| bench | runs | core-minutes, CI run of 898c441 | CI run of ae08158 |
+|---|---|---|---|
+| access | 15 | 133.6 | 94.6 |
+| checkerboard | 6 | 111.3 | 77.1 |
+| inverse | 5 | 71.1 | 50.8 |
+| walking | 5 | 57.7 | 43.0 |
+| write_margin | 500 | 32.2 | 19.0 |
+| model | 5 | 28.7 | |
+| leakage | 1 | 20.8 | 10.6 |
+| write_timing | 6 | 11.8 | 9.3 |
+| rsnm | 500 | 10.6 | 6.9 |
+| sa_offset | 100 | 6.7 | 4.8 |
+| column (both configurations) | 7 | 4.3 | 3.3 |
+| energy | 1 | 2.4 | 2.0 |
+| trim benches | 3 | 1.0 | |
+| total | 1154 | 492.2 | 321.3 |
 
-The CI run of 98c89fb took 74 minutes of wall time and 400.6 core-minutes by the same count
-(access 107.8, checkerboard 91.8, inverse 60.6, walking 51.6, model 25.3, write_margin 22.4,
-leakage 12.6, write_timing 9.7, rsnm 6.9, sa_offset 5.1, column 3.6, energy 2.3, trim benches 1.0
-from the rerun above). The same decks took 15 to 20 % more processor time than in the run of
-ae08158, with every core busy. The model bench adds 25 core-minutes, and the planted fault of the
-model (five runs of the model bench) added 16 minutes of wall time after the rows.
-
-A whole-macro cycle now costs 15 to 23 s of processor time, about half of what it cost with the
-inputs through XSPICE and kit buffers. The runs of the leakage bench and of the checkerboard at
-ss, 1.08 V, 85 C start last, because signoff starts the runs in the order of the rows, and they set
-the last 13 minutes of the run (doc/notes/benches.md).
+The whole-macro decks took about 40 % more processor time than in the run of ae08158, with no
+change of their stimulus but the leakage deck's, and the cause has not been looked into. The
+leakage deck now holds a parked state of 20 us after each standby and paces each move of the pins,
+and it took 20.8 core-minutes. Its run and the checkerboard at ss, 1.08 V, 85 C start late,
+because signoff starts the runs in the order of the rows (doc/notes/benches.md). The rows took 75
+minutes and the planted faults 18 more, most of it the five runs of the model bench with the
+model's fault.

@@ -8,7 +8,7 @@ from BLB alone with its inverter loop opened. Sense enable comes from a replica 
 the macro.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic
-or the extracted column. "CI run" is the clean-clone sign-off run of commit ae08158, in which
+or the extracted column. "CI run" is the clean-clone sign-off run of commit 898c441, in which
 every whole-macro bench simulated the extracted column in all 16 places with the schematic
 periphery (README, Results).
 
@@ -64,24 +64,24 @@ leakage.
 | figure | limit | tt_1p20V_25C | ss_1p08V_m40C | ff_1p32V_85C | sf_1p08V_m40C | fs_1p08V_85C | source |
 |---|---|---|---|---|---|---|---|
 | checkerboard with retention, inverse, walking one (wrong bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted, CI run |
-| access time at the picked code (ns, 3 samples) | 4.0 | 2.84 to 2.85 | **4.13 to 4.16** | 2.20 to 2.21 | 3.43 to 3.46 | 3.65 to 3.68 | extracted, CI run |
+| access time at the picked code (ns, 3 samples) | 4.0 | 2.82 to 2.83 | **4.14 to 4.15** | 2.18 | 3.43 to 3.44 | 3.63 to 3.64 | extracted, CI run |
 | code picked and fused (3 samples) | | 1 | 1 | 1 | 1 | 1 | extracted, CI run |
 | read SNM, mean - 3 sigma of 100 samples (mV) | 60 | 193.9 | 111.9 | 139.7 | 147.1 | 120.6 | schematic cell, CI run |
 | write margin, mean - 3 sigma of 100 samples (mV) | 150 | 596.1 | 187.7 | 810.6 | 291.0 | 542.4 | schematic cell, CI run |
-| VSSA as the word line reaches half VDD (mV) | 20 | 3.67 | 2.25 | 9.16 | 2.95 | 4.18 | extracted, CI run |
+| VSSA as the word line reaches half VDD (mV) | 20 | 4.74 | 2.83 | 11.78 | 5.26 | 5.42 | extracted, CI run |
 | write pulse (ns) | 4 | | 5.16 | | 4.36 | | schematic blocks, CI run |
 | VDDW drop in a write (V) | 0.4 | | 0.59 | | 0.54 | | schematic blocks, CI run |
-| access latch at rest before the next edge (ns) | 1 | 4.63 | 2.06 | 5.38 | 3.24 | 3.30 | schematic blocks, CI run |
+| access latch at rest before the next edge (ns) | 1 | 4.61 | 2.03 | 5.36 | 3.22 | 3.28 | schematic blocks, CI run |
 
 At ss, 1.08 V, 85 C the checkerboard with inputs at the setup and hold limits reads right and the
-access latch is back at rest 1.58 ns before the next edge (CI run). The access time at ss is over
+access latch is back at rest 1.55 ns before the next edge (CI run). The access time at ss is over
 its limit and is listed in the sign-off pending list with its best figure.
 
 | figure | limit | value | corner | source |
 |---|---|---|---|---|
 | standby leakage, settled | 1.5 nA a bit | 1.47 nA a bit | ff_1p32V_85C | extracted, CI run |
-| read energy | 2.5 pJ | **2.97 pJ** | tt_1p20V_25C | extracted, CI run |
-| write energy | 2.5 pJ | 1.84 pJ | tt_1p20V_25C | extracted, CI run |
+| read energy | 2.5 pJ | **3.05 pJ** | tt_1p20V_25C | extracted, CI run |
+| write energy | 2.5 pJ | 1.86 pJ | tt_1p20V_25C | extracted, CI run |
 | sense amplifier offset sigma, untrimmed | 12 mV | 10.4 mV | tt_1p20V_25C, 100 samples | schematic, CI run |
 
 The leakage figure is the largest of four states with the clock stopped low and EN and WE low,
