@@ -249,5 +249,5 @@ and replica loads. R19 to R22 are not built yet.
    * - R25
      - medium
      - Pins parked off the registered values leak 1.505 nA a bit at ff hot. RWLR carries no wire.
-     - Stacked slave gates, and a wire estimate on RWLR with a driver sized for it.
+     - Stacked slave gates. RWLR carries a wire estimate and starts from its own enable.
      - rows standby_leakage (parked states), model_split and access_time
