@@ -95,7 +95,7 @@ def leakage_deck(name):
     for value, held, parked in standbys:
         # Read each state 1 ns before the inputs move, and half way through a held standby for its drift
         for state, early, late in ((value, held + LEAKAGE_STANDBY_NS / 2, parked - 1),
-                                   (f"{value}_parked", parked + LEAKAGE_PARKED_NS / 2, parked + LEAKAGE_PARKED_NS - PERIOD_NS / 2 - 1)):
+                                   (f"{value}_parked", parked + LEAKAGE_PARKED_NS / 2, parked + LEAKAGE_PARKED_NS - 1)):
             for moment, at in (("early", early), ("late", late)):
                 lines.append(f"meas tran current{state}_{moment} find i(vmacro) at={at:g}n")
             lines.append(f"meas tran vssa{state} find v(xdut.vssa) at={late:g}n")

@@ -520,3 +520,12 @@ took 0.28 s, the write transient 0.30 s (428 points), the read operating point 0
 DC sweeps at 2 mV took 0.41 and 0.28 s (p_rsnm). A coarser sweep moves the butterfly, and a
 shorter write transient moves the Q2 level at which the curve is clipped, for less than 0.3 s a
 run, so the bench was left as it was.
+
+## Input times past 100 us lost their edge
+
+The leakage deck's second parked state moves A and D at 120335 ns. The generator printed source
+times with six significant digits, so the edge's end point, 120335.1 ns, came out as 120335 ns,
+and ngspice warned of non-increasing PWL points and took the pins to their new level in no time.
+The generator now prints nine digits, which leaves every deck whose times stay below 100 us as it
+was (scripts/stimulus.py, pwl).
+

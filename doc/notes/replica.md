@@ -261,7 +261,11 @@ In the macro the gain was smaller. The decode-done enable rises over about 0.5 n
 through the row gate's 0.3 um PMOS, and the wider RWLR gate loaded it further, so RDP came later
 too. A read after a write in the energy deck, with probes on the control (signoff sim, nominal,
 extracted column), put SAE 110 to 191 ps later than before the wire at tt_1p20V_25C and
-ss_1p08V_m40C for every sizing of the gate and driver that was tried (runs probe_C1 to probe_C3).
+ss_1p08V_m40C for every sizing of the gate and driver that was tried (runs probe_C1 to probe_C3). A gate
+whose RD device was widened to 3 um, tried together with narrow slave gates in the enable
+registers (run new2), slowed RD's edge in the macro, while the model
+bench drives RD from a static level, so the model missed the macro by 18 % at ss_1p08V_m40C. RD
+keeps a device as wide as the decode-done one.
 
 The replica word line now starts from an enable of its own. A second copy of the row gate on the
 last predecode node of the dummy decode drives only the RWLR gate, in place of one of the four
