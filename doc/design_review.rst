@@ -196,11 +196,13 @@ and replica loads. R19 to R22 are not built yet.
        row checkerboard_ss_hot
    * - R19
      - high
-     - A clock stopped with EN left high holds ACT through the enable register's transparent master, so
-       the footer stays on and the cells leak about 9 nA a bit at ff, 1.32 V, 85 C.
+     - A clock stopped low with EN high, or stopped high after an edge with EN high, holds ACT through
+       the enable register's master, so the footer stays on and the standby current fails its limit
+       at ff, 1.32 V, 85 C.
      - ACT falls after every access whatever EN does, and its hold for a following access comes from a
        clocked signal. Not built yet.
-     - leakage bench with EN low and with EN high at a stopped clock (not built yet)
+     - leakage bench with the clock stopped low with EN high and stopped high after an edge with EN
+       high (not built yet; it measures the clock stopped low with EN low only)
    * - R20
      - high
      - The replica cells' written-0 level settles by leakage alone, so at ss cold RWLR to RDONE is 233 ps

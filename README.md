@@ -66,8 +66,9 @@ lowers its VDDW, and puts them back in the reverse order when the write timer en
 write timer is made of NMOS stacks, so it tracks the NMOS-limited write of 0 and lasts at least
 4 ns at the slow, cold corners. The end of the write pulse resets the access latch, and the latch
 reset puts the timer back to rest while FB trails, so every access is back at rest more than 1 ns
-before the next edge. ACT falls once precharge has restored the bitlines, and the array's leakage
-then charges VSSA until the clamp of array_bias carries it.
+before the next edge. ACT falls once precharge has restored the bitlines, unless the enable
+register's master holds EN high, and the array's leakage then charges VSSA until the clamp of
+array_bias carries it.
 
 ## Input timing
 
@@ -108,7 +109,7 @@ shared folder beside it, so its lock check had nothing to compare.
 | write_pulse, write_assist_drop (project rows) | 4 ns, 0.4 V | 5.16 ns and 0.59 V (ss), 4.36 ns and 0.54 V (sf) | ss, sf cold | CI run |
 | write_cycle_slack (project rows) | 1 ns | 2.03 ns (ss), 3.22 (sf), 3.28 (fs), 4.61 (tt), 5.36 (ff), 1.55 (ss, 1.08 V, 85 C) | all five, and ss, 1.08 V, 85 C | CI run |
 | register_capture (project rows) | 0 registers | 0 everywhere | all five, and ss, 1.08 V, 85 C | CI run |
-| standby_leakage | 1.5 nA a bit | 1.47 nA a bit, the worst of four settled stopped states, with A and D held and parked (datasheet) | ff_1p32V_85C | CI run |
+| standby_leakage | 1.5 nA a bit | 1.47 nA a bit, the worst of four settled states with the clock stopped low and EN low, with A and D held and parked (datasheet) | ff_1p32V_85C | CI run |
 | read_energy | 2.5 pJ | **3.05 pJ, unmet** | tt_1p20V_25C | CI run |
 | write_energy | 2.5 pJ | 1.86 pJ | tt_1p20V_25C | CI run |
 | model_split | 15 % | 5.6 % (tt), 8.2 (ss), 10.4 (ff), 3.1 (sf), 4.4 (fs), the model against the whole macro, nominal, at the chosen code (2 at sf, 1 elsewhere) | all five | CI run |

@@ -56,8 +56,8 @@ In the diagram, # marks the window in which EN, WE, A and D must hold the value 
 A read raises the selected row's WL and RWL, the replica and trim delay fire the 16 sense
 amplifiers, and SAE ends the row pulse. A write lowers the row's FB, raises WL, lowers its VDDW
 by at least 0.4 V for at least 4 ns at the cold corners, and puts them back in the reverse order.
-Between accesses the array's footer is off and VSSA rises until the array bias clamp carries the
-leakage.
+Between accesses, unless the enable register's master holds EN high, the array's footer is off and
+VSSA rises until the array bias clamp carries the leakage.
 
 ## Results at each corner
 
@@ -87,8 +87,9 @@ its limit and is listed in the sign-off pending list with its best figure.
 The leakage figure is the largest of four states with the clock stopped low and EN and WE low,
 each after a read of word 15 that leaves Q at the stored value: every word 0 and every word 1,
 each with A and D still at the levels of that read, and with A at 0 and D at the complement of the
-stored word. A clock stopped with EN high is not covered yet, because the footer can stay on in
-that state.
+stored word. The figure covers the clock stopped low with EN low. While the enable register's
+master holds EN high (the clock stopped low with EN high, or stopped high after an edge with EN
+high) the footer stays on, and the standby current fails the 1.5 nA a bit limit.
 
 ![access and split against code](access_code.png)
 

@@ -233,6 +233,23 @@ read path or in the drawn column, and each of the changes below needs its owner:
 - The 16 sense amplifiers and Q drivers are now the largest periphery block (68.5 nA), the Q
   drivers about 26 nA of it. Every off device there is on the path from sense enable to Q.
 
+## Stopped states that hold EN high were called unmeasured, but fail
+
+The leakage bench stops the clock low with EN low, so its figure holds for that state only. The
+datasheet and the pending list called the state with EN high "not covered" and "not built", which
+reads as unmeasured. The circuit fails the leakage row there: the enable register's master holds a
+1, transparent while the clock is stopped low with EN high, or closed on an edge at which EN was
+high while the clock stays high, and its ENM keeps the footer's latch from resetting (XFSRN4 and
+XFSRP4 in control), so ACT and the footer stay on whatever EN does after that edge.
+
+Cause: the documents took "the bench does not run this state" for "the state is not known". The
+hold path through ENM is drawn in the control block and was known to keep ACT high.
+
+Fix, in the documents: the datasheet names the one stopped state that the figure covers and says
+that the states holding EN in the master fail the limit; the pending row standby_en_high says the
+same and names both ways into it. The circuit fix and the bench's stopped states are still to be
+built under that row.
+
 ## A leakage run that stopped on its time step
 
 Run lk1_ff (build/leak2/lk1_ff), with the cells of attempt 7, the 12 um footer and the Q driver of
