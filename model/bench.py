@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Model bench
 
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -278,16 +279,17 @@ class Run:
 
     def simulate(self):
         log = self.folder / f"{self.name}.log"
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        done = subprocess.run(["ngspice", "-b", self.deck.name], cwd=self.folder, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        progress(f"{self.name}: {used:.1f} s of processor time")
-        log.write_text(done.stdout + done.stderr)
+        # wait4 gives this run's own processor time, since the offset search runs beside the paths
+        with log.open("w") as output:
+            process = subprocess.Popen(["ngspice", "-b", self.deck.name], cwd=self.folder, stdout=output,
+                                       stderr=subprocess.STDOUT)
+            _, status, used = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        progress(f"{self.name}: {used.ru_utime + used.ru_stime:.1f} s of processor time")
         text = log.read_text()
         if re.search(r"(?i)timestep too small", text):
             raise TimeStepStop(f"ngspice stopped on its time step in {self.deck}")
-        if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|"
+        if process.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|"
                                               r"no such vector|unknown model type|could not find", text):
             raise BenchError(f"ngspice failed on {self.deck}; see {log}")
         return text
@@ -732,29 +734,33 @@ def main():
     offsets_header = folder / "offsets.header.spice"
     offsets_header.write_text(header(base, mismatch=True, seed=OFFSET_SEED))
 
-    # Measure the bitline capacitance
-    progress("bitline capacitance")
-    wire = wire_ff(column, "bl")
-    caps = capacitance(folder, nominal, netlist, column, vdd)
-    sides = [effective_ff(caps["bl_self_ff"], caps["blb_self_ff"], caps["bl_coupling_ff"]),
-             effective_ff(caps["blb_self_ff"], caps["bl_self_ff"], caps["bl_coupling_ff"])]
+    # The amplifiers' offset search needs nothing from the other runs, so it runs beside them on a second core
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as beside:
+        progress("sense amplifier offsets, beside the runs below")
+        searched = beside.submit(offsets, folder, offsets_header, netlist, vdd)
 
-    # Time the paths and integrate the read currents
-    progress("replica path at every code, row driver and read currents")
-    bias = library_cells(text, ["array_bias"])
-    sae, reads, q2, imbalance, timing = simulate(paths, folder, nominal, netlist, control, timer, column, amplifier,
-                                                 bias, vdd)
-    middle, splits = numpy.mean(sae), []
-    for value, read in enumerate(reads):
-        window = model.split.charge_window_ps(middle - read["start_ps"], read["ramp_ps"])
-        splits.append(read["current_ua"] * window / sides[value] + (imbalance if value else -imbalance))
-    slow = slow_value(splits)
+        # Measure the bitline capacitance
+        progress("bitline capacitance")
+        wire = wire_ff(column, "bl")
+        caps = capacitance(folder, nominal, netlist, column, vdd)
+        sides = [effective_ff(caps["bl_self_ff"], caps["blb_self_ff"], caps["bl_coupling_ff"]),
+                 effective_ff(caps["blb_self_ff"], caps["bl_self_ff"], caps["bl_coupling_ff"])]
 
-    # Draw the mismatch of the read stacks and the amplifiers
-    progress("read current mismatch")
-    sigmas = current_sigma(folder, currents_header, netlist, cell, q2)
-    progress("sense amplifier offsets")
-    flips = offsets(folder, offsets_header, netlist, vdd)
+        # Time the paths and integrate the read currents
+        progress("replica path at every code, row driver and read currents")
+        bias = library_cells(text, ["array_bias"])
+        sae, reads, q2, imbalance, timing = simulate(paths, folder, nominal, netlist, control, timer, column,
+                                                     amplifier, bias, vdd)
+        middle, splits = numpy.mean(sae), []
+        for value, read in enumerate(reads):
+            window = model.split.charge_window_ps(middle - read["start_ps"], read["ramp_ps"])
+            splits.append(read["current_ua"] * window / sides[value] + (imbalance if value else -imbalance))
+        slow = slow_value(splits)
+
+        # Draw the mismatch of the read stacks
+        progress("read current mismatch")
+        sigmas = current_sigma(folder, currents_header, netlist, cell, q2)
+        flips = searched.result()
 
     parameters = model.Parameters(
         corner=corner, vdd_v=vdd, sae_ps=tuple(sae), start_ps=reads[slow]["start_ps"], ramp_ps=reads[slow]["ramp_ps"],
