@@ -529,3 +529,31 @@ and ngspice warned of non-increasing PWL points and took the pins to their new l
 The generator now prints nine digits, which leaves every deck whose times stay below 100 us as it
 was (scripts/stimulus.py, pwl).
 
+
+## The CI run over 60 minutes
+
+`.ci/run` on a clean clone of 210cbcf took 74 minutes on 8 cores, over the bound of 60, with
+408.5 core-minutes (README, CPU time). Its rows took 60 minutes and the planted faults 13.5.
+
+Cause, from the start and end times of the run folders of that run:
+
+- The runs ahead of standby_leakage in the order of the rows (the three patterns, the access
+  marches and the sampled cell benches, about 343 core-minutes) kept all eight cores busy until
+  about 44 minutes.
+- signoff starts the runs in that order, so the leakage run (15.9 core-minutes) started at 43.9
+  minutes and the checkerboard at ss, 1.08 V, 85 C (12.3) at 45.5. They ended the rows at 59.8
+  and 57.8 minutes, with most cores idle.
+- The faults stage runs each planted fault's rows, with two runs at a time. The model's fault
+  runs model_split at five corners, which took three rounds of about 4.5 minutes.
+- A run's processor time moves by up to about 30 % from one CI run to the next on this machine
+  (README), so the same commit has taken 74 and 93 minutes.
+
+Fix so far: the model bench runs its offset search, which needs nothing from the other runs,
+beside its path runs. signoff sim model at ss_1p08V_m40C gave the same figures in 3 min 52 s of
+wall time, against about 4 min 40 s, which takes about two minutes off the faults.
+
+What is left: the leakage run starts only once the runs ahead of it have started, and then takes
+16 minutes. With the faults at about 12 minutes, the whole run ends under 60 minutes only if the
+runs ahead of standby_leakage cost less than about 250 core-minutes, against 343. That is the
+cut that the architecture's section on CI time already asks for, since a whole-macro cycle costs
+about 20 s of processor time. The pending row ci_core_minutes holds the run's figures.

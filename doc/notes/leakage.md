@@ -240,15 +240,14 @@ datasheet and the pending list called the state with EN high "not covered" and "
 reads as unmeasured. The circuit fails the leakage row there: the enable register's master holds a
 1, transparent while the clock is stopped low with EN high, or closed on an edge at which EN was
 high while the clock stays high, and its ENM keeps the footer's latch from resetting (XFSRN4 and
-XFSRP4 in control), so ACT and the footer stay on whatever EN does after that edge.
+XFSRP4 in control), so ACT and the footer stay on for as long as the master holds that 1.
 
 Cause: the documents took "the bench does not run this state" for "the state is not known". The
 hold path through ENM is drawn in the control block and was known to keep ACT high.
 
-Fix, in the documents: the datasheet names the one stopped state that the figure covers and says
-that the states holding EN in the master fail the limit; the pending row standby_en_high says the
-same and names both ways into it. The circuit fix and the bench's stopped states are still to be
-built under that row.
+Fix, in the documents: the datasheet's leakage paragraph and the pending row standby_en_high now
+say that those states fail. The circuit fix and the bench's stopped states are still to be built
+under that row.
 
 ## A leakage run that stopped on its time step
 
