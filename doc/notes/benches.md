@@ -545,8 +545,8 @@ Cause, from the start and end times of the run folders of that run:
   and 57.8 minutes, with most cores idle.
 - The faults stage runs each planted fault's rows, with two runs at a time. The model's fault
   runs model_split at five corners, which took three rounds of about 4.5 minutes.
-- A run's processor time moves by up to about 30 % from one CI run to the next on this machine
-  (README), so the same commit has taken 74 and 93 minutes.
+- A run's processor time on this machine moves by 13 to 69 % between CI runs of unchanged cell
+  benches (README), so the same circuit has taken 74 and 93 minutes.
 
 Fix so far: the model bench runs its offset search, which needs nothing from the other runs,
 beside its path runs. signoff sim model at ss_1p08V_m40C gave the same figures in 3 min 52 s of
