@@ -174,38 +174,40 @@ Each fault is a patch that signoff applies to a copy of the project, and each mu
 
 `make test` runs both configurations at once and prints the core-minutes of every bench at the
 end. Each run reports the processor time of its own ngspice (scripts/cpu_seconds.py), so runs that
-share the cores do not count high. The CI run of 210cbcf took 74 minutes of wall time and 408.5
-core-minutes (405.7 for the macro, 2.8 for the column), against the aim of 30 minutes and about
+share the cores do not count high. The CI run of b960555 took 71 minutes of wall time and 390.0
+core-minutes (387.6 for the macro, 2.4 for the column), against the aim of 30 minutes and about
 200 core-minutes and the bound of 60 minutes. Nothing else ran on the machine during that run.
 
-| bench | runs | core-minutes, CI run of 210cbcf | CI run of 898c441 | CI run of ae08158 |
+| bench | runs | core-minutes, CI run of b960555 | CI run of 898c441 | CI run of ae08158 |
 |---|---|---|---|---|
-| access | 15 | 112.3 | 133.6 | 94.6 |
-| checkerboard | 6 | 90.8 | 111.3 | 77.1 |
-| inverse | 5 | 60.5 | 71.1 | 50.8 |
-| walking | 5 | 54.0 | 57.7 | 43.0 |
+| access | 15 | 109.8 | 133.6 | 94.6 |
+| checkerboard | 6 | 82.2 | 111.3 | 77.1 |
+| inverse | 5 | 54.4 | 71.1 | 50.8 |
+| walking | 5 | 48.7 | 57.7 | 43.0 |
 | write_margin | 500 | 24.4 | 32.2 | 19.0 |
-| model | 5 | 22.5 | 28.7 | |
-| leakage | 1 | 15.9 | 20.8 | 10.6 |
-| write_timing | 6 | 8.4 | 11.8 | 9.3 |
-| rsnm | 500 | 8.1 | 10.6 | 6.9 |
-| sa_offset | 100 | 5.4 | 6.7 | 4.8 |
-| column (both configurations) | 7 | 3.5 | 4.3 | 3.3 |
-| energy | 1 | 2.0 | 2.4 | 2.0 |
-| trim benches | 3 | 0.8 | 1.0 | |
-| total | 1154 | 408.5 | 492.2 | 321.3 |
+| model | 5 | 24.6 | 28.7 | |
+| leakage | 1 | 16.4 | 20.8 | 10.6 |
+| write_timing | 6 | 9.5 | 11.8 | 9.3 |
+| rsnm | 500 | 7.9 | 10.6 | 6.9 |
+| sa_offset | 100 | 5.9 | 6.7 | 4.8 |
+| column (both configurations) | 7 | 3.1 | 4.3 | 3.3 |
+| energy | 1 | 2.2 | 2.4 | 2.0 |
+| trim benches | 3 | 1.0 | 1.0 | |
+| total | 1154 | 390.0 | 492.2 | 321.3 |
 
-The runs of 210cbcf and 898c441 simulate the same circuit with the same decks. The cell benches
-(rsnm, write_margin, sa_offset), whose decks and cells have not changed since ae08158, took 24 to
-32 % more processor time in the run of 898c441 than in that of 210cbcf, and 40 to 69 % more than
+The runs of b960555 and 898c441 simulate the same circuit with the same decks. The cell benches
+(rsnm, write_margin, sa_offset), whose decks and cells have not changed since ae08158, took 14 to
+34 % more processor time in the run of 898c441 than in that of b960555, and 40 to 69 % more than
 in that of ae08158. The processor time of a run on this machine therefore varies by that much from
 one CI run to the next, and the 40 % more that the whole-macro decks took in the run of 898c441
 than in that of ae08158 is that variance, not the design.
 
-In the run of 210cbcf the rows took 60 minutes and the planted faults 13.5 more. The rows ahead of
-standby_leakage keep all eight cores busy until about 44 minutes; signoff starts the runs in the
-order of the rows, so the leakage run (15.9 core-minutes) and the checkerboard at ss, 1.08 V,
-85 C (12.3) start then and end the rows with most cores idle. Most of the faults' time is the
-model's fault, whose five model runs go two at a time. The model bench now runs its offset search
-beside its path runs, which took a model run at ss_1p08V_m40C from about 4.7 to 3.9 minutes of
-wall time (signoff sim, same figures). doc/notes/benches.md has the analysis against 60 minutes.
+In the run of b960555 the rows took 58 minutes and the planted faults 12.7 more. The rows ahead of
+standby_leakage keep all eight cores busy until about 41 minutes; signoff starts the runs in the
+order of the rows, so the leakage run (16.4 core-minutes) and the checkerboard at ss, 1.08 V,
+85 C (12.6) start then and end the rows with most cores idle. Most of the faults' time is the
+model's fault, whose five model runs go two at a time, about 4.2 minutes each. The model bench
+runs its offset search beside its path runs (544af6d), which took a model
+run at ss_1p08V_m40C from about 4.7 to 3.9 minutes of wall time on a free machine (signoff sim,
+same figures); the faults took 761 s against 812 in the run of 210cbcf. doc/notes/benches.md has
+the analysis against 60 minutes.

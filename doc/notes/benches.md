@@ -550,7 +550,9 @@ Cause, from the start and end times of the run folders of that run:
 
 Fix so far: the model bench runs its offset search, which needs nothing from the other runs,
 beside its path runs. signoff sim model at ss_1p08V_m40C gave the same figures in 3 min 52 s of
-wall time, against about 4 min 40 s, which takes about two minutes off the faults.
+wall time, against about 4 min 40 s. In the CI run of b960555 that took the faults from 812 to
+761 s only, because the model runs of the fault took about 4.2 minutes each, and the whole run
+took 71 minutes (rows 58, faults 12.7).
 
 What is left: the leakage run starts only once the runs ahead of it have started, and then takes
 16 minutes. With the faults at about 12 minutes, the whole run ends under 60 minutes only if the
